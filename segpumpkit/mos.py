@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------------------
+# mos.py    multi-finger MOS devices and cross-coupled switch pairs
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from .draw import Canvas, cut_positions, cuts
+from .rings import RING_KINDS, DeepNwell, GuardRing, Rect
+from .tech import device, on_grid, rule, snap
+from .views import Part
+
+# ------------------------------------------------------------------------------
+# Geometry of one finger row
+# ------------------------------------------------------------------------------
+
+CONTACT       = rule("licon.1")
+TO_GATE       = 0.06                    # contact to gate, licon.11 with margin
+COLUMN        = CONTACT + 2 * TO_GATE   # source or drain column between gates
+STRIP         = 0.26                    # met1 strip over a column, wide enough for via1
+GATE_GAP      = 0.2                     # diffusion to the poly bar
+POLY_BAR      = 0.37                    # poly bar height, contact plus 0.1 each side
+BUS           = 0.72                    # met2 drain bus height, two via1 rows
+SOURCE_GAP    = 0.3                     # diffusion bottom to the met1 source bus
+SOURCE_BUS    = 0.4
+FINGER_MIN    = 2 * BUS + 0.3           # two drain buses across one finger
+
+
+@dataclass
+class Mosfet:
+    kind:       str
+    w:          float     # total width, um
+    l:          float
+    fingers:    int = 1
+
+    def __post_init__(self):
+        self.device = device(self.kind)
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ValueError(f"fingers: {self.fingers} must be a whole number of at least 1")
+        if self.l < self.device.l_min - 1e-9:
+            raise ValueError(f"l: {self.l} um is below the minimum {self.device.l_min} um of {self.kind}")
+        if not on_grid(self.l):
+            raise ValueError(f"l: {self.l} um is off the 0.005 um grid")
+        finger = self.w / self.fingers
+        if finger < self.device.w_min - 1e-9:
+            raise ValueError(f"w: {self.w} um gives {finger:.4f} um a finger, below the minimum "
+                             f"{self.device.w_min} um of {self.kind}")
+        if not on_grid(finger):
+            raise ValueError(f"w: {self.w} um over {self.fingers} fingers is {finger:.4f} um a finger, "
+                             f"off the 0.005 um grid")
+
+    @property
+    def finger(self):
+        return snap(self.w / self.fingers)
+
+    @property
+    def pitch(self):
+        return self.l + COLUMN
+
+    @property
+    def length(self):
+        return self.fingers * self.pitch + COLUMN
+
+    def spice(self, name, drain, gate, source, body):
+        return (f"{name} {drain} {gate} {source} {body} {self.device.name} "
+                f"w={self.w:g} l={self.l:g} nf={self.fingers}")
+
+    # --------------------------------------------------------------------------
+    # Layout
+    # --------------------------------------------------------------------------
+
+    def draw(self, canvas, x0, y0, drain_bus_y):
+        """Finger row with its diffusion at (x0, y0); returns the nets' shapes."""
+        finger = self.finger
+        length = self.length
+        thick = self.device.thick
+        n_type = self.device.polarity == "n"
+
+        canvas.box("diff", x0, y0, x0 + length, y0 + finger)
+        implant = rule("nsd.enclose")
+        canvas.box("nsdm" if n_type else "psdm",
+                   x0 - implant, y0 - implant, x0 + length + implant, y0 + finger + implant)
+        if thick and n_type:
+            margin = rule("hvntm.3")
+            canvas.box("hvntm", x0 - margin, y0 - margin, x0 + length + margin, y0 + finger + margin)
+
+        # gates and poly bar
+        bar_bottom = y0 + finger + GATE_GAP
+        bar_top = bar_bottom + POLY_BAR
+        gate_left = x0 + COLUMN
+        gate_right = x0 + length - COLUMN
+        for index in range(self.fingers):
+            left = gate_left + index * self.pitch
+            canvas.box("poly", left, y0 - rule("poly.8"), left + self.l, bar_bottom)
+        canvas.box("poly", gate_left, bar_bottom, gate_right, bar_top)
+        contact_y = (bar_bottom + 0.1, bar_top - 0.1)
+        xs = cut_positions(gate_left + 0.1, gate_right - 0.1, CONTACT, rule("licon.2"))
+        for x in xs:
+            canvas.box("licon", x - CONTACT / 2, contact_y[0], x + CONTACT / 2, contact_y[1])
+        first, last = xs[0] - CONTACT / 2, xs[-1] + CONTACT / 2
+        canvas.box("npc", first - rule("npc.licon"), contact_y[0] - rule("npc.licon"),
+                   last + rule("npc.licon"), contact_y[1] + rule("npc.licon"))
+        canvas.box("li", first - rule("li.5"), contact_y[0], last + rule("li.5"), contact_y[1])
+        mcon_xs = cut_positions(first, last, rule("ct.1"), rule("ct.2"))
+        for x in mcon_xs:
+            canvas.box("mcon", x - 0.085, contact_y[0], x + 0.085, contact_y[1])
+        gate_bar = Rect(mcon_xs[0] - 0.085 - rule("m1.5"), contact_y[0] - rule("m1.4"),
+                        mcon_xs[-1] + 0.085 + rule("m1.5"), contact_y[1] + rule("m1.4"))
+        canvas.box("met1", *gate_bar)
+
+        # source and drain columns
+        strips = {"source": [], "drain": []}
+        source_bus = Rect(x0, y0 - SOURCE_GAP - SOURCE_BUS, x0 + length, y0 - SOURCE_GAP)
+        bus = Rect(x0, drain_bus_y, x0 + length, drain_bus_y + BUS)
+        for column in range(self.fingers + 1):
+            centre = x0 + COLUMN / 2 + column * self.pitch
+            net = "source" if column % 2 == 0 else "drain"
+            left, right = centre - CONTACT / 2, centre + CONTACT / 2
+            cuts(canvas, "licon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
+            canvas.box("li", left, y0 + TO_GATE - rule("li.5"), right, y0 + finger - TO_GATE + rule("li.5"))
+            cuts(canvas, "mcon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
+            bottom = source_bus.y1 if net == "source" else y0
+            strip = Rect(centre - STRIP / 2, bottom, centre + STRIP / 2, y0 + finger)
+            canvas.box("met1", *strip)
+            strips[net].append(strip)
+            if net == "drain":
+                cuts(canvas, "via", strip.x1 + rule("via.4a"), bus.y1 + rule("via.5a"),
+                     strip.x2 - rule("via.4a"), bus.y2 - rule("via.5a"))
+        canvas.box("met1", *source_bus)
+        drain_bus = Rect(strips["drain"][0].x1, bus.y1, strips["drain"][-1].x2, bus.y2)
+        return {
+            "gate": gate_bar,
+            "source": source_bus,
+            "drain": drain_bus,
+            "diff": Rect(x0, y0, x0 + length, y0 + finger),
+            "extent": Rect(x0 - implant, source_bus.y1, x0 + length + implant, bar_top),
+        }
+
+
+# ------------------------------------------------------------------------------
+# Cross-coupled pair
+# ------------------------------------------------------------------------------
+
+@dataclass
+class SwitchPair(Part):
+    kind:       str
+    w:          float
+    l:          float
+    fingers:    int
+    ring:       str
+    name:       str = ""
+    devices:    list = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.device = device(self.kind)
+        if self.ring not in RING_KINDS:
+            raise ValueError(f"ring: '{self.ring}' is not a known ring, expected one of {sorted(RING_KINDS)}")
+        wanted = "n" if self.ring == "dnw" else "p"
+        if self.device.polarity != wanted:
+            raise ValueError(f"ring: '{self.ring}' holds {wanted}MOS devices, not {self.kind}")
+        self.mosfet = Mosfet(self.kind, self.w, self.l, self.fingers)
+        if self.mosfet.finger < FINGER_MIN - 1e-9:
+            raise ValueError(f"w: {self.w} um over {self.fingers} fingers is {self.mosfet.finger:.3f} um a finger, "
+                             f"below the {FINGER_MIN:.2f} um that the pair's two drain buses need")
+        if not self.name:
+            self.name = "nswitch" if wanted == "n" else "pswitch"
+
+    @property
+    def ports(self):
+        if self.ring == "dnw":
+            return ["A", "B", "S", "BODY", "DNW", "VSS"]
+        return ["A", "B", "S", "BODY", "VSS"]
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}",
+                 self.mosfet.spice("XM1", "A", "B", "S", "BODY"),
+                 self.mosfet.spice("XM2", "B", "A", "S", "BODY"),
+                 ".ends"]
+        return "\n".join(lines) + "\n"
+
+    def draw(self, canvas):
+        mosfet = self.mosfet
+        finger = mosfet.finger
+        lower_bus = snap(finger * 0.5 - BUS - 0.15)
+        upper_bus = snap(finger * 0.5 + 0.15)
+
+        # two finger rows sharing the middle source column
+        left = mosfet.draw(canvas, 0.0, 0.0, lower_bus)
+        offset = mosfet.length - COLUMN
+        right = mosfet.draw(canvas, offset, 0.0, upper_bus)
+
+        # A: left drains to the right gate, B: right drains to the left gate
+        edge = 0.6
+        a_x = right["diff"].x2 + edge
+        b_x = left["diff"].x1 - edge
+        gate_y = left["gate"]
+        a_bus = Rect(left["drain"].x1, lower_bus, a_x + BUS / 2, lower_bus + BUS)
+        b_bus = Rect(b_x - BUS / 2, upper_bus, right["drain"].x2, upper_bus + BUS)
+        canvas.box("met2", *a_bus)
+        canvas.box("met2", *b_bus)
+        pad = 0.32
+        for x, bus, gate in ((a_x, a_bus, right["gate"]), (b_x, b_bus, left["gate"])):
+            centre = snap((gate.y1 + gate.y2) / 2)
+            landing = Rect(x - pad / 2, centre - pad / 2, x + pad / 2, centre + pad / 2)
+            canvas.box("met2", landing.x1, bus.y1, landing.x2, landing.y2)
+            canvas.box("met1", *landing)
+            canvas.box("met1", min(gate.x1, landing.x1), gate.y1, max(gate.x2, landing.x2), gate.y2)
+            cuts(canvas, "via", *landing.grown(-rule("via.5a")))
+        source = Rect(left["source"].x1, left["source"].y1, right["source"].x2, left["source"].y2)
+        canvas.box("met1", *source)
+
+        canvas.pin("A", "met2", *Rect(left["drain"].x1, a_bus.y1, left["drain"].x1 + 0.5, a_bus.y2))
+        canvas.pin("B", "met2", *Rect(right["drain"].x2 - 0.5, b_bus.y1, right["drain"].x2, b_bus.y2))
+        canvas.pin("S", "met1", *Rect(source.x1, source.y1, source.x1 + 0.5, source.y2))
+
+        inner = Rect(b_x - pad / 2, left["extent"].y1, a_x + pad / 2, max(gate_y.y2 + pad, left["extent"].y2))
+        thick = self.device.thick
+        if self.ring == "dnw":
+            body = GuardRing("ptap", inner.grown(0.45), thick=thick, net="BODY")
+            body.draw(canvas)
+            well = DeepNwell(body.outer, net="DNW")
+            well.draw(canvas)
+            outer = GuardRing("ptap", well.outer.grown(rule("diff/tap.11")), thick=thick, net="VSS")
+            outer.draw(canvas)
+        else:
+            body = GuardRing("ntap", inner.grown(0.45), thick=thick, net="BODY", well=True)
+            body.draw(canvas)
+            outer = GuardRing("ptap", body.nwell.grown(rule("diff/tap.20") - rule("diff/tap.19")),
+                              thick=thick, net="VSS")
+            outer.draw(canvas)
+        if thick:
+            canvas.box("hvi", *outer.outer.grown(0.2))

@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# rings.py    tap guard rings and deep n-well
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from typing import NamedTuple
+
+from .draw import cuts
+from .tech import rule
+
+TAP        = 0.41    # contact plus licon.7 on both sides
+CORNER     = 0.2     # cuts stop short of a ring's corners
+
+RING_KINDS = {"dnw", "ntap"}
+
+
+class Rect(NamedTuple):
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def grown(self, by):
+        return Rect(round(self.x1 - by, 4), round(self.y1 - by, 4), round(self.x2 + by, 4), round(self.y2 + by, 4))
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+
+def frame(canvas, layer, inner, width):
+    """Four boxes around inner, each width wide."""
+    outer = inner.grown(width)
+    canvas.box(layer, outer.x1, outer.y1, outer.x2, inner.y1)
+    canvas.box(layer, outer.x1, inner.y2, outer.x2, outer.y2)
+    canvas.box(layer, outer.x1, inner.y1, inner.x1, inner.y2)
+    canvas.box(layer, inner.x2, inner.y1, outer.x2, inner.y2)
+
+
+# ------------------------------------------------------------------------------
+# Tap ring
+# ------------------------------------------------------------------------------
+
+@dataclass
+class GuardRing:
+    kind:   str            # "ptap" or "ntap"
+    inner:  Rect           # clear area the ring surrounds
+    thick:  bool = True
+    net:    str = "VSS"
+    well:   bool = False   # an n-tap ring draws the n-well it ties
+
+    def __post_init__(self):
+        if self.kind not in ("ptap", "ntap"):
+            raise ValueError(f"kind: '{self.kind}' is not a guard ring, expected 'ptap' or 'ntap'")
+        if self.well and self.kind != "ntap":
+            raise ValueError("well: only an n-tap ring draws an n-well")
+        if self.inner.width <= 0 or self.inner.height <= 0:
+            raise ValueError(f"inner: {self.inner} has no area")
+
+    @property
+    def outer(self):
+        return self.inner.grown(TAP)
+
+    @property
+    def nwell(self):
+        return self.outer.grown(rule("diff/tap.19"))
+
+    def draw(self, canvas):
+        inner = self.inner
+        frame(canvas, "tap", inner, TAP)
+        implant = rule("nsd.enclose")
+        frame(canvas, "psdm" if self.kind == "ptap" else "nsdm", inner.grown(-implant), TAP + 2 * implant)
+        frame(canvas, "li", inner, TAP)
+        frame(canvas, "met1", inner, TAP)
+        if self.well:
+            canvas.box("nwell", *self.nwell)
+
+        margin = rule("licon.7")
+        outer = self.outer
+        sides = [
+            (inner.x1, outer.y1 + margin, inner.x2, inner.y1 - margin),
+            (inner.x1, inner.y2 + margin, inner.x2, outer.y2 - margin),
+            (outer.x1 + margin, inner.y1 + CORNER, inner.x1 - margin, inner.y2 - CORNER),
+            (inner.x2 + margin, inner.y1 + CORNER, outer.x2 - margin, inner.y2 - CORNER),
+        ]
+        for side in sides:
+            cuts(canvas, "licon", *side)
+            cuts(canvas, "mcon", *side)
+        label = (inner.x1 + inner.x2) / 2
+        canvas.pin(self.net, "met1", label - 0.25, outer.y1, label + 0.25, inner.y1)
+
+
+# ------------------------------------------------------------------------------
+# Deep n-well with its n-tap ring
+# ------------------------------------------------------------------------------
+
+WELL_INSIDE  = rule("diff/tap.20") - rule("diff/tap.19")   # p-tap inside to the n-well ring
+WELL_OUTSIDE = 1.9                                          # inner edge to the n-well ring's outer edge
+
+
+@dataclass
+class DeepNwell:
+    inner:  Rect           # isolated p-well area, up to the outer edge of its p-tap ring
+    net:    str = "DNW"
+
+    def __post_init__(self):
+        if self.inner.width <= 0 or self.inner.height <= 0:
+            raise ValueError(f"inner: {self.inner} has no area")
+        if self.dnwell.width < rule("dnwell.2") or self.dnwell.height < rule("dnwell.2"):
+            raise ValueError(f"inner: {self.inner} gives a deep n-well narrower than {rule('dnwell.2')} um")
+
+    @property
+    def outer(self):
+        return self.inner.grown(WELL_OUTSIDE)
+
+    @property
+    def dnwell(self):
+        return self.outer.grown(-rule("nwell.5a"))
+
+    def draw(self, canvas):
+        canvas.box("dnwell", *self.dnwell)
+        frame(canvas, "nwell", self.inner.grown(WELL_INSIDE), WELL_OUTSIDE - WELL_INSIDE)
+        tap = GuardRing("ntap", self.inner.grown(rule("diff/tap.20")), net=self.net)
+        tap.draw(canvas)
