@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from .draw import cuts
 from .rings import Rect
-from .tech import MIM_MODEL, mim_parameters, rule, snap
+from .tech import KIT, MIM_MODEL, check_kit, mim_parameters, rule, snap
 from .views import Part
 
 GAP          = 1.8     # capm to capm inside an array
@@ -34,8 +34,10 @@ class MimArray(Part):
     unit_pf:    float
     count:      int
     name:       str = "cfly"
+    kit:        str = KIT
 
     def __post_init__(self):
+        check_kit(self.kit)
         if not isinstance(self.count, int) or self.count < 1:
             raise ValueError(f"count: {self.count} must be a whole number of at least 1")
         smallest = unit_capacitance(rule("capm.1"))

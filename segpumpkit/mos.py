@@ -2,11 +2,11 @@
 # mos.py    multi-finger MOS devices and cross-coupled switch pairs
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .draw import Canvas, cut_positions, cuts
 from .rings import RING_KINDS, DeepNwell, GuardRing, Rect
-from .tech import device, on_grid, rule, snap
+from .tech import KIT, check_kit, device, on_grid, rule, snap
 from .views import Part
 
 # ------------------------------------------------------------------------------
@@ -31,8 +31,10 @@ class Mosfet:
     w:          float     # total width, um
     l:          float
     fingers:    int = 1
+    kit:        str = KIT
 
     def __post_init__(self):
+        check_kit(self.kit)
         self.device = device(self.kind)
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise ValueError(f"fingers: {self.fingers} must be a whole number of at least 1")
@@ -148,16 +150,17 @@ class SwitchPair(Part):
     fingers:    int
     ring:       str
     name:       str = ""
-    devices:    list = field(init=False, repr=False)
+    kit:        str = KIT
 
     def __post_init__(self):
+        check_kit(self.kit)
         self.device = device(self.kind)
         if self.ring not in RING_KINDS:
             raise ValueError(f"ring: '{self.ring}' is not a known ring, expected one of {sorted(RING_KINDS)}")
         wanted = "n" if self.ring == "dnw" else "p"
         if self.device.polarity != wanted:
             raise ValueError(f"ring: '{self.ring}' holds {wanted}MOS devices, not {self.kind}")
-        self.mosfet = Mosfet(self.kind, self.w, self.l, self.fingers)
+        self.mosfet = Mosfet(self.kind, self.w, self.l, self.fingers, self.kit)
         if self.mosfet.finger < FINGER_MIN - 1e-9:
             raise ValueError(f"w: {self.w} um over {self.fingers} fingers is {self.mosfet.finger:.3f} um a finger, "
                              f"below the {FINGER_MIN:.2f} um that the pair's two drain buses need")

@@ -1,0 +1,258 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    findings against the pump3 plan
+.. ----------------------------------------------------------------------
+
+============================
+pump3 design review findings
+============================
+
+1 Scope
+=======
+
+This table holds the findings of the first design review and the cases of
+the second design review against the plan for ``pump3``, each with the fix
+or rule it leads to and the bench that will show it. The status column says
+what is built, and since only the layout primitives, the signed-off cells
+``cfly``, ``nswitch`` and ``pswitch``, the guard-ring rule check and CI exist
+so far, every row reads not built yet.
+
+2 Findings of the first review
+==============================
+
+The first design review showed each case below by hand or with a short
+schematic-level run, R10 in its section 2 (Check of the level-shifter fix),
+and the plan now carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - R1
+     - serious
+     - In code 11 the M1 and M2 shifters swing from 0 V to VHIGH, so an open
+       switch leaves one latch pMOS with 6.1 to 6.2 V across gate and source.
+       Rows 1 and 5 of the specification cannot then pass together.
+     - A floating rail VLOW from a diode stack on VHIGH follows VHIGH about
+       4 V below it. Each shifter has pMOS cascodes gated by VLOW and nMOS
+       cascodes above its pull-downs, and M1 closes through a direct
+       cascoded pull-down (section 3.4 of the plan).
+     - Full and startup benches at every corner, vstress_v at most 5.5 V
+       with the worst device named in the log.
+     - not built yet: VLOW rail, level shifters, full and startup benches.
+       Listed in ``signoff/pending`` as ``pump3:review:R1``.
+   * - R2
+     - serious
+     - On a step from 11 to 01 at tt, M2's gate reached 0 V 5 ns after M4
+       opened, with VHIGH still at 6.15 V. M2 stayed above 5.5 V for 316 ns
+       and stage 1 sent up to 3.6 mA back into VIN.
+     - M2's gate when closed sits at VLOW + abs(Vtp) and so follows VHIGH
+       down. The modes bench keeps the 11 to 01 step and prints the peak
+       reverse current, and the datasheet gives the charge VIN must take
+       back.
+     - Modes bench at tt and ff_cold, vstress_v and reverse_ma.
+     - not built yet: level shifters, decoder, modes bench.
+       Listed in ``signoff/pending`` as ``pump3:review:R2``.
+   * - R3
+     - serious
+     - With the switch widths cut to a quarter, the full bench started just
+       under the clean output, so the faulty copy was still falling in the
+       window while the 100 pF fed the load. It read 85.1 % at tt, so row 3
+       passed, though the settled copy gives about 56 %.
+     - The full bench starts VHIGH at 4.5 V, below any design that can meet
+       row 3, and efficiency counts the energy change of the 100 pF as
+       output (section 6.1 of the plan).
+     - The fault's spec:efficiency run must read below 60 %.
+     - not built yet: full bench, efficiency measurement, planted fault.
+       Listed in ``signoff/pending`` as ``pump3:review:R3``.
+   * - R4
+     - serious
+     - Taking one inverter out of an inverter delay chain inverts the
+       feedback loop. phi2 then stays at 0 V and dead_ns reads about 25 ns
+       or the run errors, and neither counts as a catch.
+     - The delay chains are built of non-inverting stages and the fault
+       removes a whole stage. dead_ns fails the run when a phase has fewer
+       than two crossings in a period (section 3.5 of the plan).
+     - The fault's spec:dead_time run at ff_cold must read below 1 ns, and a
+       unit test with one phase held low must fail.
+     - not built yet: clock generator, dead-time measurement, planted fault.
+       Listed in ``signoff/pending`` as ``pump3:review:R4``.
+   * - R5
+     - serious
+     - The efficiency budget began from the ideal 720 uW with 60 uW for the
+       drivers, and ideal pulse sources hid the top-plate loss by taking
+       charge back. Six tapered drivers with 1 ns edges gave 57.3 to 64.4 %
+       at schematic level, and 58.6 % with the clock generator added.
+     - Drivers are sized for 3 to 4 ns edges, and the bottom plates are
+       shorted during the dead time. Layout keeps beta at most 0.02 and
+       alpha at most 0.01. Before layout the schematic full bench must reach
+       66 % at tt and 63 % at ss_hot (section 8 of the plan).
+     - ``signoff sim signoff/pump3.toml full --schematic`` at tt and ss_hot,
+       then the extracted efficiency row at all five corners.
+     - not built yet: plate drivers, clock generator, schematic full bench.
+       Listed in ``signoff/pending`` as ``pump3:review:R5``.
+   * - R6
+     - minor
+     - Row 2 at ff 125 C with low MIM capacitance read 3.126 V, close to its
+       3.1 V limit. In a dead time with both phases low, both pMOS of a stage
+       conduct back from N(k), which costs about 40 mV per ns per stage.
+     - Charge sharing keeps A and B near N(k) - Vin/2 during the dead time,
+       so neither pMOS conducts back. The dead time stays short at the slow
+       corner and is measured at the phase nets entering the stage 1 drivers
+       (sections 3.3 and 3.5 of the plan).
+     - Single bench at ff 125 C with low capacitance, in the crossing study.
+     - not built yet: pump stage, charge-sharing switch, single bench.
+       Listed in ``signoff/pending`` as ``pump3:review:R6``.
+   * - R7
+     - minor
+     - The shortest dead time falls at ff -40 C with 2.16 ns, and not at
+       ff 125 C with 2.52 ns as the plan first assumed. Delay spreads 1.7
+       times between ff_cold and ss_hot.
+     - The generator aims at about 1.8 ns at tt, which leaves about 1.45 ns
+       at ff_cold, and ff -40 C joins the crossing study (section 3.5 of the
+       plan).
+     - Full bench at ff_cold, dead_ns and dead_time_mc.
+     - not built yet: clock generator, full bench.
+       Listed in ``signoff/pending`` as ``pump3:review:R7``.
+   * - R8
+     - minor
+     - The CI budget counted 45 core minutes, while the plan's own caps per
+       run add up to 80, and to about 93 with build, decks, extraction and
+       fault copies.
+     - Section 10 of the plan carries a budget table. Every bench sets tmax
+       to 0.5 ns and records its run time, and the modes bench spends 1 us
+       in each code.
+     - Timed ``.ci/run`` on two cores.
+     - not built yet: the benches that the budget counts.
+       Listed in ``signoff/pending`` as ``pump3:review:R8``.
+   * - R9
+     - minor
+     - MN1 and MN2 share one isolated p-well, and one well cannot follow two
+       biases, each the lower of its own device's source and drain.
+     - The shared p-well follows the lowest of N(k-1), A and B (section 3.3
+       of the plan).
+     - Startup bench, with the p-well never more than 0.3 V above any n+
+       node of its stage.
+     - not built yet: pump stage with its p-well bias, startup bench.
+       Listed in ``signoff/pending`` as ``pump3:review:R9``.
+   * - R10
+     - serious
+     - Four diode-connected pfet_g5v0d10v5 in one n-well on VHIGH gave VLOW
+       of only 0.33 V at VHIGH 6.2 V through body effect. In separate wells
+       VLOW rose to 1.97 V, but nMOS cascodes gated at VIN then saw Vds of
+       5.3 V at VHIGH 6.2 V and 5.63 V at 6.5 V, about 0.2 V of margin at tt
+       and none at the highest output of the fast corners.
+     - Each stack diode has its own n-well tied to its source. The nMOS
+       cascodes are gated by the higher of VIN and a stack tap about 3.2 V
+       below VHIGH, and stack and cascodes are sized for at least 0.3 V of
+       margin up to the highest VHIGH of the five corners (section 3.4 of
+       the plan).
+     - Full, startup and modes benches at ff_cold, vstress_v with the worst
+       device named.
+     - not built yet: VLOW diode stack, cascode gate selector, level
+       shifters, full, startup and modes benches.
+       Listed in ``signoff/pending`` as ``pump3:review:R10``.
+
+3 Cases of the second review
+============================
+
+The second design review found five cases by reading the plan and the
+specification, simulated none, and gave them no severity. The grade below is
+the project's own, serious where the plan as written lets a device exceed
+its rating, lets the pump fail a binding row, or lets a bench pass a faulty
+part. The fix column gives the rule the part will be built to, which goes
+into the part's description.
+
+Each row gives the case, whether it holds for the plan as written, the rule,
+and the bench that will show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - S1
+     - serious
+     - A direct step from code 11 to 00 pulls M1's gate to 0 V through its
+       direct pull-down while VHIGH is still near 6.2 V, about 6.2 V across
+       the gate. The modes bench enters 00 only from about 3.4 V, so it
+       cannot show this. Holds by reading the plan; not simulated.
+     - M1's direct pull-down stays blocked until VHIGH is below about 4 V,
+       and M1's gate is held at VLOW + abs(Vtp) until then. The modes bench
+       gains settled steps from 11 to 00 and from 10 to 00.
+     - Modes bench, vstress_v over the 11 to 00 and 10 to 00 steps.
+     - not built yet: M1 pull-down and its VHIGH block, modes bench.
+       Listed in ``signoff/pending`` as ``pump3:review:S1``.
+   * - S2
+     - serious
+     - At VHIGH 1.8 V the shifter cannot turn M1 off. The pMOS cascode gated
+       at VLOW = 0 V pulls the other latch node down only to about abs(Vtp),
+       which leaves the latch pMOS about 0.8 V of drive, so the pump can stay
+       at VIN on leaving code 00 and at start-up. The full and single benches
+       start preset and cannot show it. Holds by reading the plan; not
+       simulated.
+     - Each shifter latch node gets a direct cascoded pull-down that acts
+       only while VHIGH is low. Leaving code 00 is simulated at ss_cold.
+     - Modes bench at ss_cold on leaving code 00, and the startup bench's
+       final VHIGH of S3.
+     - not built yet: level shifters, modes and startup benches.
+       Listed in ``signoff/pending`` as ``pump3:review:S2``.
+   * - S3
+     - serious
+     - No binding row checks that the pump starts, changes mode, or gives
+       the right output in codes 00 and 10. A dead M3 shifter or a decoder
+       that takes 10 for 01 passes every row, and a pump stuck at 1.8 V can
+       even report a fast start. Holds by reading the plan; not simulated.
+     - The modes bench prints the settled VHIGH of every code and the
+       startup bench its final VHIGH. Project rows bind them at 5.5 V for
+       code 11, 3.1 V for code 01, and at figures for 00 and 10 set from the
+       control-bit table (section 3.2 of the plan).
+     - Modes and startup benches, with the project rows on settled and
+       final VHIGH.
+     - not built yet: decoder, modes and startup benches, project rows.
+       Listed in ``signoff/pending`` as ``pump3:review:S3``.
+   * - S4
+     - serious
+     - The stress check holds one maximum over all MOS devices to 5.5 V. A
+       1.8 V nfet_01v8 or pfet_01v8, rated 1.95 V by the kit, can then sit at
+       about 2.1 V or more, for example an off shifter pull-down under a
+       cascode gated near 3 V. Holds by reading the plan; not simulated.
+     - Shifter pull-downs are g5v0d10v5 devices. The stress script also
+       prints the worst terminal voltage of any 01v8 device, and a project
+       row in every bench holds it to 1.95 V.
+     - Every bench, with the 01v8 stress figure against 1.95 V.
+     - not built yet: level shifters, stress script, benches.
+       Listed in ``signoff/pending`` as ``pump3:review:S4``.
+   * - S5
+     - serious
+     - The modes bench leaves code 11 after 1 us, when VHIGH has reached only
+       about 5.7 V of its settled 6.2 V with a time constant of about 1 us.
+       The step-down stress it reports is then below what a settled pump
+       sees. Holds by reading the plan; not simulated.
+     - Code 11 is held for at least 5 us before each step down, or its nodes
+       are preset to their settled values. The bench fails when VHIGH before
+       the step is below the full bench's settled value.
+     - Modes bench, with VHIGH before each step down against the full
+       bench's settled value.
+     - not built yet: modes and full benches.
+       Listed in ``signoff/pending`` as ``pump3:review:S5``.
+
+4 Not examined
+==============
+
+The first design review did not examine latch-up through the deep n-well
+and the substrate at start-up, since the kit's models have no well bipolars.
+It also left out the VCO, the Verilog-A model, LVS and extraction as run,
+loss of the clock, and operation at no load. At no load VHIGH rises to about
+6.9 V, outside the specification's conditions, and the regulation loop of the
+next release is to handle it.
