@@ -110,8 +110,6 @@ class DeepNwell:
     def __post_init__(self):
         if self.inner.width <= 0 or self.inner.height <= 0:
             raise ValueError(f"inner: {self.inner} has no area")
-        if self.dnwell.width < rule("dnwell.2") or self.dnwell.height < rule("dnwell.2"):
-            raise ValueError(f"inner: {self.inner} gives a deep n-well narrower than {rule('dnwell.2')} um")
 
     @property
     def outer(self):

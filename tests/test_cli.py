@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# test_cli.py    exit status and messages of the segpump command
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import pytest
+
+SWITCH = ["switch", "--kind", "nfet_g5v0d10v5", "--w", "20", "--l", "0.5", "--fingers", "4", "--ring", "dnw"]
+
+
+def segpump(arguments, folder):
+    return subprocess.run([sys.executable, "-m", "segpumpkit", *arguments], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_switch_writes_three_views(tmp_path):
+    result = segpump(SWITCH, tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = sorted(path.name for path in (tmp_path / "build" / "nswitch").iterdir())
+    assert written == ["nswitch.gds", "nswitch.lef", "nswitch.spice"]
+    assert result.stdout.startswith("nswitch.area_um2 = ")
+
+
+@pytest.mark.parametrize("arguments, field", [
+    (["mim-array", "--unit-pf", "2.5", "--count", "0", "--out", "out"], "count"),
+    (["mim-array", "--unit-pf", "0.001", "--count", "4", "--out", "out"], "unit_pf"),
+    (["mim-array", "--unit-pf", "2.5", "--count", "4", "--out", "out", "--kit", "nokit"], "kit"),
+    ([*SWITCH[:6], "0.3", *SWITCH[7:], "--out", "out"], "l"),
+    ([*SWITCH[:2], "nfet_g5v0d16v0", *SWITCH[3:], "--out", "out"], "kind"),
+    ([*SWITCH[:-1], "moat", "--out", "out"], "ring"),
+])
+def test_bad_parameter_writes_nothing(arguments, field, tmp_path):
+    result = segpump(arguments, tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"segpump: error: {field}:")
+    assert list(tmp_path.iterdir()) == []
