@@ -45,7 +45,7 @@ and the plan now carries every fix.
      - Full and startup benches at every corner, vstress_v at most 5.5 V
        with the worst device named in the log.
      - not built yet: VLOW rail, level shifters, full and startup benches.
-       Listed in ``signoff/pending`` as ``pump3:review:R1``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R1``.
    * - R2
      - serious
      - On a step from 11 to 01 at tt, M2's gate reached 0 V 5 ns after M4
@@ -57,7 +57,7 @@ and the plan now carries every fix.
        back.
      - Modes bench at tt and ff_cold, vstress_v and reverse_ma.
      - not built yet: level shifters, decoder, modes bench.
-       Listed in ``signoff/pending`` as ``pump3:review:R2``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R2``.
    * - R3
      - serious
      - With the switch widths cut to a quarter, the full bench started just
@@ -69,7 +69,7 @@ and the plan now carries every fix.
        output (section 6.1 of the plan).
      - The fault's spec:efficiency run must read below 60 %.
      - not built yet: full bench, efficiency measurement, planted fault.
-       Listed in ``signoff/pending`` as ``pump3:review:R3``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R3``.
    * - R4
      - serious
      - Taking one inverter out of an inverter delay chain inverts the
@@ -81,7 +81,7 @@ and the plan now carries every fix.
      - The fault's spec:dead_time run at ff_cold must read below 1 ns, and a
        unit test with one phase held low must fail.
      - not built yet: clock generator, dead-time measurement, planted fault.
-       Listed in ``signoff/pending`` as ``pump3:review:R4``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R4``.
    * - R5
      - serious
      - The efficiency budget began from the ideal 720 uW with 60 uW for the
@@ -95,7 +95,7 @@ and the plan now carries every fix.
      - ``signoff sim signoff/pump3.toml full --schematic`` at tt and ss_hot,
        then the extracted efficiency row at all five corners.
      - not built yet: plate drivers, clock generator, schematic full bench.
-       Listed in ``signoff/pending`` as ``pump3:review:R5``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R5``.
    * - R6
      - minor
      - Row 2 at ff 125 C with low MIM capacitance read 3.126 V, close to its
@@ -107,7 +107,7 @@ and the plan now carries every fix.
        (sections 3.3 and 3.5 of the plan).
      - Single bench at ff 125 C with low capacitance, in the crossing study.
      - not built yet: pump stage, charge-sharing switch, single bench.
-       Listed in ``signoff/pending`` as ``pump3:review:R6``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R6``.
    * - R7
      - minor
      - The shortest dead time falls at ff -40 C with 2.16 ns, and not at
@@ -118,7 +118,7 @@ and the plan now carries every fix.
        plan).
      - Full bench at ff_cold, dead_ns and dead_time_mc.
      - not built yet: clock generator, full bench.
-       Listed in ``signoff/pending`` as ``pump3:review:R7``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R7``.
    * - R8
      - minor
      - The CI budget counted 45 core minutes, while the plan's own caps per
@@ -129,7 +129,7 @@ and the plan now carries every fix.
        in each code.
      - Timed ``.ci/run`` on two cores.
      - not built yet: the benches that the budget counts.
-       Listed in ``signoff/pending`` as ``pump3:review:R8``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two
@@ -139,7 +139,7 @@ and the plan now carries every fix.
      - Startup bench, with the p-well never more than 0.3 V above any n+
        node of its stage.
      - not built yet: pump stage with its p-well bias, startup bench.
-       Listed in ``signoff/pending`` as ``pump3:review:R9``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R9``.
    * - R10
      - serious
      - Four diode-connected pfet_g5v0d10v5 in one n-well on VHIGH gave VLOW
@@ -156,7 +156,7 @@ and the plan now carries every fix.
        device named.
      - not built yet: VLOW diode stack, cascode gate selector, level
        shifters, full, startup and modes benches.
-       Listed in ``signoff/pending`` as ``pump3:review:R10``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R10``.
 
 3 Cases of the second review
 ============================
@@ -192,7 +192,7 @@ and the bench that will show it.
        gains settled steps from 11 to 00 and from 10 to 00.
      - Modes bench, vstress_v over the 11 to 00 and 10 to 00 steps.
      - not built yet: M1 pull-down and its VHIGH block, modes bench.
-       Listed in ``signoff/pending`` as ``pump3:review:S1``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S1``.
    * - S2
      - serious
      - At VHIGH 1.8 V the shifter cannot turn M1 off. The pMOS cascode gated
@@ -206,7 +206,7 @@ and the bench that will show it.
      - Modes bench at ss_cold on leaving code 00, and the startup bench's
        final VHIGH of S3.
      - not built yet: level shifters, modes and startup benches.
-       Listed in ``signoff/pending`` as ``pump3:review:S2``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S2``.
    * - S3
      - serious
      - No binding row checks that the pump starts, changes mode, or gives
@@ -220,7 +220,7 @@ and the bench that will show it.
      - Modes and startup benches, with the project rows on settled and
        final VHIGH.
      - not built yet: decoder, modes and startup benches, project rows.
-       Listed in ``signoff/pending`` as ``pump3:review:S3``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S3``.
    * - S4
      - serious
      - The stress check holds one maximum over all MOS devices to 5.5 V. A
@@ -232,7 +232,7 @@ and the bench that will show it.
        row in every bench holds it to 1.95 V.
      - Every bench, with the 01v8 stress figure against 1.95 V.
      - not built yet: level shifters, stress script, benches.
-       Listed in ``signoff/pending`` as ``pump3:review:S4``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
    * - S5
      - serious
      - The modes bench leaves code 11 after 1 us, when VHIGH has reached only
@@ -245,7 +245,7 @@ and the bench that will show it.
      - Modes bench, with VHIGH before each step down against the full
        bench's settled value.
      - not built yet: modes and full benches.
-       Listed in ``signoff/pending`` as ``pump3:review:S5``.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S5``.
 
 4 Not examined
 ==============

@@ -16,10 +16,9 @@ from .tech import DBU, GRID, LAYERS, LABELS, PINS, nm, rule
 class Canvas:
     """One cell of a klayout.db layout, drawn in um."""
 
-    def __init__(self, name, layout=None):
-        self.layout = layout or new_layout()
+    def __init__(self, name):
+        self.layout = new_layout()
         self.cell = self.layout.create_cell(name)
-        self.pins = []
 
     def layer(self, name):
         number, datatype = LAYERS[name]
@@ -35,15 +34,6 @@ class Canvas:
             raise ValueError(f"{layer} box has no area")
         self.cell.shapes(self.layer(layer)).insert(db.Box(left, bottom, right, top))
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
-
-    def place(self, child, x=0.0, y=0.0, mirror_x=False):
-        transform = db.Trans(0, mirror_x, nm(x), nm(y))
-        self.cell.insert(db.CellInstArray(child.cell.cell_index(), transform))
-        for pin in child.pins:
-            self.pins.append(pin.moved(transform))
-
     def pin(self, name, layer, x1, y1, x2, y2):
         """A port: pin shape and text label on a drawn metal shape."""
         left, right = sorted((nm(x1), nm(x2)))
@@ -51,21 +41,6 @@ class Canvas:
         box = db.Box(left, bottom, right, top)
         self.cell.shapes(self.layout.layer(*PINS[layer])).insert(box)
         self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
-        self.pins.append(Pin(name, layer, box))
-
-    def bbox_um(self):
-        box = self.cell.bbox()
-        return box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
-
-
-class Pin:
-    def __init__(self, name, layer, box):
-        self.name = name
-        self.layer = layer
-        self.box = box
-
-    def moved(self, transform):
-        return Pin(self.name, self.layer, self.box.transformed(transform))
 
 
 def new_layout():

@@ -13,6 +13,7 @@ from .views import Part
 GAP          = 1.8     # capm to capm inside an array
 PLATE_MARGIN = 0.5     # met3 bottom plate past the outer capm edges
 VIA_INSET    = 0.2     # top-plate via3 field inside the capm edge
+TOP_INSET    = 0.1     # met4 top plate inside the capm edge
 VIA_PITCH    = 1.6     # top-plate via3 pitch
 STRAP        = 4.0     # met4 strap between units
 SIDE_MAX     = 50.0    # largest capm side the library draws
@@ -78,19 +79,19 @@ class MimArray(Part):
 
         for unit in units:
             canvas.box("capm", *unit)
-            canvas.box("met4", *unit.grown(-0.1))
+            canvas.box("met4", *unit.grown(-TOP_INSET))
             cuts(canvas, "via3", *unit.grown(-VIA_INSET), pitch=VIA_PITCH)
 
         # straps join neighbouring top plates
         for unit in units:
             for other in units:
-                if other.x1 > unit.x1 and other.y1 == unit.y1 and other.x1 - unit.x2 < GAP + 0.01:
+                if other.x1 > unit.x1 and other.y1 == unit.y1 and abs(other.x1 - unit.x2 - GAP) < 1e-6:
                     middle = snap((unit.y1 + unit.y2) / 2)
-                    canvas.box("met4", unit.x2 - 0.1, middle - STRAP / 2, other.x1 + 0.1, middle + STRAP / 2)
-                if other.y1 > unit.y1 and other.x1 == unit.x1 and other.y1 - unit.y2 < GAP + 0.01:
+                    canvas.box("met4", unit.x2 - TOP_INSET, middle - STRAP / 2, other.x1 + TOP_INSET, middle + STRAP / 2)
+                if other.y1 > unit.y1 and other.x1 == unit.x1 and abs(other.y1 - unit.y2 - GAP) < 1e-6:
                     middle = snap((unit.x1 + unit.x2) / 2)
-                    canvas.box("met4", middle - STRAP / 2, unit.y2 - 0.1, middle + STRAP / 2, other.y1 + 0.1)
+                    canvas.box("met4", middle - STRAP / 2, unit.y2 - TOP_INSET, middle + STRAP / 2, other.y1 + TOP_INSET)
 
         first = units[0]
         canvas.pin("TOP", "met4", first.x1 + 1, first.y1 + 1, first.x1 + 3, first.y1 + 3)
-        canvas.pin("BOT", "met3", plate.x1, plate.y1, plate.x1 + PLATE_MARGIN - 0.1, plate.y1 + 2)
+        canvas.pin("BOT", "met3", plate.x1, plate.y1, plate.x1 + PLATE_MARGIN, plate.y1 + 2)

@@ -4,9 +4,9 @@
 
 from dataclasses import dataclass
 
-from .draw import Canvas, cut_positions, cuts
+from .draw import cut_positions, cuts
 from .rings import RING_KINDS, DeepNwell, GuardRing, Rect
-from .tech import KIT, check_kit, device, on_grid, rule, snap
+from .tech import DBU, GRID, KIT, check_kit, device, on_grid, rule, snap
 from .views import Part
 
 # ------------------------------------------------------------------------------
@@ -15,14 +15,21 @@ from .views import Part
 
 CONTACT       = rule("licon.1")
 TO_GATE       = 0.06                    # contact to gate, licon.11 with margin
+BAR_MARGIN    = 0.1                     # poly and npc around the gate contacts
+POLY_BAR      = CONTACT + 2 * BAR_MARGIN
 COLUMN        = CONTACT + 2 * TO_GATE   # source or drain column between gates
 STRIP         = 0.26                    # met1 strip over a column, wide enough for via1
 GATE_GAP      = 0.2                     # diffusion to the poly bar
-POLY_BAR      = 0.37                    # poly bar height, contact plus 0.1 each side
 BUS           = 0.72                    # met2 drain bus height, two via1 rows
 SOURCE_GAP    = 0.3                     # diffusion bottom to the met1 source bus
 SOURCE_BUS    = 0.4
-FINGER_MIN    = 2 * BUS + 0.3           # two drain buses across one finger
+BUS_SPACE     = 0.3                     # between the two drain buses of a pair
+FINGER_MIN    = 2 * BUS + BUS_SPACE     # two drain buses across one finger
+RISER         = 0.6                     # cross-coupling risers outside the diffusion
+PAD           = 0.32                    # via1 landing on a gate bar
+CLEARANCE     = 0.45                    # device wiring to the inner tap ring
+HVI_MARGIN    = 0.2                     # hvi past the outer guard ring
+GRID_UM       = GRID * DBU
 
 
 @dataclass
@@ -41,14 +48,14 @@ class Mosfet:
         if self.l < self.device.l_min - 1e-9:
             raise ValueError(f"l: {self.l} um is below the minimum {self.device.l_min} um of {self.kind}")
         if not on_grid(self.l):
-            raise ValueError(f"l: {self.l} um is off the 0.005 um grid")
+            raise ValueError(f"l: {self.l} um is off the {GRID_UM} um grid")
         finger = self.w / self.fingers
         if finger < self.device.w_min - 1e-9:
             raise ValueError(f"w: {self.w} um gives {finger:.4f} um a finger, below the minimum "
                              f"{self.device.w_min} um of {self.kind}")
         if not on_grid(finger):
             raise ValueError(f"w: {self.w} um over {self.fingers} fingers is {finger:.4f} um a finger, "
-                             f"off the 0.005 um grid")
+                             f"off the {GRID_UM} um grid")
 
     @property
     def finger(self):
@@ -94,19 +101,19 @@ class Mosfet:
             left = gate_left + index * self.pitch
             canvas.box("poly", left, y0 - rule("poly.8"), left + self.l, bar_bottom)
         canvas.box("poly", gate_left, bar_bottom, gate_right, bar_top)
-        contact_y = (bar_bottom + 0.1, bar_top - 0.1)
-        xs = cut_positions(gate_left + 0.1, gate_right - 0.1, CONTACT, rule("licon.2"))
+        contact_y = (bar_bottom + BAR_MARGIN, bar_top - BAR_MARGIN)
+        xs = cut_positions(gate_left + BAR_MARGIN, gate_right - BAR_MARGIN, CONTACT, rule("licon.2"))
         for x in xs:
             canvas.box("licon", x - CONTACT / 2, contact_y[0], x + CONTACT / 2, contact_y[1])
         first, last = xs[0] - CONTACT / 2, xs[-1] + CONTACT / 2
-        canvas.box("npc", first - rule("npc.licon"), contact_y[0] - rule("npc.licon"),
-                   last + rule("npc.licon"), contact_y[1] + rule("npc.licon"))
+        canvas.box("npc", first - BAR_MARGIN, contact_y[0] - BAR_MARGIN, last + BAR_MARGIN, contact_y[1] + BAR_MARGIN)
         canvas.box("li", first - rule("li.5"), contact_y[0], last + rule("li.5"), contact_y[1])
+        half = rule("ct.1") / 2
         mcon_xs = cut_positions(first, last, rule("ct.1"), rule("ct.2"))
         for x in mcon_xs:
-            canvas.box("mcon", x - 0.085, contact_y[0], x + 0.085, contact_y[1])
-        gate_bar = Rect(mcon_xs[0] - 0.085 - rule("m1.5"), contact_y[0] - rule("m1.4"),
-                        mcon_xs[-1] + 0.085 + rule("m1.5"), contact_y[1] + rule("m1.4"))
+            canvas.box("mcon", x - half, contact_y[0], x + half, contact_y[1])
+        gate_bar = Rect(mcon_xs[0] - half - rule("m1.5"), contact_y[0] - rule("m1.4"),
+                        mcon_xs[-1] + half + rule("m1.5"), contact_y[1] + rule("m1.4"))
         canvas.box("met1", *gate_bar)
 
         # source and drain columns
@@ -183,8 +190,8 @@ class SwitchPair(Part):
     def draw(self, canvas):
         mosfet = self.mosfet
         finger = mosfet.finger
-        lower_bus = snap(finger * 0.5 - BUS - 0.15)
-        upper_bus = snap(finger * 0.5 + 0.15)
+        lower_bus = snap(finger / 2 - BUS - BUS_SPACE / 2)
+        upper_bus = snap(finger / 2 + BUS_SPACE / 2)
 
         # two finger rows sharing the middle source column
         left = mosfet.draw(canvas, 0.0, 0.0, lower_bus)
@@ -192,18 +199,16 @@ class SwitchPair(Part):
         right = mosfet.draw(canvas, offset, 0.0, upper_bus)
 
         # A: left drains to the right gate, B: right drains to the left gate
-        edge = 0.6
-        a_x = right["diff"].x2 + edge
-        b_x = left["diff"].x1 - edge
+        a_x = right["diff"].x2 + RISER
+        b_x = left["diff"].x1 - RISER
         gate_y = left["gate"]
         a_bus = Rect(left["drain"].x1, lower_bus, a_x + BUS / 2, lower_bus + BUS)
         b_bus = Rect(b_x - BUS / 2, upper_bus, right["drain"].x2, upper_bus + BUS)
         canvas.box("met2", *a_bus)
         canvas.box("met2", *b_bus)
-        pad = 0.32
         for x, bus, gate in ((a_x, a_bus, right["gate"]), (b_x, b_bus, left["gate"])):
             centre = snap((gate.y1 + gate.y2) / 2)
-            landing = Rect(x - pad / 2, centre - pad / 2, x + pad / 2, centre + pad / 2)
+            landing = Rect(x - PAD / 2, centre - PAD / 2, x + PAD / 2, centre + PAD / 2)
             canvas.box("met2", landing.x1, bus.y1, landing.x2, landing.y2)
             canvas.box("met1", *landing)
             canvas.box("met1", min(gate.x1, landing.x1), gate.y1, max(gate.x2, landing.x2), gate.y2)
@@ -215,20 +220,20 @@ class SwitchPair(Part):
         canvas.pin("B", "met2", *Rect(right["drain"].x2 - 0.5, b_bus.y1, right["drain"].x2, b_bus.y2))
         canvas.pin("S", "met1", *Rect(source.x1, source.y1, source.x1 + 0.5, source.y2))
 
-        inner = Rect(b_x - pad / 2, left["extent"].y1, a_x + pad / 2, max(gate_y.y2 + pad, left["extent"].y2))
+        inner = Rect(b_x - PAD / 2, left["extent"].y1, a_x + PAD / 2, max(gate_y.y2 + PAD, left["extent"].y2))
         thick = self.device.thick
         if self.ring == "dnw":
-            body = GuardRing("ptap", inner.grown(0.45), thick=thick, net="BODY")
+            body = GuardRing("ptap", inner.grown(CLEARANCE), thick=thick, net="BODY")
             body.draw(canvas)
             well = DeepNwell(body.outer, net="DNW")
             well.draw(canvas)
             outer = GuardRing("ptap", well.outer.grown(rule("diff/tap.11")), thick=thick, net="VSS")
             outer.draw(canvas)
         else:
-            body = GuardRing("ntap", inner.grown(0.45), thick=thick, net="BODY", well=True)
+            body = GuardRing("ntap", inner.grown(CLEARANCE), thick=thick, net="BODY", well=True)
             body.draw(canvas)
             outer = GuardRing("ptap", body.nwell.grown(rule("diff/tap.20") - rule("diff/tap.19")),
                               thick=thick, net="VSS")
             outer.draw(canvas)
         if thick:
-            canvas.box("hvi", *outer.outer.grown(0.2))
+            canvas.box("hvi", *outer.outer.grown(HVI_MARGIN))

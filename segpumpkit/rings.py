@@ -8,8 +8,9 @@ from typing import NamedTuple
 from .draw import cuts
 from .tech import rule
 
-TAP        = 0.41    # contact plus licon.7 on both sides
+TAP        = rule("licon.1") + 2 * rule("licon.7")
 CORNER     = 0.2     # cuts stop short of a ring's corners
+LABEL      = 0.5     # pin label width
 
 RING_KINDS = {"dnw", "ntap"}
 
@@ -91,7 +92,7 @@ class GuardRing:
             cuts(canvas, "licon", *side)
             cuts(canvas, "mcon", *side)
         label = (inner.x1 + inner.x2) / 2
-        canvas.pin(self.net, "met1", label - 0.25, outer.y1, label + 0.25, inner.y1)
+        canvas.pin(self.net, "met1", label - LABEL / 2, outer.y1, label + LABEL / 2, inner.y1)
 
 
 # ------------------------------------------------------------------------------

@@ -107,7 +107,6 @@ RULES = {
     "licon.14":      0.19,    # poly contact to diffusion
     "licon.9+psdm.5a": 0.235, # poly contact to p-diffusion
     "npc.1":         0.27,
-    "npc.licon":     0.1,     # npc around poly contact, as the kit's generators draw it
     "nsdm.1":        0.38,
     "nsdm.2":        0.38,
     "nsd.enclose":   0.125,   # implant around diffusion

@@ -6,7 +6,6 @@ import pytest
 
 from segpumpkit import DeepNwell, GuardRing, Mosfet, SwitchPair, cli
 from segpumpkit.draw import Canvas
-from segpumpkit.rings import Rect
 
 
 def write(canvas, path):

@@ -1,0 +1,60 @@
+<!-- ------------------------------------------------------------------------
+     README.md    SegmentedPumpKit, layout primitives and the pump3 charge pump
+     ------------------------------------------------------------------------ -->
+
+# SegmentedPumpKit
+
+## 1 What it is
+
+SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. Every device is drawn by the library itself with klayout.db.
+
+This release holds the primitives and the first three signed-off cells. The pump itself is not built yet, and everything that is missing stands in `signoff/pending`.
+
+## 2 Cells
+
+The table lists the cells that sign-off judges now, each built by the command beside it.
+
+| Cell | Contents | Built by |
+|---|---|---|
+| cfly | 10 pF flying capacitor, 2 x 2 units of 2.5 pF cap_mim_m3_1 on one met3 bottom plate, met4 top straps | `segpump mim-array --unit-pf 2.5 --count 4 --out build/cfly` |
+| nswitch | Cross-coupled nfet_g5v0d10v5 pair, 20 um each in 4 fingers, L 0.5 um, isolated p-well in a deep n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw` |
+| pswitch | Cross-coupled pfet_g5v0d10v5 pair, 40 um each in 8 fingers, L 0.5 um, n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap` |
+
+The ports of each cell are labelled on metal in its top cell.
+
+| Cell | Ports |
+|---|---|
+| cfly | TOP (met4, capm top plate), BOT (met3 bottom plate) |
+| nswitch | A, B (drains, met2), S (common source, met1), BODY (p-well tap), DNW (deep n-well tap), VSS (guard ring) |
+| pswitch | A, B (drains, met2), S (common source, met1), BODY (n-well tap), VSS (guard ring) |
+
+## 3 Set-up
+
+Two commands set the project up on a machine that has the tools of section 4. The first installs the package and builds every view, the second runs the tests.
+
+```
+python3 -m pip install -e ".[test]" && make views
+python3 -m pytest -q
+```
+
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make check` runs the library's own guard-ring rule check on every cell. `.ci/run` does all of this on a clean clone and then runs sign-off.
+
+## 4 Tools
+
+The project needs the machine's tools below. None of them is installed by pip.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen, extraction, LEF, the specification rows, committed views and planted faults |
+| Magic, Netgen, KLayout | Called by `signoff` |
+| sky130A under $PDK_ROOT | Layers, rules, device models and the MIM capacitor's parameters |
+
+## 5 Sign-off
+
+`signoff run signoff/pump3.toml` judges the project. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the project is then not signed off. The specification rows and corners are the locked `signoff/pump3.limits.toml`, which the configuration includes unchanged.
+
+`make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. They add no check of their own.
+
+## 6 Documents
+
+`doc/design_review.rst` holds the project's table of the design-review findings against the pump plan, with the status of each.
