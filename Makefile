@@ -7,7 +7,9 @@ SEGPUMP  = $(PYTHON) -m segpumpkit
 CONFIG   = signoff/pump3.toml
 CELLS    = cfly nswitch pswitch
 
-.PHONY: all cells views update-views check test signoff drc lvs pex lef clean
+SWEEP    = build/sweep
+
+.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean
 
 all: views
 
@@ -27,12 +29,27 @@ views: cells
 update-views: views
 	cp build/views/*.spice build/views/*.lef views/
 
+# sizes beyond the pump's own, signed off by signoff/sweep.toml
+sweep:
+	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 3.48 --l 0.5 --fingers 2 --ring dnw --name n_narrow --out $(SWEEP)/n_narrow
+	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 15   --l 0.5 --fingers 3 --ring dnw --name n_odd --out $(SWEEP)/n_odd
+	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 100  --l 0.5 --fingers 10 --ring dnw --name n_wide --out $(SWEEP)/n_wide
+	$(SEGPUMP) switch --kind pfet_g5v0d10v5 --w 3.48 --l 1.0 --fingers 2 --ring ntap --name p_long --out $(SWEEP)/p_long
+	$(SEGPUMP) switch --kind pfet_g5v0d10v5 --w 6    --l 0.5 --fingers 1 --ring ntap --name p_single --out $(SWEEP)/p_single
+	$(SEGPUMP) switch --kind nfet_01v8 --w 8 --l 0.15 --fingers 4 --ring dnw --name n_thin --out $(SWEEP)/n_thin
+	$(SEGPUMP) switch --kind pfet_01v8 --w 8 --l 0.15 --fingers 2 --ring ntap --name p_thin --out $(SWEEP)/p_thin
+	$(SEGPUMP) mim-array --unit-pf 0.003 --count 1 --name mim_smallest --out $(SWEEP)/mim_smallest
+	$(SEGPUMP) mim-array --unit-pf 0.5 --count 3 --name mim_three --out $(SWEEP)/mim_three
+	$(SEGPUMP) mim-array --unit-pf 5.0 --count 2 --name mim_large --out $(SWEEP)/mim_large
+	$(SEGPUMP) mim-array --unit-pf 2.5 --count 6 --name mim_six --out $(SWEEP)/mim_six
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-check: cells
+check: cells sweep
 	for cell in $(CELLS); do $(SEGPUMP) check build/$$cell/$$cell.gds || exit 1; done
+	for gds in $(SWEEP)/*/*.gds; do $(SEGPUMP) check $$gds || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q
@@ -42,6 +59,10 @@ signoff: views
 
 drc lvs pex lef: views
 	signoff run $(CONFIG) --only $@
+
+# the sweep has no specification rows, so only the drawn checks apply
+sweep-signoff: sweep
+	signoff run signoff/sweep.toml --only drc,lvs,pex,lef
 
 clean:
 	rm -rf build

@@ -92,6 +92,5 @@ class MimArray(Part):
                     middle = snap((unit.x1 + unit.x2) / 2)
                     canvas.box("met4", middle - STRAP / 2, unit.y2 - TOP_INSET, middle + STRAP / 2, other.y1 + TOP_INSET)
 
-        first = units[0]
-        canvas.pin("TOP", "met4", first.x1 + 1, first.y1 + 1, first.x1 + 3, first.y1 + 3)
-        canvas.pin("BOT", "met3", plate.x1, plate.y1, plate.x1 + PLATE_MARGIN, plate.y1 + 2)
+        canvas.pin("TOP", "met4", *units[0].grown(-TOP_INSET))
+        canvas.pin("BOT", "met3", plate.x1, plate.y1, plate.x1 + PLATE_MARGIN, plate.y1 + PLATE_MARGIN)

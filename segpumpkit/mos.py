@@ -14,11 +14,11 @@ from .views import Part
 # ------------------------------------------------------------------------------
 
 CONTACT       = rule("licon.1")
-TO_GATE       = 0.06                    # contact to gate, licon.11 with margin
+TO_GATE       = rule("licon.5c")        # contact to gate and to the diffusion end
 BAR_MARGIN    = 0.1                     # poly and npc around the gate contacts
 POLY_BAR      = CONTACT + 2 * BAR_MARGIN
 COLUMN        = CONTACT + 2 * TO_GATE   # source or drain column between gates
-STRIP         = 0.26                    # met1 strip over a column, wide enough for via1
+STRIP         = round(rule("via.1a") + 2 * rule("via.4a"), 3)   # met1 over a column, wide enough for via1
 GATE_GAP      = 0.2                     # diffusion to the poly bar
 BUS           = 0.72                    # met2 drain bus height, two via1 rows
 SOURCE_GAP    = 0.3                     # diffusion bottom to the met1 source bus
@@ -26,7 +26,7 @@ SOURCE_BUS    = 0.4
 BUS_SPACE     = 0.3                     # between the two drain buses of a pair
 FINGER_MIN    = 2 * BUS + BUS_SPACE     # two drain buses across one finger
 RISER         = 0.6                     # cross-coupling risers outside the diffusion
-PAD           = 0.32                    # via1 landing on a gate bar
+PAD           = round(rule("via.1a") + 2 * rule("via.5a"), 3)   # via1 landing on a gate bar
 CLEARANCE     = 0.45                    # device wiring to the inner tap ring
 HVI_MARGIN    = 0.2                     # hvi past the outer guard ring
 GRID_UM       = GRID * DBU
@@ -193,10 +193,16 @@ class SwitchPair(Part):
         lower_bus = snap(finger / 2 - BUS - BUS_SPACE / 2)
         upper_bus = snap(finger / 2 + BUS_SPACE / 2)
 
-        # two finger rows sharing the middle source column
+        # with an even finger count the two rows share their middle source column
         left = mosfet.draw(canvas, 0.0, 0.0, lower_bus)
-        offset = mosfet.length - COLUMN
+        if self.fingers % 2 == 0:
+            offset = mosfet.length - COLUMN
+        else:
+            offset = mosfet.length + rule("diff/tap.15a")
         right = mosfet.draw(canvas, offset, 0.0, upper_bus)
+        if self.fingers % 2:
+            bridge = Rect(left["diff"].x2, left["diff"].y1, right["diff"].x1, left["diff"].y2)
+            canvas.box("nsdm" if self.device.polarity == "n" else "psdm", *bridge.grown(rule("nsd.enclose")))
 
         # A: left drains to the right gate, B: right drains to the left gate
         a_x = right["diff"].x2 + RISER

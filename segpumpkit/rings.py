@@ -8,7 +8,7 @@ from typing import NamedTuple
 from .draw import cuts
 from .tech import rule
 
-TAP        = rule("licon.1") + 2 * rule("licon.7")
+TAP        = round(rule("licon.1") + 2 * rule("licon.7"), 3)
 CORNER     = 0.2     # cuts stop short of a ring's corners
 LABEL      = 0.5     # pin label width
 
@@ -100,7 +100,7 @@ class GuardRing:
 # ------------------------------------------------------------------------------
 
 WELL_INSIDE  = rule("diff/tap.20") - rule("diff/tap.19")   # p-tap inside to the n-well ring
-WELL_OUTSIDE = 1.9                                          # inner edge to the n-well ring's outer edge
+WELL_OUTSIDE = 1.9   # to the n-well ring's outer edge, nwell.7 and nwell.5a with 0.04 um to spare
 
 
 @dataclass
