@@ -1,0 +1,181 @@
+.. ----------------------------------------------------------------------
+.. cells.rst    datasheet of the signed-off primitive cells
+.. ----------------------------------------------------------------------
+
+===========================
+segpumpkit primitive cells
+===========================
+
+1 Scope
+=======
+
+This sheet gives the three cells that ``signoff/pump3.toml`` signs off so
+far, ``cfly``, ``nswitch`` and ``pswitch``, and the size sweep of
+``signoff/sweep.toml``. Each figure names the run that made it. The runs
+were made on this release with ``signoff run signoff/pump3.toml`` (drc, lvs,
+pex, lef, rebuilt and faults passing, spec open on the pending list) and
+``make sweep-signoff``.
+
+2 Flying capacitor cfly
+=======================
+
+``cfly`` is the flying capacitor of one pump branch. It is a 2 x 2 array of
+square cap_mim_m3_1 units on one met3 bottom plate, with a via3 field on each
+capm top plate and met4 straps that join the top plates.
+
+The table gives the drawn geometry and the capacitance from the kit's
+nominal model, C = ca (W + dw)(L + dw) a unit, with ca = 2 fF/um2 and
+dw = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - Unit capm side
+     - 35.205 um
+     - ``MimArray(unit_pf=2.5, count=4)``
+   * - Unit pitch
+     - 37.005 um
+     - capm gap of 1.8 um
+   * - Capacitance, nominal
+     - 10.00 pF
+     - hand figure, checked against the drawn capm in ``tests/test_views.py``
+   * - Cell size
+     - 73.21 x 73.21 um
+     - lef check of the sign-off run
+   * - Area
+     - 5359.7 um2
+     - ``cfly.area_um2`` of the sign-off run
+
+The extracted netlist of the sign-off run's pex check holds three wiring
+capacitors, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Between
+     - Value
+     - Reading
+   * - BOT and substrate
+     - 78.3 fF
+     - 0.78 % of the flying capacitance, the bottom-plate parasitic
+   * - TOP and substrate
+     - 9.85 fF
+     - 0.10 % of the flying capacitance, the top-plate parasitic of the
+       capacitor alone
+   * - TOP and BOT
+     - 439.8 fF
+     - see below
+
+The 439.8 fF between TOP and BOT is about what Magic's sky130A extraction
+rules give for met4 over met3 (84.03 aF/um2 of overlap) over the 4930 um2 of
+met4 top plates and straps. Over the capm area the top plate shields met4
+from met3, so this part is already inside the MIM device's own
+capacitance. Simulations of the extracted netlist therefore see a flying
+capacitor about 4.4 % larger than drawn. As the plan defines alpha and
+beta, neither counts capacitance between TOP and BOT.
+
+3 Switch pairs nswitch and pswitch
+==================================
+
+Each switch pair is two g5v0d10v5 devices with the drain of one on the gate
+of the other and a common source. The two finger rows share their middle
+source column when the finger count is even. Drains run on met2 buses, the
+source on a met1 bus, and each gate bar on met1 takes its riser from the
+other device's drain bus.
+
+The table gives the two cells of the pump plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 14 14 14
+
+   * - Cell
+     - Devices
+     - W each
+     - L
+     - Fingers
+     - Ring
+   * - nswitch
+     - 2 x sky130_fd_pr__nfet_g5v0d10v5
+     - 20 um
+     - 0.5 um
+     - 4
+     - dnw
+   * - pswitch
+     - 2 x sky130_fd_pr__pfet_g5v0d10v5
+     - 40 um
+     - 0.5 um
+     - 8
+     - ntap
+
+In ``nswitch`` the pair sits in an isolated p-well with its p-tap ring
+(BODY), inside a deep n-well whose n-well ring carries an n-tap ring (DNW),
+and the whole is closed by a p-tap guard ring on VSS. In ``pswitch`` the pair
+sits in an n-well with its n-tap ring (BODY), closed by a p-tap guard ring on
+VSS.
+
+The sign-off run gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring capacitance
+   * - nswitch
+     - 15.13 x 13.52 um
+     - 204.56 um2
+     - 54.5 fF
+   * - pswitch
+     - 18.91 x 10.98 um
+     - 207.63 um2
+     - 49.7 fF
+
+4 Size sweep
+============
+
+``make sweep`` draws the primitives at sizes beyond the pump's own, and
+``make sweep-signoff`` runs drc, lvs, pex and lef on them. The sweep has no
+specification rows, so its verdict is PARTIAL by design, and CI fails only
+when one of those four checks fails.
+
+The sweep holds these cells, all passing the four checks in the run of this
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Parameters
+   * - n_narrow
+     - nfet_g5v0d10v5, W 3.48 um in 2 fingers (the narrowest finger a pair
+       takes), L 0.5 um, dnw
+   * - n_odd
+     - nfet_g5v0d10v5, W 15 um in 3 fingers, L 0.5 um, dnw
+   * - n_wide
+     - nfet_g5v0d10v5, W 100 um in 10 fingers, L 0.5 um, dnw
+   * - p_long
+     - pfet_g5v0d10v5, W 3.48 um in 2 fingers, L 1.0 um, ntap
+   * - p_single
+     - pfet_g5v0d10v5, W 6 um in 1 finger, L 0.5 um, ntap
+   * - n_thin
+     - nfet_01v8, W 8 um in 4 fingers, L 0.15 um, dnw
+   * - p_thin
+     - pfet_01v8, W 8 um in 2 fingers, L 0.15 um, ntap
+   * - mim_smallest
+     - one unit of 0.003 pF, a capm side of 1.075 um, near the 1 um of
+       capm.1
+   * - mim_three
+     - three units of 0.5 pF
+   * - mim_large
+     - two units of 5.0 pF, near the library's largest capm side of 50 um
+   * - mim_six
+     - six units of 2.5 pF in a 3 x 2 array

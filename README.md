@@ -37,7 +37,7 @@ python3 -m pip install -e ".[test]" && make views
 python3 -m pytest -q
 ```
 
-`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make check` runs the library's own guard-ring rule check on every cell. `.ci/run` does all of this on a clean clone and then runs sign-off.
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `.ci/run` does all of this on a clean clone and then runs sign-off.
 
 ## 4 Tools
 
@@ -53,8 +53,8 @@ The project needs the machine's tools below. None of them is installed by pip.
 
 `signoff run signoff/pump3.toml` judges the project. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the project is then not signed off. The specification rows and corners are the locked `signoff/pump3.limits.toml`, which the configuration includes unchanged.
 
-`make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. They add no check of their own.
+`make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. `make sweep-signoff` runs drc, lvs, pex and lef on the size sweep of `signoff/sweep.toml`, whose verdict is PARTIAL because the sweep has no specification rows. None of these targets adds a check of its own.
 
 ## 6 Documents
 
-`doc/design_review.rst` holds the project's table of the design-review findings against the pump plan, with the status of each.
+`doc/cells.rst` is the datasheet of the signed-off cells and the size sweep. `doc/design_review.rst` holds the project's table of the design-review findings against the pump plan, with the status of each.
