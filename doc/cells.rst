@@ -113,6 +113,12 @@ The table gives the two cells of the pump plan.
      - 8
      - ntap
 
+The SPICE view writes each device as one finger of W/fingers, with m and
+mult set to the finger count. The kit's g5v0d10v5 models pick their bin from
+the whole w, so w = 20 um with nf = 4 falls in the 15 to 20 um bin, whose
+parameters fail at 5 um a finger (ngspice stops on a negative Pclm). mult
+scales the mismatch of the kit's models to the whole gate area.
+
 In ``nswitch`` the pair sits in an isolated p-well with its p-tap ring
 (BODY), inside a deep n-well whose n-well ring carries an n-tap ring (DNW),
 and the whole is closed by a p-tap guard ring on VSS. In ``pswitch`` the pair

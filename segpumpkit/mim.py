@@ -60,7 +60,7 @@ class MimArray(Part):
 
     def spice(self):
         return (f".subckt {self.name} TOP BOT\n"
-                f"XC1 TOP BOT {MIM_MODEL} w={self.side:g} l={self.side:g} m={self.count}\n"
+                f"XC1 TOP BOT {MIM_MODEL} w={self.side:g} l={self.side:g} m={self.count} mult={self.count}\n"
                 ".ends\n")
 
     def units(self):

@@ -70,8 +70,11 @@ class Mosfet:
         return self.fingers * self.pitch + COLUMN
 
     def spice(self, name, drain, gate, source, body):
+        # One finger a device, multiplied by m: the kit's models bin on the whole w, so
+        # w=20 nf=4 falls in a bin whose parameters fail at 5 um a finger. mult scales
+        # the mismatch to the whole area.
         return (f"{name} {drain} {gate} {source} {body} {self.device.name} "
-                f"w={self.w:g} l={self.l:g} nf={self.fingers}")
+                f"w={self.finger:g} l={self.l:g} nf=1 m={self.fingers} mult={self.fingers}")
 
     # --------------------------------------------------------------------------
     # Layout

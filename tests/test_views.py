@@ -41,7 +41,7 @@ def test_cfly_netlist_names_units(tmp_path):
     cfly = MimArray(unit_pf=2.5, count=4)
     cfly.write(tmp_path)
     text = (tmp_path / "cfly.spice").read_text()
-    assert "XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=35.205 l=35.205 m=4" in text
+    assert "XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=35.205 l=35.205 m=4 mult=4" in text
 
 
 @pytest.mark.parametrize("part", [
