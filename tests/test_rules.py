@@ -2,10 +2,12 @@
 # test_rules.py    the library's guard-ring rule check
 # ------------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
 from segpumpkit import DeepNwell, GuardRing, Mosfet, SwitchPair, cli
 from segpumpkit.draw import Canvas
+from segpumpkit.tech import nm
 
 
 def write(canvas, path):
@@ -25,26 +27,40 @@ def bare_device(path):
     return write(canvas, path)
 
 
-def deep_nwell_without_guard(path):
-    canvas = Canvas("dnw_open")
-    clear = device(canvas, "nfet_g5v0d10v5")
-    body = GuardRing("ptap", clear, net="BODY")
+def isolated_device(name):
+    canvas = Canvas(name)
+    body = GuardRing("ptap", device(canvas, "nfet_g5v0d10v5"), net="BODY")
     body.draw(canvas)
-    well = DeepNwell(body.outer)
+    return canvas, DeepNwell(body.outer)
+
+
+def deep_nwell_without_guard(path):
+    canvas, well = isolated_device("dnw_open")
     well.draw(canvas)
     canvas.box("hvi", *well.outer.grown(1.0))
     return write(canvas, path)
 
 
 def deep_nwell_without_tap(path):
-    canvas = Canvas("dnw_untapped")
-    clear = device(canvas, "nfet_g5v0d10v5")
-    body = GuardRing("ptap", clear, net="BODY")
-    body.draw(canvas)
-    well = DeepNwell(body.outer)
+    canvas, well = isolated_device("dnw_untapped")
     canvas.box("dnwell", *well.dnwell)
     GuardRing("ptap", well.outer.grown(0.13)).draw(canvas)
     canvas.box("hvi", *well.outer.grown(1.0))
+    return write(canvas, path)
+
+
+def guard_with_gap(path):
+    # the outer ring is whole but for a 0.2 um cut in its tap on one side
+    canvas, well = isolated_device("dnw_gap")
+    well.draw(canvas)
+    guard = GuardRing("ptap", well.outer.grown(0.13))
+    guard.draw(canvas)
+    canvas.box("hvi", *well.outer.grown(1.0))
+    tap = canvas.layer("tap")
+    cut = db.Box(nm(guard.outer.x1 - 0.1), nm(guard.inner.y1 + 1.0), nm(guard.inner.x1 + 0.1), nm(guard.inner.y1 + 1.2))
+    remaining = db.Region(canvas.cell.shapes(tap)) - db.Region(cut)
+    canvas.cell.shapes(tap).clear()
+    canvas.cell.shapes(tap).insert(remaining)
     return write(canvas, path)
 
 
@@ -80,6 +96,7 @@ def test_pair_with_rings_passes(kind, ring, tmp_path, capsys):
     (deep_nwell_without_guard, "guard ring missing around the deep n-well"),
     (nwell_without_guard,      "guard ring missing around the n-well"),
     (deep_nwell_without_tap,   "n-tap ring missing on the deep n-well"),
+    (guard_with_gap,           "guard ring missing around the deep n-well"),
 ])
 def test_missing_ring_fails(drawing, says, tmp_path, capsys):
     status, text = run(drawing(tmp_path / "cell.gds"), capsys)
