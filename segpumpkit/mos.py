@@ -88,7 +88,7 @@ class Mosfet:
         n_type = self.device.polarity == "n"
 
         canvas.box("diff", x0, y0, x0 + length, y0 + finger)
-        implant = rule("nsd.enclose")
+        implant = rule("nsd.5a")
         canvas.box("nsdm" if n_type else "psdm",
                    x0 - implant, y0 - implant, x0 + length + implant, y0 + finger + implant)
         if thick and n_type:
@@ -205,7 +205,7 @@ class SwitchPair(Part):
         right = mosfet.draw(canvas, offset, 0.0, upper_bus)
         if self.fingers % 2:
             bridge = Rect(left["diff"].x2, left["diff"].y1, right["diff"].x1, left["diff"].y2)
-            canvas.box("nsdm" if self.device.polarity == "n" else "psdm", *bridge.grown(rule("nsd.enclose")))
+            canvas.box("nsdm" if self.device.polarity == "n" else "psdm", *bridge.grown(rule("nsd.5a")))
 
         # A: left drains to the right gate, B: right drains to the left gate
         a_x = right["diff"].x2 + RISER

@@ -73,7 +73,7 @@ class GuardRing:
     def draw(self, canvas):
         inner = self.inner
         frame(canvas, "tap", inner, TAP)
-        implant = rule("nsd.enclose")
+        implant = rule("nsd.5a")
         frame(canvas, "psdm" if self.kind == "ptap" else "nsdm", inner.grown(-implant), TAP + 2 * implant)
         frame(canvas, "li", inner, TAP)
         frame(canvas, "met1", inner, TAP)

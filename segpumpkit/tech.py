@@ -105,11 +105,10 @@ RULES = {
     "licon.8a":      0.08,    # poly around contact, one direction
     "licon.11":      0.055,   # contact to gate
     "licon.14":      0.19,    # poly contact to diffusion
-    "licon.9+psdm.5a": 0.235, # poly contact to p-diffusion
     "npc.1":         0.27,
     "nsdm.1":        0.38,
     "nsdm.2":        0.38,
-    "nsd.enclose":   0.125,   # implant around diffusion
+    "nsd.5a":        0.125,   # implant around diffusion
     "hvi.1":         0.6,
     "hvi.2a":        0.7,
     "hvntm.1":       0.7,
