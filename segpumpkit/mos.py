@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .draw import cut_positions, cuts
-from .rings import RING_KINDS, DeepNwell, GuardRing, Rect
+from .rings import LABEL, RING_KINDS, DeepNwell, GuardRing, Rect
 from .tech import DBU, GRID, KIT, check_kit, device, on_grid, rule, snap
 from .views import Part
 
@@ -225,24 +225,23 @@ class SwitchPair(Part):
         source = Rect(left["source"].x1, left["source"].y1, right["source"].x2, left["source"].y2)
         canvas.box("met1", *source)
 
-        canvas.pin("A", "met2", *Rect(left["drain"].x1, a_bus.y1, left["drain"].x1 + 0.5, a_bus.y2))
-        canvas.pin("B", "met2", *Rect(right["drain"].x2 - 0.5, b_bus.y1, right["drain"].x2, b_bus.y2))
-        canvas.pin("S", "met1", *Rect(source.x1, source.y1, source.x1 + 0.5, source.y2))
+        canvas.pin("A", "met2", *Rect(left["drain"].x1, a_bus.y1, left["drain"].x1 + LABEL, a_bus.y2))
+        canvas.pin("B", "met2", *Rect(right["drain"].x2 - LABEL, b_bus.y1, right["drain"].x2, b_bus.y2))
+        canvas.pin("S", "met1", *Rect(source.x1, source.y1, source.x1 + LABEL, source.y2))
 
         inner = Rect(b_x - PAD / 2, left["extent"].y1, a_x + PAD / 2, max(gate_y.y2 + PAD, left["extent"].y2))
-        thick = self.device.thick
         if self.ring == "dnw":
-            body = GuardRing("ptap", inner.grown(CLEARANCE), thick=thick, net="BODY")
+            body = GuardRing("ptap", inner.grown(CLEARANCE), net="BODY")
             body.draw(canvas)
             well = DeepNwell(body.outer, net="DNW")
             well.draw(canvas)
-            outer = GuardRing("ptap", well.outer.grown(rule("diff/tap.11")), thick=thick, net="VSS")
+            outer = GuardRing("ptap", well.outer.grown(rule("diff/tap.11")), net="VSS")
             outer.draw(canvas)
         else:
-            body = GuardRing("ntap", inner.grown(CLEARANCE), thick=thick, net="BODY", well=True)
+            body = GuardRing("ntap", inner.grown(CLEARANCE), net="BODY", well=True)
             body.draw(canvas)
             outer = GuardRing("ptap", body.nwell.grown(rule("diff/tap.20") - rule("diff/tap.19")),
-                              thick=thick, net="VSS")
+                              net="VSS")
             outer.draw(canvas)
-        if thick:
+        if self.device.thick:
             canvas.box("hvi", *outer.outer.grown(HVI_MARGIN))

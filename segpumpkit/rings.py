@@ -50,7 +50,6 @@ def frame(canvas, layer, inner, width):
 class GuardRing:
     kind:   str            # "ptap" or "ntap"
     inner:  Rect           # clear area the ring surrounds
-    thick:  bool = True
     net:    str = "VSS"
     well:   bool = False   # an n-tap ring draws the n-well it ties
 

@@ -2,17 +2,21 @@
 # test_cli.py    exit status and messages of the segpump command
 # ------------------------------------------------------------------------------
 
+import os
+import pathlib
 import subprocess
 import sys
 
 import pytest
 
+ROOT   = pathlib.Path(__file__).parent.parent
 SWITCH = ["switch", "--kind", "nfet_g5v0d10v5", "--w", "20", "--l", "0.5", "--fingers", "4", "--ring", "dnw"]
 
 
 def segpump(arguments, folder):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "segpumpkit", *arguments], cwd=folder,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=environment)
 
 
 def test_switch_writes_three_views(tmp_path):
