@@ -2,14 +2,16 @@
 # Makefile    views, checks and sign-off of the segpumpkit cells
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+PYTHON   ?= python3
 SEGPUMP  = $(PYTHON) -m segpumpkit
+PDK_ROOT ?= /opt/pdk
 CONFIG   = signoff/pump3.toml
 CELLS    = cfly nswitch pswitch
+NETLISTS = pump3
 
 SWEEP    = build/sweep
 
-.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean
+.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean breakdown
 
 all: views
 
@@ -21,10 +23,12 @@ cells:
 	$(SEGPUMP) mim-array --unit-pf 2.5 --count 4 --out build/cfly
 	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw
 	$(SEGPUMP) switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap
+	$(SEGPUMP) pump --stages 3 --cfly-pf 10 --no-bypass --out build/pump3
 
 views: cells
 	mkdir -p build/views
 	for cell in $(CELLS); do cp build/$$cell/$$cell.spice build/$$cell/$$cell.lef build/views/ || exit 1; done
+	for cell in $(NETLISTS); do cp build/$$cell/$$cell.spice build/views/ || exit 1; done
 
 update-views: views
 	cp build/views/*.spice build/views/*.lef views/
@@ -66,3 +70,21 @@ sweep-signoff: sweep
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+
+BREAKDOWN = build/breakdown
+SOURCES   = vpump:vpump vdrive1:vdrive1 vdrive2:vdrive2 vdrive3:vdrive3 vclock:vclock vdecode:vdecode \
+            vclk:clk vbit1:bit1 vbit2:bit2
+
+# input power of each part at tt, outside sign-off
+breakdown: views
+	mkdir -p $(BREAKDOWN)
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $(BREAKDOWN)/header.spice
+	cp build/pump3/pump3.spice benches/breakdown.sp $(BREAKDOWN)/
+	cd $(BREAKDOWN) && ngspice -b breakdown.sp > breakdown.log 2>&1
+	grep -E '^(vout_v|n1_v|n2_v) ' $(BREAKDOWN)/breakdown.log
+	$(PYTHON) -m segpumpkit.measure efficiency --dir $(BREAKDOWN) --raw breakdown.raw --output vhigh --load 100u \
+	    --cout 100p --sources $(SOURCES) --period 50n --start 3u --stop 4u

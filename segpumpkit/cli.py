@@ -7,9 +7,12 @@ import os
 import sys
 
 from . import rules
-from .mim import MimArray
+from .mim import SIDE_MAX, MimArray, unit_capacitance
 from .mos import SwitchPair
-from .tech import KIT
+from .pump import Pump
+from .tech import KIT, rule
+
+CFLY_UNITS = 4     # units of one flying capacitor
 
 
 def parser():
@@ -33,12 +36,31 @@ def parser():
     switch.add_argument("--out", default=None)
     switch.add_argument("--kit", default=KIT)
 
+    pump = commands.add_parser("pump", help="the charge pump block, netlist only so far")
+    pump.add_argument("--stages", type=int, required=True)
+    pump.add_argument("--cfly-pf", type=float, required=True)
+    pump.add_argument("--no-bypass", dest="bypass", action="store_false")
+    pump.add_argument("--out", default=None)
+    pump.add_argument("--kit", default=KIT)
+
     check = commands.add_parser("check", help="the library's guard-ring rule check on a GDS file")
     check.add_argument("gds")
     return top
 
 
+def flying_capacitor(total_pf, kit):
+    smallest = unit_capacitance(rule("capm.1")) * CFLY_UNITS
+    largest = unit_capacitance(SIDE_MAX) * CFLY_UNITS
+    if not smallest <= total_pf <= largest:
+        raise ValueError(f"cfly_pf: {total_pf} pF is outside {smallest:.4f} to {largest:.2f} pF, "
+                         f"what {CFLY_UNITS} MIM units hold")
+    return MimArray(unit_pf=total_pf / CFLY_UNITS, count=CFLY_UNITS, kit=kit)
+
+
 def build(arguments):
+    if arguments.command == "pump":
+        return Pump(stages=arguments.stages, cfly=flying_capacitor(arguments.cfly_pf, arguments.kit),
+                    bypass=arguments.bypass, kit=arguments.kit)
     if arguments.command == "mim-array":
         return MimArray(unit_pf=arguments.unit_pf, count=arguments.count, name=arguments.name, kit=arguments.kit)
     return SwitchPair(kind=arguments.kind, w=arguments.w, l=arguments.l, fingers=arguments.fingers,

@@ -1,0 +1,695 @@
+# ------------------------------------------------------------------------------
+# measure.py    device stress, dead time and efficiency of ngspice runs
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+GROUND = ("0", "gnd")
+MOS    = re.compile(r"sky130_fd_pr__[np]fet_")
+
+
+def microseconds(seconds):
+    return f"{seconds * 1e6:.4f} us"
+
+
+# ------------------------------------------------------------------------------
+# SPICE numbers
+# ------------------------------------------------------------------------------
+
+SCALES = {
+    "t": 1e12,
+    "g": 1e9,
+    "k": 1e3,
+    "m": 1e-3,
+    "u": 1e-6,
+    "n": 1e-9,
+    "p": 1e-12,
+    "f": 1e-15,
+    "a": 1e-18,
+}
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)")
+
+
+def spice_number(text):
+    """A number with an optional scale factor, read as ngspice reads it (3u, 50n, 1meg, 1.8V)."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    value, suffix = float(match[1]), match[2]
+    if suffix.startswith("meg"):
+        return value * 1e6
+    if suffix.startswith("mil"):
+        return value * 25.4e-6
+    return value * SCALES.get(suffix[:1], 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+HEADER_FIELDS = {"title", "date", "command", "option", "plotname", "flags", "no. variables", "no. points"}
+
+
+@dataclass
+class Waveforms:
+    path:    str
+    time:    np.ndarray
+    vectors: dict
+
+    def vector(self, name):
+        name = name.lower()
+        if name not in self.vectors:
+            raise MeasureError(f"{self.path}: no vector {name}")
+        return self.vectors[name]
+
+    def node(self, net):
+        net = net.lower()
+        if net in GROUND:
+            return np.zeros_like(self.time)
+        return self.vector(f"v({net})")
+
+    def current(self, source):
+        return self.vector(f"i({source.lower()})")
+
+
+def read_raw(path):
+    """Time and vectors of a real, one-plot ngspice raw file, binary or ascii."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read raw file {path}: {error.strerror}") from None
+    if not data:
+        raise MeasureError(f"raw file {path} is empty")
+
+    # header
+    markers = [(data.find(word), word) for word in (b"\nBinary:\n", b"\nValues:\n")]
+    markers = sorted((place, word) for place, word in markers if place >= 0)
+    if not markers:
+        raise MeasureError(f"{path}: no Binary: or Values: line, not an ngspice raw file")
+    place, word = markers[0]
+    try:
+        header = data[:place].decode("ascii")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: header is not text, not an ngspice raw file") from None
+    fields, names = read_header(path, header)
+    body = data[place + len(word):]
+
+    # data
+    count, points = len(names), integer(path, fields, "no. points")
+    if count != integer(path, fields, "no. variables"):
+        raise MeasureError(f"{path}: header counts {fields['no. variables']} variables but lists {count}")
+    if points < 2:
+        raise MeasureError(f"{path}: empty waveform, {points} points")
+    if word == b"\nBinary:\n":
+        table = binary_table(path, body, points, count)
+    else:
+        table = ascii_table(path, body, points, count)
+
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return Waveforms(path, time, {name: table[:, index] for index, name in enumerate(names)})
+
+
+def read_header(path, header):
+    lines = header.split("\n")
+    fields, names, index = {}, [], 0
+    while index < len(lines):
+        line = lines[index].strip()
+        index += 1
+        if not line:
+            continue
+        key, colon, value = line.partition(":")
+        key = key.strip().lower()
+        if not colon:
+            raise MeasureError(f"{path}: garbled header line '{line}'")
+        if key == "variables":
+            count = integer(path, fields, "no. variables")
+            names = [variable(path, position, lines[index + position] if index + position < len(lines) else "")
+                     for position in range(count)]
+            index += count
+            continue
+        if key == "dimensions":
+            raise MeasureError(f"{path}: a plot with dimensions is not read, only a plain transient")
+        if key not in HEADER_FIELDS:
+            raise MeasureError(f"{path}: unknown header field '{key}'")
+        fields[key] = value.strip()
+
+    flags = set(fields.get("flags", "").lower().split())
+    if "real" not in flags or not flags <= {"real", "padded"}:
+        raise MeasureError(f"{path}: flags '{fields.get('flags', '')}' are not read, only real")
+    if not names:
+        raise MeasureError(f"{path}: header lists no variables")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a variable name appears twice")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first variable is {names[0]}, not time, so not a transient run")
+    return fields, names
+
+
+def integer(path, fields, key):
+    try:
+        return int(fields[key])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header has no whole number for '{key}'") from None
+
+
+def variable(path, position, line):
+    words = line.split()
+    if len(words) != 3:
+        # dims=, grid= and the like change how the data are laid out
+        raise MeasureError(f"{path}: variable line '{line.strip()}' is not index, name and type alone")
+    if words[0] != str(position):
+        raise MeasureError(f"{path}: variable line '{line.strip()}' is out of order")
+    return words[1].lower()
+
+
+def binary_table(path, body, points, count):
+    size = points * count * 8
+    if len(body) < size:
+        raise MeasureError(f"{path}: truncated, {len(body)} of {size} bytes of data")
+    if len(body) > size:
+        raise MeasureError(f"{path}: data past the {points} points of the header, a second plot is not read")
+    return np.frombuffer(body, dtype="<f8").reshape(points, count)
+
+
+def ascii_table(path, body, points, count):
+    words = body.split()
+    size = points * (count + 1)
+    if len(words) < size:
+        raise MeasureError(f"{path}: truncated, {len(words)} of {size} values")
+    if len(words) > size:
+        raise MeasureError(f"{path}: data past the {points} points of the header, a second plot is not read")
+    try:
+        table = np.array([float(word) for word in words]).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a real number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: point numbers out of order")
+    return table[:, 1:]
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+WORD = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{'"])+""")
+
+
+@dataclass
+class Subcircuit:
+    name:  str
+    ports: list
+    body:  list = field(default_factory=list)
+
+
+@dataclass
+class Circuit:
+    subcircuits: dict = field(default_factory=dict)
+    top:         list = field(default_factory=list)
+    globals:     set  = field(default_factory=lambda: set(GROUND))
+
+
+@dataclass(frozen=True)
+class Device:
+    name:  str
+    model: str
+    nets:  tuple     # drain, gate, source, body
+
+
+def read_text(path):
+    try:
+        with open(path, errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        line = re.sub(r"(^|\s)[;$].*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"continuation line '{line}' continues nothing")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def words(line):
+    return WORD.findall(re.sub(r"\s*=\s*", "=", line))
+
+
+def read_spice(path, circuit, title=False, include=False, parents=()):
+    """Adds the subcircuits and top-level elements of a file. A subcircuit's first definition stays, as in ngspice."""
+    text = read_text(path)
+    if title:
+        text = text.partition("\n")[2]
+    current, control = None, False
+    for line in logical_lines(text):
+        tokens = words(line)
+        first = tokens[0].lower()
+        if control:
+            control = first != ".endc"
+            continue
+
+        if first == ".control":
+            control = True
+        elif first in (".include", ".inc"):
+            if include and len(tokens) > 1:
+                name = os.path.join(os.path.dirname(path), tokens[1].strip("'\""))
+                if name in parents:
+                    raise MeasureError(f"{path}: includes {name} within itself")
+                read_spice(name, circuit, include=True, parents=(*parents, path))
+        elif first == ".subckt":
+            if current:
+                raise MeasureError(f"{path}: .subckt inside .subckt {current.name}")
+            if len(tokens) < 2:
+                raise MeasureError(f"{path}: .subckt without a name")
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token.lower() == "params:":
+                    break
+                ports.append(token.lower())
+            current = Subcircuit(tokens[1].lower(), ports)
+        elif first == ".ends":
+            if not current:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            circuit.subcircuits.setdefault(current.name, current)
+            current = None
+        elif first == ".global":
+            circuit.globals.update(token.lower() for token in tokens[1:])
+        elif first == ".end":
+            break
+        elif not first.startswith("."):
+            (current.body if current else circuit.top).append([token.lower() for token in tokens])
+
+    if control:
+        raise MeasureError(f"{path}: .control without .endc")
+    if current:
+        raise MeasureError(f"{path}: .subckt {current.name} without .ends")
+
+
+def mos_devices(circuit):
+    found = []
+
+    def visit(body, prefix, ports, parents):
+        def net(name):
+            if name in GROUND:
+                return "0"
+            if name in circuit.globals:
+                return name
+            return ports.get(name, prefix + name)
+
+        for tokens in body:
+            kind = tokens[0][0]
+            if kind not in "xm":
+                continue
+            path = prefix + tokens[0]
+            plain = [token for token in tokens[1:] if "=" not in token and token != "params:"]
+            if not plain:
+                raise MeasureError(f"instance {path} names no model or subcircuit")
+            model, nodes = plain[-1], [net(node) for node in plain[:-1]]
+
+            if MOS.match(model):
+                if len(nodes) != 4:
+                    raise MeasureError(f"device {path} has {len(nodes)} terminals, "
+                                       f"expected drain, gate, source and body")
+                found.append(Device(path, model, tuple(nodes)))
+            elif kind == "x" and model in circuit.subcircuits:
+                cell = circuit.subcircuits[model]
+                if model in parents:
+                    raise MeasureError(f"subcircuit {model} contains itself through {path}")
+                if len(nodes) != len(cell.ports):
+                    raise MeasureError(f"instance {path} has {len(nodes)} nodes, "
+                                       f"subcircuit {model} has {len(cell.ports)} ports")
+                visit(cell.body, path + ".", dict(zip(cell.ports, nodes)), (*parents, model))
+            elif kind == "x" and not model.startswith("sky130_fd_pr__"):
+                raise MeasureError(f"instance {path} calls subcircuit {model}, "
+                                   f"which neither the deck nor the netlist defines")
+
+    visit(circuit.top, "", {}, ())
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Stress
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stress:
+    device: Device
+    pair:   str
+    volts:  float
+    time:   float
+
+
+def device_stress(waveforms, devices):
+    found = []
+    for device in devices:
+        try:
+            drain, gate, source = (waveforms.node(net) for net in device.nets[:3])
+        except MeasureError as error:
+            raise MeasureError(f"{error}, a terminal of {device.name}") from None
+        worst = None
+        for pair, difference in (("gs", gate - source), ("ds", drain - source), ("gd", gate - drain)):
+            magnitude = np.abs(difference)
+            index = int(np.argmax(magnitude))
+            if worst is None or magnitude[index] > worst.volts:
+                worst = Stress(device, pair, float(magnitude[index]), float(waveforms.time[index]))
+        found.append(worst)
+    return found
+
+
+def run_stress(arguments):
+    deck = in_folder(arguments.dir, arguments.deck, "--deck")
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    netlist = needed(arguments.netlist, "--netlist", "SIGNOFF_NETLIST")
+
+    circuit = Circuit()
+    read_spice(netlist, circuit, include=True)
+    read_spice(deck, circuit, title=True)
+    devices = mos_devices(circuit)
+    if not devices:
+        raise MeasureError(f"no sky130 MOS device in {deck} and {netlist}")
+    if not any("_01v8" in device.model for device in devices):
+        raise MeasureError(f"no 01v8 device in {deck} and {netlist}, so vstress_lv_v has nothing to judge")
+
+    found = device_stress(read_raw(raw), devices)
+    worst = max(found, key=lambda stress: stress.volts)
+    worst_low = max((stress for stress in found if "_01v8" in stress.device.model), key=lambda stress: stress.volts)
+
+    low = sum("_01v8" in device.model for device in devices)
+    print(f"stress: {len(devices)} MOS devices, {low} of them 01v8")
+    for label, stress in (("device", worst), ("01v8 device", worst_low)):
+        print(f"stress: worst {label} {stress.device.name} ({stress.device.model}) {stress.pair} "
+              f"{stress.volts:.4f} V at {microseconds(stress.time)}")
+    print(f"vstress_v = {worst.volts:.4f}")
+    print(f"vstress_lv_v = {worst_low.volts:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Windows and periods
+# ------------------------------------------------------------------------------
+
+def period_edges(start, stop, period, least=1):
+    if period <= 0:
+        raise MeasureError(f"period {period:g} s is not positive")
+    if stop <= start:
+        raise MeasureError(f"window {microseconds(start)} to {microseconds(stop)} is empty")
+    ratio = (stop - start) / period
+    count = round(ratio)
+    if abs(ratio - count) > 1e-6:
+        raise MeasureError(f"window of {microseconds(stop - start)} is not a whole number "
+                           f"of {period * 1e9:g} ns periods")
+    if count < least:
+        raise MeasureError(f"window holds {count} periods, at least {least} needed")
+    edges = start + period * np.arange(count + 1)
+    edges[-1] = stop
+    return edges
+
+
+def check_window(waveforms, start, stop):
+    first, last = waveforms.time[0], waveforms.time[-1]
+    slack = 1e-9 * (last - first)
+    if start < first - slack or stop > last + slack:
+        raise MeasureError(f"window {microseconds(start)} to {microseconds(stop)} lies outside the run, "
+                           f"which covers {microseconds(first)} to {microseconds(last)}")
+
+
+def window(time, values, start, stop):
+    """Samples inside the window, with the signal interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    held = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return times, held
+
+
+def average(times, values):
+    return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (times[-1] - times[0])
+
+
+# ------------------------------------------------------------------------------
+# Dead time
+# ------------------------------------------------------------------------------
+
+def crossings(time, values, level):
+    high = values >= level
+    index = np.nonzero(high[1:] != high[:-1])[0]
+    before, after = values[index], values[index + 1]
+    times = time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+    rising = high[index + 1]
+    return times[rising], times[~rising]
+
+
+def high_spans(time, values, rises, falls, level):
+    starts = np.concatenate([[time[0]] if values[0] >= level else [], rises])
+    ends = np.concatenate([falls, [time[-1]] if values[-1] >= level else []])
+    return starts, ends
+
+
+@dataclass(frozen=True)
+class Edge:
+    dead:    float
+    falling: str
+    rising:  str
+    time:    float
+
+
+def dead_times(waveforms, phases, period, start, stop, vdd):
+    """Dead time at each fall of a phase inside the window, to the next rise of the other."""
+    level = vdd / 2
+    bounds = period_edges(start, stop, period)
+    check_window(waveforms, start, stop)
+    signals = [waveforms.node(phase) for phase in phases]
+    crossed = [crossings(waveforms.time, values, level) for values in signals]
+
+    # stuck phases
+    for phase, (rises, falls) in zip(phases, crossed):
+        for low, high in zip(bounds[:-1], bounds[1:]):
+            for label, times in (("rising", rises), ("falling", falls)):
+                if not np.any((times >= low) & (times < high)):
+                    raise MeasureError(f"{phase} has no {label} crossing of {level:g} V in the period "
+                                       f"from {microseconds(low)}, the phase is stuck")
+
+    # overlap
+    spans = [high_spans(waveforms.time, values, *pair, level) for values, pair in zip(signals, crossed)]
+    lower = np.maximum(np.maximum(spans[0][0][:, None], spans[1][0][None, :]), start)
+    upper = np.minimum(np.minimum(spans[0][1][:, None], spans[1][1][None, :]), stop)
+    overlap = upper > lower
+    if np.any(overlap):
+        first = np.argmin(np.where(overlap, lower, np.inf))
+        length = (upper - lower).flat[first]
+        raise MeasureError(f"{phases[0]} and {phases[1]} are both above {level:g} V for {length * 1e9:.4f} ns "
+                           f"from {microseconds(lower.flat[first])}, so there is no dead time")
+
+    # edges
+    edges = []
+    for this, other in ((0, 1), (1, 0)):
+        rises, falls = crossed[this]
+        other_rises = crossed[other][0]
+        for fall in falls[(falls >= start) & (falls < stop)]:
+            following = np.searchsorted(other_rises, fall)
+            if following == len(other_rises):
+                raise MeasureError(f"{phases[other]} never rises after {phases[this]} falls at {microseconds(fall)}")
+            rise = other_rises[following]
+            again = rises[rises > fall]
+            if len(again) and again[0] < rise:
+                raise MeasureError(f"{phases[this]} falls at {microseconds(fall)} and rises again at "
+                                   f"{microseconds(again[0])} before {phases[other]} rises")
+            edges.append(Edge(float(rise - fall), phases[this], phases[other], float(fall)))
+    return edges
+
+
+def run_dead(arguments):
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    vdd = needed(arguments.vdd, "--vdd", "SIGNOFF_VDD")
+    if vdd <= 0:
+        raise MeasureError(f"vdd {vdd:g} V is not positive")
+
+    phases = [phase.lower() for phase in arguments.phases]
+    edges = dead_times(read_raw(raw), phases, arguments.period, arguments.start, arguments.stop, vdd)
+    least = min(edges, key=lambda edge: edge.dead)
+    print(f"dead: least of {len(edges)} edges from {least.falling} falling at {microseconds(least.time)} "
+          f"to {least.rising} rising")
+    print(f"dead_ns = {least.dead * 1e9:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Efficiency
+# ------------------------------------------------------------------------------
+
+def source_pair(text):
+    name, colon, node = text.partition(":")
+    if not colon or not name or not node:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME:NODE")
+    return name.lower(), node.lower()
+
+
+def measure_efficiency(waveforms, output, load, cout, sources, start, stop, period):
+    edges = period_edges(start, stop, period, least=2)
+    check_window(waveforms, start, stop)
+    time = waveforms.time
+
+    # input
+    powers = {}
+    for name, node in sources:
+        times, volts = window(time, waveforms.node(node), start, stop)
+        amperes = window(time, waveforms.current(name), start, stop)[1]
+        powers[name] = -average(times, volts * amperes)
+    supplied = sum(powers.values())
+    if supplied <= 0:
+        raise MeasureError(f"input power {supplied * 1e6:.4f} uW is not positive")
+
+    # output
+    vout = waveforms.node(output)
+    mean = average(*window(time, vout, start, stop))
+    first = average(*window(time, vout, edges[0], edges[1]))
+    last = average(*window(time, vout, edges[-2], edges[-1]))
+
+    # each period average stands for the middle of its period, so the energy
+    # change is taken over the time between those middles
+    stored = 0.5 * cout * (last ** 2 - first ** 2) / (stop - start - period)
+    delivered = load * mean + stored
+
+    # ripple
+    ripples = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        held = window(time, vout, low, high)[1]
+        ripples.append(held.max() - held.min())
+    worst = int(np.argmax(ripples))
+
+    return {
+        "supplied":  supplied,
+        "delivered": delivered,
+        "powers":    powers,
+        "mean":      mean,
+        "first":     first,
+        "last":      last,
+        "ripple":    ripples[worst],
+        "ripple_at": edges[worst],
+    }
+
+
+def run_efficiency(arguments):
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    if arguments.load < 0 or arguments.cout < 0:
+        raise MeasureError("load and output capacitor must not be negative")
+    names = [name for name, _ in arguments.sources]
+    if len(set(names)) != len(names):
+        raise MeasureError("a source is named twice in --sources")
+
+    result = measure_efficiency(read_raw(raw), arguments.output.lower(), arguments.load, arguments.cout,
+                                arguments.sources, arguments.start, arguments.stop, arguments.period)
+    print(f"efficiency: output averages {result['mean']:.4f} V, {result['first']:.4f} V in the first period "
+          f"and {result['last']:.4f} V in the last")
+    print(f"efficiency: largest ripple in the period from {microseconds(result['ripple_at'])}")
+    print(f"efficiency_pct = {100 * result['delivered'] / result['supplied']:.4f}")
+    print(f"ripple_mv = {result['ripple'] * 1e3:.4f}")
+    print(f"pin_uw = {result['supplied'] * 1e6:.4f}")
+    print(f"pout_uw = {result['delivered'] * 1e6:.4f}")
+    for name, power in result["powers"].items():
+        label = re.sub(r"\W", "_", name)
+        print(f"power_{label}_uw = {power * 1e6:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"{self.prog}: error: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def number(text):
+    try:
+        return spice_number(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def in_folder(folder, name, option):
+    if os.path.isabs(name):
+        return name
+    if not folder:
+        raise MeasureError(f"{option} {name} is a name in the run folder, and neither --dir nor SIGNOFF_DIR is given")
+    return os.path.join(folder, name)
+
+
+def needed(value, option, variable):
+    if value is None:
+        raise MeasureError(f"neither {option} nor {variable} is given")
+    return value
+
+
+def parser():
+    environment = os.environ.get
+    top = Parser(prog="measure", description="figures of a sign-off run from its ngspice raw file")
+    kinds = top.add_subparsers(dest="kind", required=True)
+
+    stress = kinds.add_parser("stress", help="largest abs(Vgs), abs(Vds) or abs(Vgd) of every MOS device")
+    stress.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    stress.add_argument("--deck", default="run.sp")
+    stress.add_argument("--netlist", default=environment("SIGNOFF_NETLIST"))
+    stress.add_argument("--raw", required=True)
+
+    dead = kinds.add_parser("dead", help="least non-overlap dead time of two clock phases")
+    dead.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    dead.add_argument("--raw", required=True)
+    dead.add_argument("--phases", nargs=2, required=True, metavar="NODE")
+    dead.add_argument("--period", type=number, required=True)
+    dead.add_argument("--start", type=number, required=True)
+    dead.add_argument("--stop", type=number, required=True)
+    dead.add_argument("--vdd", type=number, default=environment("SIGNOFF_VDD"))
+
+    efficiency = kinds.add_parser("efficiency", help="power efficiency and ripple at a DC load")
+    efficiency.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    efficiency.add_argument("--raw", required=True)
+    efficiency.add_argument("--output", required=True, metavar="NODE")
+    efficiency.add_argument("--load", type=number, required=True)
+    efficiency.add_argument("--cout", type=number, required=True)
+    efficiency.add_argument("--sources", type=source_pair, nargs="+", required=True, metavar="NAME:NODE")
+    efficiency.add_argument("--start", type=number, required=True)
+    efficiency.add_argument("--stop", type=number, required=True)
+    efficiency.add_argument("--period", type=number, required=True)
+    return top
+
+
+COMMANDS = {"stress": run_stress, "dead": run_dead, "efficiency": run_efficiency}
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return COMMANDS[arguments.kind](arguments)
+    except MeasureError as error:
+        print(f"measure {arguments.kind}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

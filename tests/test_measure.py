@@ -1,0 +1,532 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    stress, dead-time and efficiency measurements
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from segpumpkit import measure
+
+ROOT    = pathlib.Path(__file__).parent.parent
+LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+THICK = "sky130_fd_pr__nfet_g5v0d10v5"
+THIN  = "sky130_fd_pr__nfet_01v8"
+
+
+def simulate(deck, folder, name="run.sp"):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "error" not in result.stdout.lower(), result.stdout
+
+
+def measured(arguments, capsys):
+    status = measure.main([str(argument) for argument in arguments])
+    out, err = capsys.readouterr()
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
+    return status, figures, out, err
+
+
+def failed(arguments, capsys, says):
+    status, figures, out, err = measured(arguments, capsys)
+    assert status == 2, out
+    assert figures == {}
+    lines = err.strip().splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"measure {arguments[0]}: ")
+    assert re.search(says, lines[0]), lines[0]
+
+
+def write_ascii_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors["time"])
+    kinds = {"t": "time", "v": "voltage", "i": "current"}
+    lines = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kinds[name[0]]}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# SPICE numbers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("3u",    3e-6),
+    ("50n",   50e-9),
+    ("100p",  100e-12),
+    ("100u",  100e-6),
+    ("1.8",   1.8),
+    ("1.8V",  1.8),
+    ("50ns",  50e-9),
+    ("2.5k",  2.5e3),
+    ("1m",    1e-3),
+    ("1meg",  1e6),
+    ("-2m",   -2e-3),
+    ("1e-6",  1e-6),
+    (".5u",   0.5e-6),
+    ("10mil", 254e-6),
+])
+def test_spice_number(text, value):
+    assert measure.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "3 u", "1..2", "fifty", "5-", "1u5"])
+def test_spice_number_refuses(text):
+    with pytest.raises(ValueError):
+        measure.spice_number(text)
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+RC_DECK = """rc step
+vin in 0 pulse(0 1 1n 1n 1n 5n 20n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+tran 0.1n 20n
+write binary.raw
+set filetype=ascii
+write ascii.raw
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    simulate(RC_DECK, folder)
+    return folder
+
+
+def test_binary_and_ascii_agree(rc_run):
+    binary = measure.read_raw(rc_run / "binary.raw")
+    ascii = measure.read_raw(rc_run / "ascii.raw")
+    assert sorted(binary.vectors) == sorted(ascii.vectors) == ["i(vin)", "time", "v(in)", "v(out)"]
+    assert len(binary.time) > 100
+    for name in binary.vectors:
+        np.testing.assert_allclose(ascii.vectors[name], binary.vectors[name], rtol=1e-14, atol=0)
+    assert binary.node("OUT") is binary.vectors["v(out)"]
+    assert not binary.node("gnd").any() and not binary.node("0").any()
+    assert binary.current("vin").min() < -1e-4
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda data: None,                                                     "cannot read"),
+    (lambda data: b"",                                                      "is empty"),
+    (lambda data: data[:-100],                                              "truncated"),
+    (lambda data: data.replace(b"No. Points:", b"No. Pts:"),                "unknown header field"),
+    (lambda data: data.replace(b"No. Variables: 4", b"No. Variables: four"), "no whole number"),
+    (lambda data: data.replace(b"\tv(out)\tvoltage", b"\tv(out)\tvoltage\tdims=1"), "not index, name and type"),
+    (lambda data: data.replace(b"Flags: real", b"Flags: complex"),          "only real"),
+    (lambda data: bytes(range(256)) * 8,                                    "not an ngspice raw file"),
+    (lambda data: re.sub(rb"No. Points: *\d+", b"No. Points: 0", data.partition(b"Binary:\n")[0]) + b"Binary:\n",
+     "empty waveform"),
+], ids=["missing", "empty", "truncated", "unknown field", "count", "dims", "complex", "binary noise", "no points"])
+def test_damaged_raw_fails(rc_run, tmp_path, damage, says):
+    path = tmp_path / "damaged.raw"
+    data = damage((rc_run / "binary.raw").read_bytes())
+    if data is not None:
+        path.write_bytes(data)
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.read_raw(path)
+
+
+def test_missing_vector_fails(rc_run):
+    waveforms = measure.read_raw(rc_run / "binary.raw")
+    with pytest.raises(measure.MeasureError, match=r"no vector v\(mid\)"):
+        waveforms.node("mid")
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+NETLIST = """* cells of the netlist test
+.SUBCKT Stage A B VDD
++ params: w=1
+XMN1 A B 0 0 sky130_fd_pr__nfet_g5v0d10v5
+* a comment inside a continued line
++ w = {w} l=0.5   $ continued
+XMP1 A B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; inline comment
+R1 A MID 1k
+XC1 A MID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ENDS Stage
+.subckt top in out
+x1 in inner vdd stage
+x2 inner out vdd stage
+.ends
+.subckt stage a b vdd
+xsecond a b 0 0 sky130_fd_pr__nfet_01v8
+.ends
+"""
+
+DECK = """xtitle a b c d sky130_fd_pr__nfet_01v8
+.lib /nowhere/sky130.lib.spice tt
+.include cells.spice
+.global vdd
+.param w=2
+xdut in out top
+m0 out in gnd 0 sky130_fd_pr__nfet_01v8__model w=1 l=0.15
+.control
+xcontrol a b c d sky130_fd_pr__nfet_01v8
+.endc
+.end
+xafter a b c d sky130_fd_pr__nfet_01v8
+"""
+
+
+def flattened(folder, deck=DECK):
+    (folder / "cells.spice").write_text(NETLIST)
+    (folder / "run.sp").write_text(deck)
+    circuit = measure.Circuit()
+    measure.read_spice(folder / "cells.spice", circuit, include=True)
+    measure.read_spice(folder / "run.sp", circuit, title=True)
+    return measure.mos_devices(circuit)
+
+
+def test_netlist_flattens_hierarchy(tmp_path):
+    # the first definition of stage is the one simulated
+    devices = {device.name: (device.model, device.nets) for device in flattened(tmp_path)}
+    assert devices == {
+        "xdut.x1.xmn1": (THICK, ("in", "xdut.inner", "0", "0")),
+        "xdut.x1.xmp1": ("sky130_fd_pr__pfet_01v8", ("in", "xdut.inner", "vdd", "vdd")),
+        "xdut.x2.xmn1": (THICK, ("xdut.inner", "out", "0", "0")),
+        "xdut.x2.xmp1": ("sky130_fd_pr__pfet_01v8", ("xdut.inner", "out", "vdd", "vdd")),
+        "m0":           ("sky130_fd_pr__nfet_01v8__model", ("out", "in", "0", "0")),
+    }
+
+
+@pytest.mark.parametrize("line, says", [
+    ("xdut in out missing",                "neither the deck nor the netlist defines"),
+    ("xdut in top",                        "has 1 nodes, subcircuit top has 2 ports"),
+    ("xdevice a b c sky130_fd_pr__nfet_01v8", "has 3 terminals"),
+])
+def test_netlist_that_cannot_be_read_fails(line, says, tmp_path):
+    with pytest.raises(measure.MeasureError, match=says):
+        flattened(tmp_path, DECK.replace("xdut in out top", line))
+
+
+# ------------------------------------------------------------------------------
+# Stress
+# ------------------------------------------------------------------------------
+
+def stress_run(folder, devices, writes="write stress.raw"):
+    """Each device (name, model, drain, gate, source) sits in its own leg of cell
+    xdut and is fed through an inner gate net, with its terminal voltages reached
+    at 5 ns and held to 10 ns."""
+    cells = ["* cells of a stress test"]
+    ports, sources = [], []
+    for name, model, *volts in devices:
+        length = 0.5 if "g5v0d10v5" in model else 0.15
+        cells += [f".subckt leg_{name} d g s", "rgate g gate 1k",
+                  f"xm d gate s 0 {model} w=1 l={length}", ".ends"]
+        for terminal, value in zip("dgs", volts):
+            ports.append(f"{name}_{terminal}")
+            sources.append(f"v{name}_{terminal} {name}_{terminal} 0 pwl(0 0 5n {value})")
+    cells.append(f".subckt cell {' '.join(ports)}")
+    cells += [f"x{name} {name}_d {name}_g {name}_s leg_{name}" for name, *_ in devices]
+    cells.append(".ends")
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+
+    deck = "\n".join([
+        "stress bench",
+        f".lib {LIBRARY} tt",
+        ".include cells.spice",
+        f"xdut {' '.join(ports)} cell",
+        *sources,
+        ".control",
+        "set num_threads=1",
+        "tran 0.1n 10n",
+        writes,
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    simulate(deck + "\n", folder)
+    return ["stress", "--dir", folder, "--netlist", folder / "cells.spice", "--raw", "stress.raw"]
+
+
+@pytest.fixture(scope="module")
+def hand_run(tmp_path_factory):
+    # thick device d 4 V, g 1 V, s 0.5 V: gs 0.5, ds 3.5, gd 3.0, so 3.5 V on ds
+    # thin device d 1.2 V, g 1.5 V, s 0.2 V: gs 1.3, ds 1.0, gd 0.3, so 1.3 V on gs
+    folder = tmp_path_factory.mktemp("stress")
+    return stress_run(folder, [("hv", THICK, 4, 1, 0.5), ("lv", THIN, 1.2, 1.5, 0.2)],
+                      "write stress.raw\nwrite part.raw v(hv_d) v(hv_s)")
+
+
+def test_stress_matches_hand_values(hand_run, capsys):
+    status, figures, out, err = measured(hand_run, capsys)
+    assert status == 0, err
+    assert figures["vstress_v"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["vstress_lv_v"] == pytest.approx(1.3, abs=1e-3)
+    assert f"stress: worst device xdut.xhv.xm ({THICK}) ds 3.5000 V at 0.0050 us" in out
+    assert f"stress: worst 01v8 device xdut.xlv.xm ({THIN}) gs 1.3000 V at 0.0050 us" in out
+    assert all("=" not in line for line in out.splitlines() if not re.match(r"^\w+ = \S+$", line))
+
+
+def test_stress_just_past_limits(tmp_path, capsys):
+    arguments = stress_run(tmp_path, [("hv", THICK, 5.51, 0, 0), ("lv", THIN, 0, 1.96, 0)])
+    status, figures, out, err = measured(arguments, capsys)
+    assert status == 0, err
+    assert figures["vstress_v"] > 5.5
+    assert figures["vstress_lv_v"] > 1.95
+
+
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+def test_stress_names_larger_device(order, tmp_path, capsys):
+    devices = [("lower", THICK, 4.0, 0, 0), ("higher", THICK, 4.5, 0, 0),
+               ("thinlower", THIN, 1.0, 0, 0), ("thinhigher", THIN, 0, 1.4, 0)]
+    if order == "reversed":
+        devices.reverse()
+    status, figures, out, err = measured(stress_run(tmp_path, devices), capsys)
+    assert status == 0, err
+    assert figures["vstress_v"] == pytest.approx(4.5, abs=1e-3)
+    assert figures["vstress_lv_v"] == pytest.approx(1.4, abs=1e-3)
+    assert "worst device xdut.xhigher.xm " in out
+    assert "worst 01v8 device xdut.xthinhigher.xm " in out
+
+
+@pytest.mark.parametrize("content, says", [
+    (None,              "cannot read raw file"),
+    (b"",               "is empty"),
+    (b"Title: x\nno header at all\n" * 4, "not an ngspice raw file"),
+], ids=["missing", "empty", "garbled"])
+def test_stress_bad_raw_fails(hand_run, tmp_path, capsys, content, says):
+    path = tmp_path / "bad.raw"
+    if content is not None:
+        path.write_bytes(content)
+    failed([*hand_run[:-1], path], capsys, says)
+
+
+def test_stress_net_missing_from_raw_fails(hand_run, capsys):
+    failed([*hand_run[:-1], "part.raw"], capsys, r"no vector v\(.*\), a terminal of xdut\.x(hv|lv)\.xm")
+
+
+def test_stress_without_thin_device_fails(tmp_path, capsys):
+    failed(stress_run(tmp_path, [("hv", THICK, 4, 1, 0.5)]), capsys, "no 01v8 device")
+
+
+# ------------------------------------------------------------------------------
+# Dead time
+# ------------------------------------------------------------------------------
+
+def clock_run(folder, first_dead, second_dead, stuck=False):
+    """Two ideal 20 MHz phases with 0.1 ns edges. first_dead runs from ph1 falling
+    to ph2 rising and second_dead from ph2 falling to ph1 rising, both in ns at
+    the 0.9 V crossings, which sit halfway up each edge."""
+    period, edge, delay = 50.0, 0.1, 1.0
+    high = (period - first_dead - second_dead) / 2
+    second_rise = delay + edge / 2 + high + first_dead
+    first = f"pulse(0 1.8 {delay:.4f}n {edge}n {edge}n {high - edge:.4f}n {period}n)"
+    second = f"pulse(0 1.8 {second_rise - edge / 2:.4f}n {edge}n {edge}n {high - edge:.4f}n {period}n)"
+    deck = f"""two phases
+vph1 ph1 0 {first}
+vph2 ph2 0 {'dc 0' if stuck else second}
+.control
+set num_threads=1
+tran 0.05n 350n
+write clock.raw
+quit
+.endc
+.end
+"""
+    simulate(deck, folder)
+    return ["dead", "--dir", folder, "--raw", "clock.raw", "--period", "50n", "--start", "100n", "--stop", "300n",
+            "--vdd", "1.8"]
+
+
+@pytest.mark.parametrize("phases", [("ph1", "ph2"), ("ph2", "ph1")], ids=["ph1 first", "ph2 first"])
+def test_dead_time_at_both_edges(phases, tmp_path, capsys):
+    arguments = clock_run(tmp_path, 1.5, 1.5)
+    status, figures, out, err = measured([*arguments, "--phases", *phases], capsys)
+    assert status == 0, err
+    assert figures["dead_ns"] == pytest.approx(1.5, abs=0.02)
+    assert "least of 8 edges" in out
+
+
+@pytest.mark.parametrize("dead, phases, edge", [
+    ((1.5, 1.2), ("ph1", "ph2"), "from ph2 falling"),
+    ((1.5, 1.2), ("ph2", "ph1"), "from ph2 falling"),
+    ((1.2, 1.5), ("ph1", "ph2"), "from ph1 falling"),
+    ((1.2, 1.5), ("ph2", "ph1"), "from ph1 falling"),
+], ids=["1.2 after ph2, ph1 first", "1.2 after ph2, ph2 first", "1.2 after ph1, ph1 first", "1.2 after ph1, ph2 first"])
+def test_dead_time_takes_least_edge(dead, phases, edge, tmp_path, capsys):
+    arguments = clock_run(tmp_path, *dead)
+    status, figures, out, err = measured([*arguments, "--phases", *phases], capsys)
+    assert status == 0, err
+    assert figures["dead_ns"] == pytest.approx(1.2, abs=0.02)
+    assert edge in out
+
+
+def test_short_dead_time_reads_below_limit(tmp_path, capsys):
+    arguments = clock_run(tmp_path, 0.98, 0.98)
+    status, figures, out, err = measured([*arguments, "--phases", "ph1", "ph2"], capsys)
+    assert status == 0, err
+    assert figures["dead_ns"] < 1.0
+    assert figures["dead_ns"] == pytest.approx(0.98, abs=0.02)
+
+
+def test_dead_time_from_environment(tmp_path, capsys, monkeypatch):
+    clock_run(tmp_path, 1.5, 1.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status, figures, out, err = measured(["dead", "--raw", "clock.raw", "--phases", "ph1", "ph2", "--period", "50n",
+                                          "--start", "100n", "--stop", "300n"], capsys)
+    assert status == 0, err
+    assert figures["dead_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_dead_time_without_vdd_fails(tmp_path, capsys, monkeypatch):
+    arguments = clock_run(tmp_path, 1.5, 1.5)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    failed([*arguments[:-2], "--phases", "ph1", "ph2"], capsys, "neither --vdd nor SIGNOFF_VDD")
+
+
+def test_stuck_phase_fails(tmp_path, capsys):
+    arguments = clock_run(tmp_path, 1.5, 1.5, stuck=True)
+    failed([*arguments, "--phases", "ph1", "ph2"], capsys, "ph2 has no rising crossing .* stuck")
+
+
+def test_overlapping_phases_fail(tmp_path, capsys):
+    arguments = clock_run(tmp_path, -0.5, 1.5)
+    failed([*arguments, "--phases", "ph1", "ph2"], capsys, "both above 0.9 V for 0.5000 ns .* no dead time")
+
+
+# ------------------------------------------------------------------------------
+# Efficiency
+# ------------------------------------------------------------------------------
+
+def supply_run(folder, preset):
+    """VIN 1.8 V through 1 kohm to vhigh, with a 100 uA sink and 100 pF on vhigh."""
+    deck = f"""resistive supply
+vin vin 0 dc 1.8
+rsupply vin vhigh 1k
+iload vhigh 0 dc 100u
+cout vhigh 0 100p
+.ic v(vhigh)={preset}
+.control
+set num_threads=1
+tran 1n 1u
+write supply.raw
+quit
+.endc
+.end
+"""
+    simulate(deck, folder)
+    return ["efficiency", "--dir", folder, "--raw", "supply.raw", "--output", "vhigh", "--load", "100u",
+            "--cout", "100p", "--sources", "vin:vin"]
+
+
+SETTLED = ["--start", "0.5u", "--stop", "1u", "--period", "50n"]
+
+
+def test_efficiency_of_resistive_supply(tmp_path, capsys):
+    # settled vhigh = 1.8 V - 1 kohm * 100 uA = 1.7 V, Pin = 1.8 V * 100 uA = 180 uW,
+    # Pout = 1.7 V * 100 uA = 170 uW, so efficiency = 1.7 / 1.8 = 94.44 %
+    status, figures, out, err = measured([*supply_run(tmp_path, 1.7), *SETTLED], capsys)
+    assert status == 0, err
+    assert figures["efficiency_pct"] == pytest.approx(100 * 1.7 / 1.8, rel=0.005)
+    assert figures["pin_uw"] == pytest.approx(180, rel=0.005)
+    assert figures["pout_uw"] == pytest.approx(170, rel=0.005)
+    assert figures["power_vin_uw"] == figures["pin_uw"]
+    assert figures["ripple_mv"] < 0.01
+
+
+def test_charging_output_does_not_read_high(tmp_path, capsys):
+    arguments = supply_run(tmp_path, 0.5)
+    status, figures, out, err = measured([*arguments, "--start", "0", "--stop", "300n", "--period", "50n"], capsys)
+    assert status == 0, err
+    assert figures["efficiency_pct"] < 100 * 1.7 / 1.8
+
+
+@pytest.mark.parametrize("change, says", [
+    (["--sources", "vin:vin", "vpump:vin"], r"no vector i\(vpump\)"),
+    (["--stop", "2u"],                      "outside the run"),
+    (["--stop", "0.975u"],                  "not a whole number"),
+], ids=["source missing", "past the end", "part period"])
+def test_efficiency_cannot_run(change, says, tmp_path, capsys):
+    arguments = [*supply_run(tmp_path, 1.7), *SETTLED]
+    option, *values = change
+    place = arguments.index(option)
+    arguments[place + 1:place + 2] = values
+    failed(arguments, capsys, says)
+
+
+@pytest.mark.parametrize("first, second", [(20, 50), (50, 20)])
+def test_ripple_is_largest_period(first, second, tmp_path, capsys):
+    # 1.7 V with a triangle of the given mV peak to peak in each 50 ns period,
+    # fed from 1.8 V at 100 uA
+    time = np.arange(9) * 12.5e-9
+    shape = np.array([0, 0.5, 0, -0.5])
+    vhigh = 1.7 + 1e-3 * np.concatenate([first * shape, second * shape, [0]])
+    write_ascii_raw(tmp_path / "ripple.raw", {"time": time, "v(vin)": np.full(9, 1.8),
+                                              "i(vin)": np.full(9, -100e-6), "v(vhigh)": vhigh})
+    status, figures, out, err = measured(["efficiency", "--dir", tmp_path, "--raw", "ripple.raw", "--output", "vhigh",
+                                          "--load", "100u", "--cout", "100p", "--sources", "vin:vin",
+                                          "--start", "0", "--stop", "100n", "--period", "50n"], capsys)
+    assert status == 0, err
+    assert figures["ripple_mv"] == pytest.approx(50, abs=1e-6)
+    assert figures["pin_uw"] == pytest.approx(180, rel=1e-9)
+    assert figures["pout_uw"] == pytest.approx(170, rel=1e-9)
+
+
+def test_falling_output_reads_its_stored_energy(tmp_path, capsys):
+    # vhigh falls from 5.0 V to 4.9 V over 1 us under 20 mV of ripple, with
+    # 100 uA out and 540 uW in: Pout = 100 uA * 4.95 V + 0.5 * 100 pF *
+    # (4.9^2 - 5.0^2) V2 / 1 us = 495 uW - 49.5 uW = 445.5 uW
+    time = np.arange(81) * 12.5e-9
+    ripple = 20e-3 * np.resize([0, 0.5, 0, -0.5], 81)
+    write_ascii_raw(tmp_path / "falling.raw", {"time": time, "v(vin)": np.full(81, 1.8),
+                                               "i(vin)": np.full(81, -300e-6), "v(vhigh)": 5.0 - 0.1e6 * time + ripple})
+    status, figures, out, err = measured(["efficiency", "--dir", tmp_path, "--raw", "falling.raw", "--output", "vhigh",
+                                          "--load", "100u", "--cout", "100p", "--sources", "vin:vin",
+                                          "--start", "0", "--stop", "1u", "--period", "50n"], capsys)
+    assert status == 0, err
+    assert figures["pout_uw"] == pytest.approx(445.5, rel=1e-6)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 445.5 / 540, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, says", [
+    (["dead", "--raw", "missing.raw", "--phases", "ph1", "ph2", "--period", "50n", "--start", "0", "--stop", "1u",
+      "--vdd", "1.8"], "measure dead: cannot read raw file .*missing.raw"),
+    (["efficiency", "--raw", "missing.raw", "--output", "vhigh", "--load", "100u", "--cout", "100p",
+      "--sources", "vin:vin", "--start", "0", "--stop", "1u", "--period", "50n"],
+     "measure efficiency: cannot read raw file .*missing.raw"),
+    (["dead", "--raw", "missing.raw", "--phases", "ph1", "ph2", "--period", "fifty", "--start", "0", "--stop", "1u"],
+     "measure dead: error: argument --period: 'fifty' is not a number"),
+], ids=["dead", "efficiency", "bad number"])
+def test_command_fails_in_one_line(arguments, says, tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "segpumpkit.measure", *arguments], cwd=tmp_path,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert re.match(says, lines[0]), lines[0]
