@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * full.sp    code 11, VHIGH from 4.5 V, window 3 to 4 us
 * ------------------------------------------------------------------------------
-* One run takes RUNTIME s of one core on the schematic at tt.
+* One run takes about 52 s of one core on the schematic at tt.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 

@@ -9,12 +9,18 @@ pump3 design review findings
 1 Scope
 =======
 
-This table holds the findings of the first design review and the cases of
-the second design review against the plan for ``pump3``, each with the fix
-or rule it leads to and the bench that will show it. The status column says
-what is built, and since only the layout primitives, the signed-off cells
-``cfly``, ``nswitch`` and ``pswitch``, the guard-ring rule check and CI exist
-so far, every row reads not built yet.
+This table holds the findings of the three design reviews against the plan
+for ``pump3``, each with the fix or rule it leads to and the bench that
+shows it, and the findings of the project's own runs. The status column says
+what is built. The pump core exists as a netlist (stages, plate drivers with
+charge sharing, clock generator and stage enables) and runs on the schematic
+full bench. The bypass path, the other benches and every layout of the pump
+are not built yet.
+
+Figures in the status column come from the sign-off run of this release,
+``signoff run signoff/pump3.toml``, whose spec check ran the full bench on
+the schematic at five corners and 30 mismatch samples and whose faults check
+ran the planted faults. doc/sizing.rst gives the figures in full.
 
 2 Findings of the first review
 ==============================
@@ -44,8 +50,10 @@ and the plan now carries every fix.
        cascoded pull-down (section 3.4 of the plan).
      - Full and startup benches at every corner, vstress_v at most 5.5 V
        with the worst device named in the log.
-     - not built yet: VLOW rail, level shifters, full and startup benches.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R1``.
+     - partly built. The full bench names its worst device, 2.414 V at most
+       over five corners on the core alone. VLOW rail, level shifters and
+       startup bench are not built yet. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R1``.
    * - R2
      - serious
      - On a step from 11 to 01 at tt, M2's gate reached 0 V 5 ns after M4
@@ -68,8 +76,12 @@ and the plan now carries every fix.
        row 3, and efficiency counts the energy change of the 100 pF as
        output (section 6.1 of the plan).
      - The fault's spec:efficiency run must read below 60 %.
-     - not built yet: full bench, efficiency measurement, planted fault.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R3``.
+     - partly met. The fault ``switch_quarter_efficiency`` is caught, since
+       the efficiency row reads 58.38 % at ss_cold, 56.69 % at ss_hot and
+       58.32 % at ff_hot. At tt the faulted copy still reads 61.32 % and at
+       ff_cold 64.79 %, because its output is still rising through the
+       window (4.95 V at tt) and the charge going into the 100 pF counts as
+       output. Listed in ``signoff/pending`` as ``segpumpkit:review:R3``.
    * - R4
      - serious
      - Taking one inverter out of an inverter delay chain inverts the
@@ -80,8 +92,10 @@ and the plan now carries every fix.
        than two crossings in a period (section 3.5 of the plan).
      - The fault's spec:dead_time run at ff_cold must read below 1 ns, and a
        unit test with one phase held low must fail.
-     - not built yet: clock generator, dead-time measurement, planted fault.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R4``.
+     - met. The fault ``delay_stage_removed`` takes the long-channel stage
+       out of the phase 1 chain and reads 0.177 ns at ff_cold (0.18 to
+       0.24 ns over five corners). The stuck-phase case of
+       ``tests/test_measure.py`` fails with exit status 2.
    * - R5
      - serious
      - The efficiency budget began from the ideal 720 uW with 60 uW for the
@@ -94,8 +108,10 @@ and the plan now carries every fix.
        66 % at tt and 63 % at ss_hot (section 8 of the plan).
      - ``signoff sim signoff/pump3.toml full --schematic`` at tt and ss_hot,
        then the extracted efficiency row at all five corners.
-     - not built yet: plate drivers, clock generator, schematic full bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R5``.
+     - met on the schematic, 76.40 % at tt and 74.75 % at ss_hot, with
+       drivers of 3 to 4 ns edges, charge sharing and the clock generator.
+       The extracted row waits for the layout. Listed in
+       ``signoff/pending`` as ``segpumpkit:review:R5``.
    * - R6
      - minor
      - Row 2 at ff 125 C with low MIM capacitance read 3.126 V, close to its
@@ -117,8 +133,10 @@ and the plan now carries every fix.
        at ff_cold, and ff -40 C joins the crossing study (section 3.5 of the
        plan).
      - Full bench at ff_cold, dead_ns and dead_time_mc.
-     - not built yet: clock generator, full bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R7``.
+     - met on the schematic. The generator gives 1.825 ns at tt and its
+       least, 1.620 ns, at ff_cold. The 30 mismatch samples at tt read
+       1.680 to 1.880 ns. The extracted figure stands in
+       ``pump3:spec:dead_time`` of ``signoff/pending``.
    * - R8
      - minor
      - The CI budget counted 45 core minutes, while the plan's own caps per
@@ -187,9 +205,10 @@ and the bench that will show it.
        direct pull-down while VHIGH is still near 6.2 V, about 6.2 V across
        the gate. The modes bench enters 00 only from about 3.4 V, so it
        cannot show this. Holds by reading the plan; not simulated.
-     - M1's direct pull-down stays blocked until VHIGH is below about 4 V,
-       and M1's gate is held at VLOW + abs(Vtp) until then. The modes bench
-       gains settled steps from 11 to 00 and from 10 to 00.
+     - M1 has no direct pull-down. Every closed switch's gate first goes to
+       VLOW + abs(Vtp) and reaches 0 V only through the LOWV path, once
+       VHIGH is below the LOWV trip (section 3.4 of the plan). The modes
+       bench gains settled steps from 11 to 00 and from 10 to 00.
      - Modes bench, vstress_v over the 11 to 00 and 10 to 00 steps.
      - not built yet: M1 pull-down and its VHIGH block, modes bench.
        Listed in ``signoff/pending`` as ``segpumpkit:review:S1``.
@@ -231,8 +250,11 @@ and the bench that will show it.
        prints the worst terminal voltage of any 01v8 device, and a project
        row in every bench holds it to 1.95 V.
      - Every bench, with the 01v8 stress figure against 1.95 V.
-     - not built yet: level shifters, stress script, benches.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
+     - partly built. ``python3 -m segpumpkit.measure stress`` prints
+       vstress_lv_v, and the project row ``stress_lv_full`` holds the full
+       bench to 1.95 V (1.925 V at ss_cold most). Level shifters and the
+       other benches are not built yet. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:S4``.
    * - S5
      - serious
      - The modes bench leaves code 11 after 1 us, when VHIGH has reached only
@@ -244,10 +266,137 @@ and the bench that will show it.
        the step is below the full bench's settled value.
      - Modes bench, with VHIGH before each step down against the full
        bench's settled value.
-     - not built yet: modes and full benches.
+     - not built yet: modes bench.
        Listed in ``signoff/pending`` as ``segpumpkit:review:S5``.
+   * - S6
+     - serious
+     - After the fix of S1, a step from 11 to 00. VLOW's decoupling
+       capacitor to VSS discharges only through the 0.5 uA sink, so VLOW
+       stays near 2 V for microseconds while VHIGH falls to about 3 V. The
+       pMOS cascodes of M1's shifter are cut off, M1 opens again and the
+       load pulls VHIGH below VIN.
+     - VLOW is driven by a class-AB follower from the stack and carries no
+       large capacitor (section 3.4 of the plan).
+     - Modes bench step 11 to 00, vhigh_00_v.
+     - not built yet: VLOW rail, modes bench.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S6``.
 
-4 Not examined
+4 Cases of the review of the revision
+=====================================
+
+The revised sections 3.4 and 6.1 of the plan were reviewed once more, by
+hand and with DC sweeps of the diode stack and a LOWV inverter at five
+corners. Each row gives the case, the fix now in the plan, and the bench
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - T1
+     - serious
+     - With S6's capacitor from VLOW to VHIGH, start-up at tt drags VLOW up
+       with VHIGH. LOWV stays low, no shifter is written, and a bypass
+       switch that powers up closed ties VHIGH to a lower node.
+     - VLOW is driven by a class-AB follower and carries no large
+       capacitor (section 3.4 of the plan).
+     - Startup bench vhigh_end_v, modes bench vhigh_up_v after the step
+       from 00 to 11.
+     - not built yet: VLOW rail, startup and modes benches.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:T1``.
+   * - T2
+     - serious
+     - Full bench at ss -40 C. The preset of 4.5 V gives VLOW 0 V and LOWV
+       high, so M4's gate goes to 0 V, and once VHIGH passes the trip the
+       node has no driver left. M4 and the latch pMOS then see up to 6.1 V.
+     - Each latch node has a weak floor from VHIGH gated from the stack,
+       which holds it near VLOW + abs(Vtp) (section 3.4 of the plan).
+     - Full and startup benches at ss_cold, vstress_v with the worst device
+       named.
+     - not built yet: level shifters with their floors.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:T2``.
+   * - T3
+     - serious
+     - LOWV taken from the four-diode stack trips at VHIGH 5.48 V at
+       ss -40 C, and at tt on code 10's settled output, where ripple toggles
+       it every period.
+     - LOWV comes from a separate two-diode stack and trips at about
+       VHIGH 2.6 V, between 2.2 and 3.0 V at every corner (section 3.4 of
+       the plan).
+     - Lowv bench, project row lowv_trip_v at five corners.
+     - not built yet: LOWV detector, lowv bench.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:T3``.
+   * - T4
+     - serious
+     - On a step from 11 to 00 with disabled stages tri-stated, a floating
+       bottom plate follows its top plate down and the 1.8 V driver pMOS
+       sees about 2.4 V.
+     - A disabled stage holds both bottom plates at VSS through its driver
+       nMOS (section 3.2 of the plan).
+     - Modes bench vstress_lv_v at five corners.
+     - built in the stage: a disabled stage keeps both plates within
+       0.05 V of VSS in ``tests/test_circuits.py``. The modes bench is not
+       built yet. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:T4``.
+   * - T5
+     - minor
+     - The plan gave the largest fall of a latch node below VHIGH as
+       VHIGH - VLOW + abs(Vtp). It is VHIGH - VLOW - abs(Vtp).
+     - Corrected in the plan.
+     - None needed.
+     - closed by the correction.
+
+5 Findings of the project's own runs
+====================================
+
+The schematic runs of the pump core showed three faults of the first drafts
+that no review had named. Each is fixed in the netlist or the bench, and
+doc/sizing.rst gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - P1
+     - serious
+     - The first clock generator set its dead time with one inverter of
+       L = 3.8 um in both devices. Its gate coupling lifted its output to
+       2.59 V at tt and 2.85 V at ff_hot, past the 1.95 V of the 01v8 row.
+     - Only the pMOS of that inverter is long (L = 0.75 um), and a MOS
+       load of 4 x 2 um on its output sets the delay and absorbs the
+       coupling.
+     - fixed, 1.925 V at most over five corners.
+   * - P2
+     - serious
+     - From the operating point alone, the full bench starts with A equal
+       to B in every stage. The first edges redistribute charge while the
+       bottom plates float in the dead time, and a driver pMOS saw 2.14 V
+       at ss -40 C in the first 3 ns (3.04 V on a latch nMOS).
+     - The bench presets N1, N2 and A and B of each stage one Vin apart
+       under the 4.5 V output, as a running pump with phase 2 high has
+       them. The output preset stays at 4.5 V.
+     - fixed in the bench. The modes bench of the bypass path meets the
+       same floating plates at every step and is to be read for it.
+   * - P3
+     - minor
+     - With ngspice's default trapezoidal integration the middle node of
+       a series pMOS pair swung to -2.5 V for one step, a numerical ring
+       that the stress measurement read as 4.45 V.
+     - Every bench sets ``.option method=gear``.
+     - fixed.
+
+6 Not examined
 ==============
 
 The first design review did not examine latch-up through the deep n-well

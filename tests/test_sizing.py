@@ -2,6 +2,11 @@
 # test_sizing.py    hand output voltage and efficiency bound
 # ------------------------------------------------------------------------------
 
+import pathlib
+import re
+import shutil
+import subprocess
+
 import pytest
 
 from segpumpkit.sizing import efficiency_bound, output_resistance, output_voltage
@@ -59,3 +64,25 @@ def test_bound_edge_of_its_range():
 def test_bad_input_names_its_field(call, field):
     with pytest.raises(ValueError, match=f"^{field}:"):
         call()
+
+
+# ------------------------------------------------------------------------------
+# Second opinion: the schematic full bench
+# ------------------------------------------------------------------------------
+
+ROOT = pathlib.Path(__file__).parent.parent
+
+
+def test_full_bench_at_tt_within_ten_percent_of_hand_output():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    if not (ROOT / "build" / "pump3" / "pump3.spice").is_file():
+        pytest.fail("build/pump3/pump3.spice is missing: run make views first")
+    result = subprocess.run(["signoff", "sim", "signoff/pump3.toml", "full", "--schematic", "--corner", "tt",
+                             "--samples", "0"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    match = re.search(r"^full tt: .*\bvout_v=([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert match, result.stdout
+    hand = output_voltage(3, 1.8, 100e-6, 20e6, 20e-12)
+    assert float(match[1]) == pytest.approx(hand, rel=0.10)
