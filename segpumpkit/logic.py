@@ -50,7 +50,9 @@ class Inverter:
 
 
 @dataclass
-class Nand:
+class Gate:
+    """Two-input gate, each nMOS wn wide and each pMOS wp."""
+
     wn:     float
     wp:     float
     l:      float = 0.15
@@ -61,6 +63,8 @@ class Nand:
         self.nmos = fingered(thin("n"), self.wn, self.l, self.kit)
         self.pmos = fingered(thin("p"), self.wp, self.l, self.kit)
 
+
+class Nand(Gate):
     def devices(self, name, a, b, y, vdd, vss):
         middle = f"{name}_M"
         return [self.nmos.spice(f"XMN{name}A", y, a, middle, vss),
@@ -69,18 +73,7 @@ class Nand:
                 self.pmos.spice(f"XMP{name}B", y, b, vdd, vdd)]
 
 
-@dataclass
-class Nor:
-    wn:     float
-    wp:     float
-    l:      float = 0.15
-    kit:    str = KIT
-
-    def __post_init__(self):
-        check_kit(self.kit)
-        self.nmos = fingered(thin("n"), self.wn, self.l, self.kit)
-        self.pmos = fingered(thin("p"), self.wp, self.l, self.kit)
-
+class Nor(Gate):
     def devices(self, name, a, b, y, vdd, vss):
         middle = f"{name}_M"
         return [self.nmos.spice(f"XMN{name}A", y, a, vss, vss),
