@@ -78,10 +78,13 @@ and the plan now carries every fix.
      - The fault's spec:efficiency run must read below 60 %.
      - partly met. The fault ``switch_quarter_efficiency`` is caught, since
        the efficiency row reads 58.38 % at ss_cold, 56.69 % at ss_hot and
-       58.32 % at ff_hot. At tt the faulted copy still reads 61.32 % and at
-       ff_cold 64.79 %, because its output is still rising through the
-       window (4.95 V at tt) and the charge going into the 100 pF counts as
-       output. Listed in ``signoff/pending`` as ``segpumpkit:review:R3``.
+       58.32 % at ff_hot. At tt the faulted copy reads 61.32 % and at
+       ff_cold 64.79 %. Its output is still rising in the window (4.95 V at
+       tt), which makes it read lower, not higher. Run for 12 us at tt
+       outside sign-off, it settles at 5.24 V and 65.07 %, so this core cut
+       to a quarter meets row 3 at tt even settled, and only row 1 catches
+       it there. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R3``.
    * - R4
      - serious
      - Taking one inverter out of an inverter delay chain inverts the

@@ -20,15 +20,16 @@ Figures of the five corners and the mismatch samples come from the sign-off
 run of this release, ``signoff run signoff/pump3.toml`` (section 4). The
 attempts of section 6 were run outside sign-off, with ngspice on the kit's
 ``sky130.lib.spice`` sections tt, ss and ff, whose resistance and
-capacitance are nominal. Their figures differ from the sign-off corners by
-up to 0.1 V in output and 1 % in efficiency.
+capacitance are nominal. At 125 C their figures differ from the sign-off
+corners by up to 0.1 V in output and 1 point of efficiency, and at tt they
+agree.
 
 2 Sizes
 =======
 
 The table gives every size of one stage. All lengths of the 01v8 logic are
 0.15 um unless the table says otherwise, and every width above 5 um is
-drawn in fingers of at most 5 um.
+written as fingers of at most 5 um.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +285,10 @@ time.
 The planted fault that cuts the latch switches to a quarter gives 4.60 to
 5.24 V and 56.69 to 64.79 % over the five corners in the sign-off run, so
 row 1 fails at every corner and row 3 at ss_cold, ss_hot and ff_hot. At tt
-the faulted copy reads 61.32 %, since its output is still rising in the
-window. The fault that takes the long stage out of one chain gives 0.18 to
+the faulted copy reads 61.32 %. Run for 12 us at tt outside sign-off, it
+settles at 5.24 V and 65.07 %, so the window does not flatter it. The core's
+drivers and charge sharing leave enough margin that a quarter-width copy
+meets row 3 at tt and ff_cold. The fault that takes the long stage out of one chain gives 0.18 to
 0.24 ns.
 
 7 Latch switch width

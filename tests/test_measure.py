@@ -286,6 +286,15 @@ def test_stress_matches_hand_values(hand_run, capsys):
     assert all("=" not in line for line in out.splitlines() if not re.match(r"^\w+ = \S+$", line))
 
 
+def test_stress_of_one_device(tmp_path, capsys):
+    # one thin device alone, d 1.2 V, g 1.5 V, s 0.2 V: gs 1.3 V is its worst
+    arguments = stress_run(tmp_path, [("lv", THIN, 1.2, 1.5, 0.2)])
+    status, figures, out, err = measured(arguments, capsys)
+    assert status == 0, err
+    assert figures["vstress_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["vstress_lv_v"] == pytest.approx(1.3, abs=1e-3)
+
+
 def test_stress_just_past_limits(tmp_path, capsys):
     arguments = stress_run(tmp_path, [("hv", THICK, 5.51, 0, 0), ("lv", THIN, 0, 1.96, 0)])
     status, figures, out, err = measured(arguments, capsys)
