@@ -23,7 +23,7 @@ cells:
 	$(SEGPUMP) mim-array --unit-pf 2.5 --count 4 --out build/cfly
 	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw
 	$(SEGPUMP) switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap
-	$(SEGPUMP) pump --stages 3 --cfly-pf 10 --no-bypass --out build/pump3
+	$(SEGPUMP) pump --stages 3 --cfly-pf 10 --out build/pump3
 
 views: cells
 	mkdir -p build/views
@@ -76,7 +76,7 @@ clean:
 # ------------------------------------------------------------------------------
 
 BREAKDOWN = build/breakdown
-SOURCES   = vpump:vpump vdrive1:vdrive1 vdrive2:vdrive2 vdrive3:vdrive3 vclock:vclock vdecode:vdecode \
+SOURCES   = vpump:vpump vdrive1:vdrive1 vdrive2:vdrive2 vdrive3:vdrive3 vclock:vclock vdecode:vdecode vrail:vrail vshift:vshift \
             vclk:clk vbit1:bit1 vbit2:bit2
 
 # input power of each part at tt, outside sign-off

@@ -2,7 +2,8 @@
 * ------------------------------------------------------------------------------
 * full.sp    code 11, VHIGH from 4.5 V, window 3 to 4 us
 * ------------------------------------------------------------------------------
-* One run takes about 52 s of one core on the schematic at tt.
+* One run takes about 175 s of one core on the schematic at tt, eight runs
+* sharing eight cores.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 
@@ -21,7 +22,7 @@ iload   vhigh 0  100u
 .option method=gear
 
 * below any output that meets row 3, so a slow copy reads low
-.ic v(vhigh)=4.5
+.ic v(vhigh)=4.5       v(xdut.n3)=4.5
 
 * inner nodes one Vin apart under 4.5 V, with phase 2 high at the start
 * (B boosted, A recharged); an operating point alone leaves A equal to B and

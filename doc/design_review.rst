@@ -12,15 +12,15 @@ pump3 design review findings
 This table holds the findings of the three design reviews against the plan
 for ``pump3``, each with the fix or rule it leads to and the bench that
 shows it, and the findings of the project's own runs. The status column says
-what is built. The pump core exists as a netlist (stages, plate drivers with
-charge sharing, clock generator and stage enables) and runs on the schematic
-full bench. The bypass path, the other benches and every layout of the pump
-are not built yet.
+what is built and what the benches read. The block exists as a netlist with
+its bypass path and runs on the schematic full, single, startup, modes and
+lowv benches. No layout of the pump is built yet.
 
 Figures in the status column come from the sign-off run of this release,
-``signoff run signoff/pump3.toml``, whose spec check ran the full bench on
-the schematic at five corners and 30 mismatch samples and whose faults check
-ran the planted faults. doc/sizing.rst gives the figures in full.
+``signoff run signoff/pump3.toml``, whose spec check ran every bench on the
+schematic at five corners and the full bench at 30 mismatch samples, and
+whose faults check ran the planted faults. doc/sizing.rst gives the figures
+in full and the attempts that the statuses name.
 
 2 Findings of the first review
 ==============================
@@ -50,10 +50,10 @@ and the plan now carries every fix.
        cascoded pull-down (section 3.4 of the plan).
      - Full and startup benches at every corner, vstress_v at most 5.5 V
        with the worst device named in the log.
-     - partly built. The full bench names its worst device, 2.414 V at most
-       over five corners on the core alone. VLOW rail, level shifters and
-       startup bench are not built yet. Listed in ``signoff/pending`` as
-       ``segpumpkit:review:R1``.
+     - held on the schematic. The full and startup benches name their worst
+       device at every corner, 5.090 V and 5.118 V at most, both in the
+       rail (the VLOW follower nMOS or the LOWV sink), so no shifter
+       device passes 5.118 V in them.
    * - R2
      - serious
      - On a step from 11 to 01 at tt, M2's gate reached 0 V 5 ns after M4
@@ -64,8 +64,11 @@ and the plan now carries every fix.
        reverse current, and the datasheet gives the charge VIN must take
        back.
      - Modes bench at tt and ff_cold, vstress_v and reverse_ma.
-     - not built yet: level shifters, decoder, modes bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R2``.
+     - partly held. M2's closed gate follows VLOW + abs(Vtp), and in the modes
+       bench VIN takes back 1.20 to 1.44 mA averaged over one period at
+       the step from 11 to 01. That step overstresses stage 1 instead
+       (P5, 5.68 to 6.02 V). Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R2``.
    * - R3
      - serious
      - With the switch widths cut to a quarter, the full bench started just
@@ -76,14 +79,14 @@ and the plan now carries every fix.
        row 3, and efficiency counts the energy change of the 100 pF as
        output (section 6.1 of the plan).
      - The fault's spec:efficiency run must read below 60 %.
-     - partly met. The fault ``switch_quarter_efficiency`` is caught, since
-       the efficiency row reads 58.38 % at ss_cold, 56.69 % at ss_hot and
-       58.32 % at ff_hot. At tt the faulted copy reads 61.32 % and at
-       ff_cold 64.79 %. Its output is still rising in the window (4.95 V at
-       tt), which makes it read lower, not higher. Run for 12 us at tt
-       outside sign-off, it settles at 5.24 V and 65.07 %, so this core cut
-       to a quarter meets row 3 at tt even settled, and only row 1 catches
-       it there. Listed in ``signoff/pending`` as
+     - partly met. With the latch pMOS at 40 um the quarter-width copy (2.5
+       and 10 um) reads 5.147 to 5.760 V and 60.33 to 68.68 % over five
+       corners. Row 1 catches it at ss_hot and ff_hot, so
+       ``switch_quarter_vout`` passes, but row 3 no longer catches it
+       anywhere and ``switch_quarter_efficiency`` fails in the faults
+       check. The design is not made weaker to catch it. Listed in
+       ``signoff/pending`` as
+       ``pump3:faults:switch_quarter_efficiency`` and
        ``segpumpkit:review:R3``.
    * - R4
      - serious
@@ -95,9 +98,9 @@ and the plan now carries every fix.
        than two crossings in a period (section 3.5 of the plan).
      - The fault's spec:dead_time run at ff_cold must read below 1 ns, and a
        unit test with one phase held low must fail.
-     - met. The fault ``delay_stage_removed`` takes the long-channel stage
-       out of the phase 1 chain and reads 0.177 ns at ff_cold (0.18 to
-       0.24 ns over five corners). The stuck-phase case of
+     - met. The fault ``delay_stage_removed`` takes the long-channel stage out
+       of the phase 1 chain and reads 0.193 ns at ff_cold (0.193 to
+       0.271 ns over five corners). The stuck-phase case of
        ``tests/test_measure.py`` fails with exit status 2.
    * - R5
      - serious
@@ -111,10 +114,9 @@ and the plan now carries every fix.
        66 % at tt and 63 % at ss_hot (section 8 of the plan).
      - ``signoff sim signoff/pump3.toml full --schematic`` at tt and ss_hot,
        then the extracted efficiency row at all five corners.
-     - met on the schematic, 76.40 % at tt and 74.75 % at ss_hot, with
-       drivers of 3 to 4 ns edges, charge sharing and the clock generator.
-       The extracted row waits for the layout. Listed in
-       ``signoff/pending`` as ``segpumpkit:review:R5``.
+     - met on the schematic with the bypass path in place, 72.97 % at tt and
+       72.01 % at ss_hot. The extracted row waits for the layout.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R5``.
    * - R6
      - minor
      - Row 2 at ff 125 C with low MIM capacitance read 3.126 V, close to its
@@ -125,8 +127,11 @@ and the plan now carries every fix.
        corner and is measured at the phase nets entering the stage 1 drivers
        (sections 3.3 and 3.5 of the plan).
      - Single bench at ff 125 C with low capacitance, in the crossing study.
-     - not built yet: pump stage, charge-sharing switch, single bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R6``.
+     - held on the schematic. The specification's ff_hot corner is ff at 125 C
+       with low resistance and capacitance, and the single bench reads
+       3.261 V there in the sign-off run (3.261 V also in ``signoff sim
+       signoff/pump3.toml single --schematic --samples 0`` run outside
+       CI). The crossing study of section 6.4 of the plan is not run.
    * - R7
      - minor
      - The shortest dead time falls at ff -40 C with 2.16 ns, and not at
@@ -136,9 +141,9 @@ and the plan now carries every fix.
        at ff_cold, and ff -40 C joins the crossing study (section 3.5 of the
        plan).
      - Full bench at ff_cold, dead_ns and dead_time_mc.
-     - met on the schematic. The generator gives 1.825 ns at tt and its
-       least, 1.620 ns, at ff_cold. The 30 mismatch samples at tt read
-       1.680 to 1.880 ns. The extracted figure stands in
+     - met on the schematic. The generator gives 1.849 ns at tt and its least,
+       1.660 ns, at ff_cold. The 30 mismatch samples at tt read 1.763
+       to 1.925 ns. The extracted figure stands in
        ``pump3:spec:dead_time`` of ``signoff/pending``.
    * - R8
      - minor
@@ -149,8 +154,9 @@ and the plan now carries every fix.
        to 0.5 ns and records its run time, and the modes bench spends 1 us
        in each code.
      - Timed ``.ci/run`` on two cores.
-     - not built yet: the benches that the budget counts.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R8``.
+     - not met. The benches exist and their run times are in doc/sizing.rst,
+       section 8, but ``.ci/run`` was timed on eight cores only. Listed
+       in ``signoff/pending`` as ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two
@@ -159,8 +165,11 @@ and the plan now carries every fix.
        of the plan).
      - Startup bench, with the p-well never more than 0.3 V above any n+
        node of its stage.
-     - not built yet: pump stage with its p-well bias, startup bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R9``.
+     - missed. The startup bench reads 0.506 to 0.761 V of forward bias over
+       five corners, most at ss_cold in stage 1, and about 0.4 to 0.5 V
+       recurs at plate edges after start-up. Three attempts (B5 to B7
+       of doc/sizing.rst) did not bring it under 0.3 V. Listed in
+       ``signoff/pending`` as ``segpumpkit:review:R9``.
    * - R10
      - serious
      - Four diode-connected pfet_g5v0d10v5 in one n-well on VHIGH gave VLOW
@@ -175,9 +184,12 @@ and the plan now carries every fix.
        the plan).
      - Full, startup and modes benches at ff_cold, vstress_v with the worst
        device named.
-     - not built yet: VLOW diode stack, cascode gate selector, level
-       shifters, full, startup and modes benches.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R10``.
+     - partly held. The cascodes take VCAS, the higher of VIN and the stack
+       tap GN (2.53 to 3.47 V at VHIGH 6.2 V). At ff_cold the full and
+       startup benches read 4.849 V and 4.859 V at most, in the rail,
+       so every shifter device keeps more than 0.3 V. The modes bench
+       names the stage 1 latch at 5.780 V there (P5). Listed in
+       ``signoff/pending`` as ``segpumpkit:review:R10``.
 
 3 Cases of the second review
 ============================
@@ -213,8 +225,10 @@ and the bench that will show it.
        VHIGH is below the LOWV trip (section 3.4 of the plan). The modes
        bench gains settled steps from 11 to 00 and from 10 to 00.
      - Modes bench, vstress_v over the 11 to 00 and 10 to 00 steps.
-     - not built yet: M1 pull-down and its VHIGH block, modes bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:S1``.
+     - held on the schematic. Run 2 of the modes bench steps from a settled 11
+       to 00 and run 3 from 10 to 00. M1's gate follows VLOW + abs(Vtp)
+       down and reaches 0 V through the LOWV path. Both runs read at
+       most 5.275 V over five corners, in the rail follower.
    * - S2
      - serious
      - At VHIGH 1.8 V the shifter cannot turn M1 off. The pMOS cascode gated
@@ -227,8 +241,10 @@ and the bench that will show it.
        only while VHIGH is low. Leaving code 00 is simulated at ss_cold.
      - Modes bench at ss_cold on leaving code 00, and the startup bench's
        final VHIGH of S3.
-     - not built yet: level shifters, modes and startup benches.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:S2``.
+     - held on the schematic. The LOWV path writes the latches at VHIGH 1.8 V:
+       the start-up ends at 6.163 to 6.393 V and the climb from code 00
+       gets M4 closed at every corner. The climb itself misses its row
+       at two corners (T1).
    * - S3
      - serious
      - No binding row checks that the pump starts, changes mode, or gives
@@ -241,8 +257,10 @@ and the bench that will show it.
        control-bit table (section 3.2 of the plan).
      - Modes and startup benches, with the project rows on settled and
        final VHIGH.
-     - not built yet: decoder, modes and startup benches, project rows.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:S3``.
+     - held on the schematic. The project rows hold the settled VHIGH of every
+       code (6.177, 4.726, 3.263 and 1.749 V least over five corners
+       for codes 11, 10, 01 and 00) and the start-up end (6.163 V
+       least).
    * - S4
      - serious
      - The stress check holds one maximum over all MOS devices to 5.5 V. A
@@ -253,11 +271,10 @@ and the bench that will show it.
        prints the worst terminal voltage of any 01v8 device, and a project
        row in every bench holds it to 1.95 V.
      - Every bench, with the 01v8 stress figure against 1.95 V.
-     - partly built. ``python3 -m segpumpkit.measure stress`` prints
-       vstress_lv_v, and the project row ``stress_lv_full`` holds the full
-       bench to 1.95 V (1.925 V at ss_cold most). Level shifters and the
-       other benches are not built yet. Listed in ``signoff/pending`` as
-       ``segpumpkit:review:S4``.
+     - partly held. The shifter pull-downs are nfet_g5v0d10v5, and every
+       bench's vstress_lv_v has its row. Full, single and startup hold
+       (1.923 V at most). The modes bench reads 1.966 to 2.555 V (P5,
+       P8). Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
    * - S5
      - serious
      - The modes bench leaves code 11 after 1 us, when VHIGH has reached only
@@ -269,8 +286,9 @@ and the bench that will show it.
        the step is below the full bench's settled value.
      - Modes bench, with VHIGH before each step down against the full
        bench's settled value.
-     - not built yet: modes bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:S5``.
+     - held on the schematic. Code 11 is preset and held 2.5 us, codes 01 and
+       10 4 us, and the drift row reads -2.02 to 8.00 mV over five
+       corners.
    * - S6
      - serious
      - After the fix of S1, a step from 11 to 00. VLOW's decoupling
@@ -281,8 +299,8 @@ and the bench that will show it.
      - VLOW is driven by a class-AB follower from the stack and carries no
        large capacitor (section 3.4 of the plan).
      - Modes bench step 11 to 00, vhigh_00_v.
-     - not built yet: VLOW rail, modes bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:S6``.
+     - held on the schematic. The rail has no capacitor. After the step from
+       11 to 00 VHIGH settles at 1.749 to 1.762 V over five corners.
 
 4 Cases of the review of the revision
 =====================================
@@ -311,8 +329,11 @@ that shows it.
        capacitor (section 3.4 of the plan).
      - Startup bench vhigh_end_v, modes bench vhigh_up_v after the step
        from 00 to 11.
-     - not built yet: VLOW rail, startup and modes benches.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:T1``.
+     - partly held. The startup bench ends at 6.163 to 6.393 V. The climb from
+       code 00 reads 4.842 V at ff_cold and 4.950 V at ss_cold against
+       5.0 V, a matter of pump strength (doc/sizing.rst, section 7)
+       rather than of a latch left unwritten. Listed in
+       ``signoff/pending`` as ``segpumpkit:review:T1``.
    * - T2
      - serious
      - Full bench at ss -40 C. The preset of 4.5 V gives VLOW 0 V and LOWV
@@ -322,8 +343,9 @@ that shows it.
        which holds it near VLOW + abs(Vtp) (section 3.4 of the plan).
      - Full and startup benches at ss_cold, vstress_v with the worst device
        named.
-     - not built yet: level shifters with their floors.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:T2``.
+     - held on the schematic. Each latch node has its floor. At ss_cold the
+       full and startup benches read 5.056 V and 5.065 V at most, both
+       in the rail follower.
    * - T3
      - serious
      - LOWV taken from the four-diode stack trips at VHIGH 5.48 V at
@@ -333,8 +355,10 @@ that shows it.
        VHIGH 2.6 V, between 2.2 and 3.0 V at every corner (section 3.4 of
        the plan).
      - Lowv bench, project row lowv_trip_v at five corners.
-     - not built yet: LOWV detector, lowv bench.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:T3``.
+     - partly held. The lowv bench trips at 2.244 to 2.960 V over five
+       corners. Leaving code 00 at ss_cold climbs to 4.950 V in 2 us,
+       under the 5.0 V row. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:T3``.
    * - T4
      - serious
      - On a step from 11 to 00 with disabled stages tri-stated, a floating
@@ -343,9 +367,11 @@ that shows it.
      - A disabled stage holds both bottom plates at VSS through its driver
        nMOS (section 3.2 of the plan).
      - Modes bench vstress_lv_v at five corners.
-     - built in the stage: a disabled stage keeps both plates within
-       0.05 V of VSS in ``tests/test_circuits.py``. The modes bench is not
-       built yet. Listed in ``signoff/pending`` as
+     - partly held. A disabled stage holds its plates at VSS, and no plate of
+       a disabled stage is named in the modes bench. The bench's
+       vstress_lv_v still reads 1.966 to 2.555 V, from stage 1 on the
+       step from 11 to 01 (P5) and from a driver gate at its disable
+       edge (P8). Listed in ``signoff/pending`` as
        ``segpumpkit:review:T4``.
    * - T5
      - minor
@@ -398,6 +424,73 @@ doc/sizing.rst gives the runs.
        that the stress measurement read as 4.45 V.
      - Every bench sets ``.option method=gear``.
      - fixed.
+
+The bypass path's runs showed the further findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - P4
+     - serious
+     - A node between two off nfet_g5v0d10v5 of L = 20 um, with no DC path,
+       rose to 9 to 21 V while VIN ramped in the startup bench. A bare pair
+       of such devices with their gates ramped shows it alone, so it comes
+       from the kit's long-channel model and not from the circuit.
+     - Every sink of the rail is one long device, not the cascoded pair of
+       section 3.4 of the plan. The netlists also give every MOS its
+       junction areas, so floating nodes carry their junction capacitance.
+     - fixed, startup bench 4.71 to 5.07 V of stress at five corners.
+   * - P5
+     - serious
+     - Step from code 11 to 01. M2 closes with its gate at VLOW + abs(Vtp),
+       N1 follows VHIGH up, and stage 1 locks with A at VIN and B at N1,
+       since MN1 (gate B) holds A down and MP2 (gate A) holds B up. The
+       locked stage returns no net charge to VIN, so VHIGH falls only at
+       the load's 1 V/us, and MN1 sees 5.68 to 6.02 V between gate and
+       drain (modes bench, run 1) while its plate edges dip A below VIN.
+       The stage 1 drivers see 2.19 to 2.56 V in the same step.
+     - None found. Narrower bypass switches and a longer break-before-make
+       delay left the stress at 5.87 to 6.06 V (doc/sizing.rst, section 6).
+       Section 3.4 of the plan takes the charge back through the stage
+       switches, which the latch stage does not do once N1 is more than
+       one Vin above its pumped level.
+     - open. ``pump3:spec:stress_modes`` and
+       ``pump3:spec:stress_lv_modes`` stand in ``signoff/pending`` with
+       their figures.
+   * - P6
+     - minor
+     - A full lowest-of-three selector for the p-well (devices from the
+       well to A and to B gated by N(k-1)), and its n-well counterpart,
+       conduct whenever their gate node is far from the others. At start-up
+       they join A to B through the well and stage 2 stalls.
+     - Not kept. The wells keep the four devices of the plan.
+     - closed. Attempt B7 of doc/sizing.rst.
+   * - P7
+     - minor
+     - Under the kit's ngspice settings (compatibility mode hsa) a DC sweep
+       of the whole block fell back on gmin stepping at every point and
+       ran for more than 8 min without finishing.
+     - The lowv bench ramps VHIGH from 1.5 to 7 V in 44 us with the clock
+       stopped. The ramp reads the trip about 10 mV high at tt and 60 mV
+       high at ss -40 C against a DC sweep of the rail alone.
+     - fixed in the bench.
+   * - P8
+     - minor
+     - When a stage is disabled at a step down, the falling EN edge kicks
+       the floating middle node of the pull-up NAND in its plate drivers
+       below VSS, and the NAND's upper nMOS reads 1.97 to 2.11 V in runs 2
+       and 3 of the modes bench, past the 1.95 V row. The junction areas of
+       B2 did not remove it.
+     - None tried yet. The same kick on the pull-down NOR was removed by
+       putting the static input next to the supply (B2), which the NAND
+       cannot copy, since its phase input toggles while EN is static.
+     - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P8``.
 
 6 Not examined
 ==============

@@ -1,28 +1,30 @@
 .. ----------------------------------------------------------------------
-.. sizing.rst    sizes and schematic figures of the pump core
+.. sizing.rst    sizes and schematic figures of pump3
 .. ----------------------------------------------------------------------
 
 ======================
-pump3 core sizing
+pump3 sizing
 ======================
 
 1 Scope
 =======
 
-This sheet gives the sizes of the pump core, its hand figures and its
-schematic figures. The core is ``Pump(stages=3, bypass=False)``, three latch
-stages with their plate drivers and charge-sharing switches, the
-non-overlapping clock generator and the stage enables of the decoder. The
-bypass path is not built yet, so VHIGH is N3. No part of the core is laid
+This sheet gives the sizes of ``pump3``, its hand figures and its schematic
+figures. The block is ``Pump(stages=3, bypass=True)``: three latch stages
+with their plate drivers and charge-sharing switches, the non-overlapping
+clock generator, the decoder with stage enables and break-before-make
+bypass selects, the VLOW rail with its LOWV detector, and the bypass
+switches M1 to M4 with their level shifters. No part of the block is laid
 out yet, and every figure here is a schematic figure.
 
 Figures of the five corners and the mismatch samples come from the sign-off
-run of this release, ``signoff run signoff/pump3.toml`` (section 4). The
-attempts of section 6 were run outside sign-off, with ngspice on the kit's
-``sky130.lib.spice`` sections tt, ss and ff, whose resistance and
-capacitance are nominal. At 125 C their figures differ from the sign-off
-corners by up to 0.1 V in output and 1 point of efficiency, and at tt they
-agree.
+run of this release, ``signoff run signoff/pump3.toml`` (section 5). The
+lowv bench figures of section 4 come from ``signoff sim signoff/pump3.toml
+lowv --schematic --samples 0`` with the sizes of section 2. The attempts of
+section 7 were run outside sign-off, with ngspice on the kit's model files
+in the order sign-off includes them, or with ``signoff sim`` where the
+attempt says so. The core attempts 1 to 7 are those of the core's own
+release, run on ``Pump(bypass=False)`` with the latch pMOS at 20 um.
 
 2 Sizes
 =======
@@ -43,7 +45,7 @@ written as fingers of at most 5 um.
      - 10 / 0.5
    * - Latch pMOS MP1, MP2
      - pfet_g5v0d10v5
-     - 20 / 0.5
+     - 40 / 0.5
    * - p-well and n-well bias, four of each
      - nfet_g5v0d10v5, pfet_g5v0d10v5
      - 1 / 0.5
@@ -94,6 +96,100 @@ the second of two non-inverting stages in each feedback chain.
 The feedback of each chain is taken from the buffered phase, so the dead
 time at the phase nets PH1 and PH2 holds the NOR, the buffers and the chain.
 
+The bypass path adds the parts below. Every g5v0d10v5 device of the path is
+at L = 0.5 um unless the table says otherwise. M2 to M4 and their shifters
+sit in the stage netlist, M1 and its shifter in the top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Device
+     - W / L (um)
+   * - Bypass switches M1 to M4
+     - pfet_g5v0d10v5, 8 fingers
+     - 40 / 0.5
+   * - n-well pair of each switch
+     - pfet_g5v0d10v5
+     - 1 / 0.5
+   * - Shifter latch pMOS, on VHIGH
+     - pfet_g5v0d10v5
+     - 2 / 0.5
+   * - Shifter pMOS cascodes, gate VLOW, body on own source
+     - pfet_g5v0d10v5
+     - 4 / 0.5
+   * - Shifter nMOS cascodes, gate VCAS
+     - nfet_g5v0d10v5
+     - 4 / 0.5
+   * - Shifter pull-downs, gate IN and INB
+     - nfet_g5v0d10v5
+     - 4 / 0.5
+   * - Shifter floors, gate FLOOR
+     - nfet_g5v0d10v5
+     - 0.42 / 4
+   * - Second path, cascode on VCAS and switch
+     - nfet_g5v0d10v5, two in series
+     - 4 / 0.5 each
+   * - Second-path gates, inverters supplied by LOWV
+     - nfet_01v8, pfet_01v8
+     - 0.5 / 1 (n / p)
+   * - Shifter input inverters
+     - nfet_01v8, pfet_01v8
+     - 0.5 / 1 (n / p)
+
+The rail takes VLOW, VCAS, FLOOR and LOWV from VHIGH. Its reference stack
+runs from VHIGH through three pMOS diodes (taps T1, FLOOR, GN), an nMOS
+diode (tap MID) and a pMOS diode (tap GP) into a sink. Every pMOS diode has
+its own n-well tied to its source. The follower pair copies the last two
+diodes, so VLOW sits at MID and is driven both ways. VCAS is the higher of
+VIN and GN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Device
+     - W / L (um)
+   * - Stack diodes, four pMOS and one nMOS
+     - pfet_g5v0d10v5, nfet_g5v0d10v5
+     - 1 / 1
+   * - VLOW follower, nMOS from VHIGH and pMOS to VSS
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 1 / 1
+   * - Sinks of the stack, of VLOW and of the LOWV stack, gate VIN
+     - nfet_g5v0d10v5, one each
+     - 0.42 / 20
+   * - VCAS selector pair
+     - pfet_g5v0d10v5
+     - 1 / 0.5
+   * - LOWV stack, two pMOS diodes in own n-wells
+     - pfet_g5v0d10v5, 12 fingers
+     - 60 / 0.5
+   * - LOWV inverter on VIN
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 0.42 / 8, 8 / 0.5
+   * - LOWV buffers
+     - nfet_01v8, pfet_01v8
+     - 0.5 / 1, then 1 / 2
+
+Each sink is one long device rather than the cascoded pair of the plan. With
+two devices in series, the kit's model pumped charge into the middle node
+while VIN ramped, and that node read 9 to 21 V in the startup bench (P4 of
+doc/design_review.rst). The bleed sink on VLOW takes VLOW to 0 V at low
+VHIGH, where the follower's pMOS alone stops one threshold above VSS.
+
+The decoder enables stage k while the code is at least k. Its select k is
+high while both the code and the code delayed through the bit delay lines
+equal k - 1, so at a step the old select falls at once and the new one rises
+a delay later. Each bit has two delay stages, each a slow inverter
+(nfet_01v8 0.42 / 2, pfet_01v8 0.42 / 1) with a 4 x 4 um MOS load and a
+0.5 / 1 inverter. The gaps between the old select falling and the new one
+rising at tt are 15.2 ns for 11 to 00 and 10.1 ns for 00 to 11 (12.7 and
+7.0 ns at ff -40 C, 22.0 and 15.7 ns at ss 125 C, direct ngspice runs of
+the decoder alone).
+
 3 Hand figures
 ==============
 
@@ -124,9 +220,9 @@ beta = 0. ``tests/test_sizing.py`` holds the two within 10 %.
 4 Schematic figures at five corners
 ===================================
 
-The full bench (``benches/full.sp``) runs code 11 from VHIGH 4.5 V for 4 us
-and measures over 3 to 4 us. The table gives its figures on the schematic
-at the five corners of the specification.
+Every bench of the block ran on the schematic at the five corners of the
+specification in the sign-off run of this release. The full bench runs code
+11 from VHIGH 4.5 V for 4 us and measures over 3 to 4 us.
 
 .. list-table::
    :header-rows: 1
@@ -140,60 +236,280 @@ at the five corners of the specification.
      - vstress_v
      - vstress_lv_v
    * - tt
-     - 6.237
-     - 76.40
-     - 1.825
-     - 13.52
-     - 2.394
-     - 1.919
+     - 6.259
+     - 72.97
+     - 1.849
+     - 14.30
+     - 4.704
+     - 1.906
    * - ss_cold
-     - 6.288
-     - 77.70
-     - 1.975
-     - 14.69
-     - 2.387
-     - 1.925
+     - 6.361
+     - 75.77
+     - 2.059
+     - 14.13
+     - 5.056
+     - 1.913
    * - ss_hot
-     - 6.201
-     - 74.75
-     - 2.101
-     - 12.48
-     - 2.414
-     - 1.918
+     - 6.271
+     - 72.01
+     - 2.128
+     - 13.03
+     - 5.068
+     - 1.892
    * - ff_cold
-     - 6.186
-     - 75.98
-     - 1.620
-     - 15.76
-     - 2.400
-     - 1.915
+     - 6.171
+     - 72.10
+     - 1.660
+     - 16.70
+     - 4.849
+     - 1.903
    * - ff_hot
-     - 6.126
-     - 69.56
-     - 1.777
-     - 14.53
-     - 2.412
-     - 1.919
+     - 6.115
+     - 65.13
+     - 1.831
+     - 16.26
+     - 5.090
+     - 1.891
 
-Rows 1, 3, 4 and 5 and the project's 1.95 V row hold at every corner. The
-stretch row of 75 % efficiency is missed at ss_hot and ff_hot. The targets of
-section 8 of the plan, 66 % at tt and 63 % at ss_hot, hold with 10 and 11
-points to spare. The output is still rising through the window, from
-6.194 V in its first period to 6.270 V in its last at tt, and the bench
-counts the energy that goes into the 100 pF as output.
+Rows 1, 3, 4 and 5 and the 1.95 V row hold at every corner, and the targets
+of section 8 of the plan, 66 % at tt and 63 % at ss_hot, hold with 6.97 and
+9.01 points to spare. The bypass path costs 3.4 points at tt and 4.4 at
+ff_hot against the core's release (76.40 % and 69.56 %), section 5 says
+where. The worst device of every corner is in the rail, the follower nMOS
+(VHIGH to VLOW) or the LOWV sink (VHIGH less two diodes to VSS). The 30
+mismatch samples at tt give an output of 6.257 to 6.261 V and a dead time of
+1.763 to 1.925 ns.
 
-The 30 mismatch samples at tt give an output of 6.235 to 6.240 V and a dead
-time of 1.680 to 1.880 ns.
+The single bench runs code 01 from VHIGH 2.8 V with the window of the full
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - vout_v (V)
+     - vstress_v
+     - vstress_lv_v
+   * - tt
+     - 3.302
+     - 3.053
+     - 1.883
+   * - ss_cold
+     - 3.330
+     - 3.171
+     - 1.908
+   * - ss_hot
+     - 3.300
+     - 2.867
+     - 1.892
+   * - ff_cold
+     - 3.281
+     - 3.136
+     - 1.874
+   * - ff_hot
+     - 3.261
+     - 2.784
+     - 1.891
+
+Row 2 holds with 0.16 V at ff_hot, the corner of R6 (ff at 125 C with low
+resistance and capacitance). M2's gate sits at 0.91 to 1.02 V in code 01
+(direct runs of attempts B1 and B2 at tt and ss -40 C).
+
+The startup bench starts every node at 0 V and ramps VIN in 100 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - startup_us
+     - vhigh_end_v (V)
+     - pwell_fwd_v (V)
+     - vstress_v
+     - vstress_lv_v
+   * - tt
+     - 3.65
+     - 6.299
+     - 0.557
+     - 4.723
+     - 1.921
+   * - ss_cold
+     - 4.35
+     - 6.393
+     - 0.761
+     - 5.065
+     - 1.920
+   * - ss_hot
+     - 3.45
+     - 6.317
+     - 0.506
+     - 5.095
+     - 1.892
+   * - ff_cold
+     - 4.15
+     - 6.206
+     - 0.673
+     - 4.859
+     - 1.923
+   * - ff_hot
+     - 3.35
+     - 6.163
+     - 0.529
+     - 5.118
+     - 1.899
+
+The p-well forward bias misses its 0.3 V row at every corner. It is not a
+start-up effect alone: at tt it reads 0.41 to 0.49 V in every interval of
+the run from 1 to 8 us (``signoff sim`` of attempt B3), where a plate edge drops
+A or B faster than the 1 um bias device moves the well.
+
+The modes bench runs three times from a code 11 preset. The first table
+gives the settled levels and the drift, the second each run's stress and
+peak reverse current in the order run 1, run 2, run 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - vhigh_11_v
+     - vhigh_10_v
+     - vhigh_01_v
+     - vhigh_00_v
+     - vhigh_up_v
+     - drift_mv
+   * - tt
+     - 6.301
+     - 4.817
+     - 3.299
+     - 1.754 to 1.757
+     - 5.292
+     - 4.30
+   * - ss_cold
+     - 6.396
+     - 4.877
+     - 3.315
+     - 1.749 to 1.753
+     - 4.950
+     - 8.00
+   * - ss_hot
+     - 6.316
+     - 4.822
+     - 3.300
+     - 1.752 to 1.757
+     - 5.419
+     - 5.08
+   * - ff_cold
+     - 6.224
+     - 4.766
+     - 3.275
+     - 1.758 to 1.762
+     - 4.842
+     - -2.02
+   * - ff_hot
+     - 6.177
+     - 4.726
+     - 3.263
+     - 1.758 to 1.760
+     - 5.281
+     - -1.85
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - vstress_v (V)
+     - vstress_lv_v (V)
+     - reverse_ma (mA)
+   * - tt
+     - 5.900, 4.992, 4.973
+     - 2.302, 2.049, 2.028
+     - 1.226, 5.134, 3.365
+   * - ss_cold
+     - 5.684, 5.275, 5.253
+     - 2.388, 2.095, 2.110
+     - 1.443, 5.481, 3.413
+   * - ss_hot
+     - 5.878, 5.092, 5.092
+     - 2.555, 1.966, 2.440
+     - 1.202, 4.178, 2.971
+   * - ff_cold
+     - 5.780, 5.107, 5.082
+     - 2.341, 2.073, 2.039
+     - 1.360, 5.654, 3.643
+   * - ff_hot
+     - 6.016, 5.155, 5.155
+     - 2.187, 2.000, 2.013
+     - 1.366, 4.365, 3.201
+
+Every settled level and the drift hold. Run 1 holds the stress faults of P5
+in doc/design_review.rst, where stage 1 locks after the step from 11 to 01.
+Runs 2 and 3 step to code 00 through M1, whose gate follows VLOW + abs(Vtp)
+down, and read at most 5.28 V. The 01v8 figures of runs 2 and 3 come from
+the driver gates of a stage at its disable edge (P8). The climb from code 00
+misses 5.0 V at ff_cold and ss_cold. At a step to code 00 VIN takes back up
+to 5.65 mA averaged over one period (run 2, ff_cold). The charge of the
+100 pF from 6.3 V to 1.75 V is 455 pC.
+
+The lowv bench ramps VHIGH from 1.5 to 7 V with the clock stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - lowv_trip_v
+     - vlow_at_62_v
+     - vcas_at_62_v
+     - floor_at_62_v
+     - vlow_at_34_v
+   * - tt
+     - 2.607
+     - 1.559
+     - 2.928
+     - 4.019
+     - 0.262
+   * - ss_cold
+     - 2.959
+     - 1.278
+     - 2.533
+     - 3.843
+     - 0.039
+   * - ss_hot
+     - 2.357
+     - 1.906
+     - 3.287
+     - 4.258
+     - 0.464
+   * - ff_cold
+     - 2.759
+     - 1.398
+     - 2.757
+     - 3.905
+     - 0.077
+   * - ff_hot
+     - 2.244
+     - 2.103
+     - 3.465
+     - 4.377
+     - 0.526
+
+The trip holds 2.2 to 3.0 V at every corner, with 44 mV of margin at the
+low end and 40 mV at the high end. VLOW at 6.2 V spreads from 1.28 to 2.10 V, and the closed gate of M4
+sits at 2.33 to 2.80 V in code 11 (direct runs of attempt B2).
 
 5 Where the input power goes
 ============================
 
-``make breakdown`` runs the core at tt with each part on a VIN source of its
-own (``benches/breakdown.sp``) and reads every source with
-``python3 -m segpumpkit.measure efficiency``. Its total input, 881.3 uW, and
-its efficiency, 76.40 %, equal the full bench's. The output takes 673.4 uW,
-about 108.0 uA at 6.238 V, counting the charge into the 100 pF. An ideal
-three-stage pump draws 4 x 1.8 V x 108.0 uA = 777.4 uW for that current.
+``make breakdown`` runs the block at tt in code 11 with each part on a VIN
+source of its own (``benches/breakdown.sp``) and reads every source with
+``python3 -m segpumpkit.measure efficiency``. Its total input, 903.7 uW, and
+its efficiency, 72.98 %, agree with the full bench's 904.3 uW and 72.97 %.
+The output takes 659.6 uW, about 105.4 uA at 6.260 V, counting the charge
+into the 100 pF. An ideal three-stage pump draws 4 x 1.8 V x 105.4 uA =
+758.6 uW for that current.
 
 .. list-table::
    :header-rows: 1
@@ -203,37 +519,39 @@ three-stage pump draws 4 x 1.8 V x 108.0 uA = 777.4 uW for that current.
      - Drawn (uW)
      - Ideal (uW)
      - Excess (uW)
-   * - Charge path into stage 1
-     - 198.5
-     - 194.4
-     - 4.1
+   * - Charge path into stage 1 and M1
+     - 200.1
+     - 189.7
+     - 10.4
    * - Stage 1 plate drivers and logic
-     - 223.7
-     - 194.4
-     - 29.3
+     - 230.1
+     - 189.7
+     - 40.4
    * - Stage 2 plate drivers and logic
-     - 221.1
-     - 194.4
-     - 26.7
+     - 227.5
+     - 189.7
+     - 37.8
    * - Stage 3 plate drivers and logic
-     - 217.9
-     - 194.4
-     - 23.5
+     - 224.8
+     - 189.7
+     - 35.1
    * - Clock generator
-     - 20.2
+     - 21.3
      - 0
-     - 20.2
-   * - Decoder, CLK, BIT1 and BIT2 sources
+     - 21.3
+   * - Decoder, rail, M1's shifter, CLK, BIT1 and BIT2
      - 0.0
      - 0
      - 0.0
 
-The excess of the drivers, 79.5 uW, holds the charge of their own gates,
-their crossover current and the charge of the top-plate parasitics. This
-run does not split it further. The clock generator drew 13.8 uW before its
-two MOS loads were added (attempt 1 of section 6) and 20.2 uW with them. The
-rest of the loss, 104.0 uW, is the drop of the output below (n + 1) Vin
-through the output resistance.
+The drivers' excess, 113.3 uW, is 33.8 uW more than the core's release
+(79.5 uW). The latch pMOS at 40 um loads A and B with twice the gate, and
+the stage netlists now carry junction areas. The rail and the shifters draw
+nothing from VIN. The rail with four shifters takes 4.08 uA from VHIGH in
+an operating point at VHIGH 6.2 V and tt (about 25 uW), which the table
+counts as lost output. The rest of the loss, 99.0 uW with those 25 uW, is
+the drop of the output below (n + 1) Vin through the output resistance and
+M4.
 
 6 Attempts
 ==========
@@ -282,14 +600,80 @@ time.
      - Latch switches doubled to 20 / 40 um. Direct tt, ss 125 C, ff 125 C.
      - Section 7.
 
-The planted fault that cuts the latch switches to a quarter gives 4.60 to
-5.24 V and 56.69 to 64.79 % over the five corners in the sign-off run, so
-row 1 fails at every corner and row 3 at ss_cold, ss_hot and ff_hot. At tt
-the faulted copy reads 61.32 %. Run for 12 us at tt outside sign-off, it
-settles at 5.24 V and 65.07 %, so the window does not flatter it. The core's
-drivers and charge sharing leave enough margin that a quarter-width copy
-meets row 3 at tt and ff_cold. The fault that takes the long stage out of one chain gives 0.18 to
-0.24 ns.
+In the core's release the planted fault that cuts the latch switches to a
+quarter gave 4.60 to 5.24 V and 56.69 to 64.79 %. With the latch pMOS at
+40 um the quarter-width copy keeps 10 um of pMOS and reads 5.147 to 5.760 V
+and 60.33 to 68.68 % in this release's sign-off run, so row 1 catches it at
+ss_hot and ff_hot and row 3 at no corner. The fault that takes the long
+stage out of one chain gives 0.193 to 0.271 ns, and the fault that ties M2's
+gate to the other latch node of its shifter gives 2.070 to 2.386 V in the
+single bench.
+
+The bypass path took the attempts below. B1 to B9 are in the order they
+were run, and each row names where it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - No.
+     - Change
+     - Result
+   * - B1
+     - First netlist of the path, sinks as cascoded pairs, LOWV stack of
+       two 30 / 0.5 um diodes. Direct runs of full, single, startup and
+       modes at tt and of full at the four other corners.
+     - Full 6.085 to 6.264 V, single 3.245 to 3.303 V, start-up to 6.26 V.
+       The stress post read 18.9 V and 21.1 V on the middle nodes of the
+       sink pairs during the VIN ramp, and 2.04 to 2.30 V on 01v8 devices.
+   * - B2
+     - Junction areas and perimeters on every MOS line (0.29 um of
+       diffusion a finger, as the field's schematics give them), the
+       pull-down NOR of each driver with its disable input next to VIN.
+     - 01v8 stress of the full bench 1.88 V at tt (1.92 V before), single
+       bench 1.88 to 1.91 V. The sink middle nodes still read 9 V.
+   * - B3
+     - Latch pMOS 20 to 40 um for the climb from code 00 (section 7).
+     - VHIGH 2 us after the step 4.81 V at tt before, 5.29 V after in the
+       modes bench.
+   * - B4
+     - Each sink one 0.42 / 20 um device. Second-path gates from inverters
+       supplied by LOWV instead of NAND gates. LOWV stack 40 um.
+       ``signoff sim`` of startup and modes at five corners.
+     - Startup bench 4.71 to 5.07 V of stress, 01v8 1.89 to 1.93 V,
+       start-up end 6.16 to 6.39 V. The modes bench read the step faults of
+       P5 and P6 of doc/design_review.rst.
+   * - B5
+     - Well bias devices 1 to 4 um. Direct startup runs of 0.4 us at tt and
+       ss -40 C.
+     - p-well forward bias 0.557 to 0.524 V at tt and 0.762 to 0.722 V at
+       ss -40 C. Not kept.
+   * - B6
+     - The p-well's junction to its deep n-well on NOUT added with the
+       kit's pw2dn parasitic diode model, 200 um2 and 60 um.
+     - The transient stopped at 6.8 ns with too small a time step. Not
+       kept.
+   * - B7
+     - Six bias devices a well, adding p-well to A and to B gated by NIN and
+       n-well to A and to B gated by NOUT, at 1 and 4 um.
+     - Forward bias 0.43 to 0.50 V, but at start-up the added devices
+       connect A to B through the well, stage 2 stalls with N2 at -1.26 V
+       and the start-up ends at 3.34 to 4.09 V at three corners. Not kept.
+   * - B8
+     - Bit delay stages of the decoder at L = 2 / 1 um with a 4 x 4 um load
+       (L = 4 um and a 2 x 2 um load before). Codes 01 and 10 held 4 us in
+       the modes bench.
+     - The decoder left the 01v8 list (2.35 V before). Drift 2.0 to 8.0 mV
+       at five corners (up to 205 mV before, with code 01 still falling).
+   * - B9
+     - LOWV stack 40 to 60 um, lowv bench as a 44 us ramp.
+     - Trip 2.244 to 2.960 V at five corners (2.297 to 2.992 V at 40 um).
+
+Three further runs tried the 11 to 01 step alone at ss 125 C, from the
+code 11 preset with the step at 0.3 us (1.3 us runs). As built the worst
+device read 5.93 V, with M1 to M4 at 10 um instead of 40 um 6.06 V, and with
+six bit delay stages a bit instead of two 5.87 V. None brings the stage 1 latch
+under 5.5 V (P5 of doc/design_review.rst).
 
 7 Latch switch width
 ====================
@@ -333,9 +717,44 @@ runs with everything else as in section 2.
 
 The wider switches give 0.07 to 0.15 V more output and cost 0.5 to 3.4
 points of efficiency, most at ff 125 C, where their leakage and top-plate
-charge grow. Row 3 has less margin than row 1, so the core keeps 10 and
-20 um, and the stage layout needs pairs of that size rather than the
-present ``nswitch`` and ``pswitch``.
+charge grow. The core's release kept 10 and 20 um for that reason.
+
+The climb from code 00 then set the pMOS width. From VHIGH 1.8 V the pump
+delivers less current than its settled output resistance predicts, because
+each latch pMOS transfers charge with only Vin of gate drive and runs
+saturated while A or B is far above N(k). The table gives VHIGH 2 us after a
+start from VHIGH 1.8 V with the inner nodes from the operating point, direct
+runs at tt (code 11, 100 uA, 100 pF), and the full bench's efficiency at
+ff 125 C for the same sizes with the bypass path in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Latch n / p (um)
+     - VHIGH at 2 us, tt (V)
+     - vout_v, ff 125 C (V)
+     - efficiency_pct, ff 125 C
+   * - 10 / 20
+     - 4.446
+     - 6.080
+     - 66.78
+   * - 10 / 30
+     - 4.820
+     - 6.125
+     - 66.68
+   * - 10 / 40
+     - 4.992
+     - 6.134
+     - 66.25
+   * - 20 / 40
+     - 4.936
+     - not run
+     - not run
+
+The block keeps 10 and 40 um. The pMOS pair of the signed-off ``pswitch``
+now has the stage's size, and the nMOS pair of ``nswitch`` is still twice
+the stage's.
 
 8 Run times
 ===========

@@ -130,11 +130,71 @@ class Driver:
         lines = self.up_gate.devices(f"{name}U0", phase, enable, up[0], vdd, vss)
         lines += self.up_buffers[0].devices(f"{name}U1", up[0], up[1], vdd, vss)
         lines += self.up_buffers[1].devices(f"{name}U2", up[1], up[2], vdd, vss)
-        lines += self.down_gate.devices(f"{name}D0", other, disable, down[0], vdd, vss)
+        # disable next to the supply, so a disabled stage's toggling phase never floats the middle node
+        lines += self.down_gate.devices(f"{name}D0", disable, other, down[0], vdd, vss)
         lines += self.down_buffer.devices(f"{name}D1", down[0], down[1], vdd, vss)
         lines.append(self.pull_up.spice(f"XMP{name}", plate, up[2], vdd, vdd))
         lines.append(self.pull_down.spice(f"XMN{name}", plate, down[1], vss, vss))
         return lines
+
+
+# ------------------------------------------------------------------------------
+# Level shifter
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LevelShifter:
+    """Cascoded latch from the VIN domain to a bypass gate under VHIGH.
+
+    OUT falls to about VLOW + abs(Vtp) while IN is high, and to 0 V while LOWV
+    is high as well. The floor holds each latch node near VLOW + abs(Vtp)
+    whatever its history.
+    """
+
+    latch_w:        float = 2.0
+    cascode_w:      float = 4.0
+    pull_w:         float = 4.0
+    floor_l:        float = 4.0
+    name:           str = "shifter"
+    kit:            str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        self.latch = fingered("pfet_g5v0d10v5", self.latch_w, 0.5, self.kit)
+        self.cascode_p = fingered("pfet_g5v0d10v5", self.cascode_w, 0.5, self.kit)
+        self.cascode_n = fingered("nfet_g5v0d10v5", self.cascode_w, 0.5, self.kit)
+        self.pull = fingered("nfet_g5v0d10v5", self.pull_w, 0.5, self.kit)
+        self.floor = fingered("nfet_g5v0d10v5", 0.42, self.floor_l, self.kit)
+        self.invert = Inverter(0.5, 1.0, kit=self.kit)
+
+    @property
+    def ports(self):
+        return ["IN", "LOWV", "OUT", "OUTB", "VHIGH", "VLOW", "VCAS", "FLOOR", "VIN", "VSS"]
+
+    def side(self, label, node, other, drive, low):
+        return [self.latch.spice(f"XML{label}", node, other, "VHIGH", "VHIGH"),
+                self.cascode_p.spice(f"XMP{label}", f"X{label}", "VLOW", node, node),
+                self.cascode_n.spice(f"XMC{label}", f"X{label}", "VCAS", f"Y{label}", "VSS"),
+                self.pull.spice(f"XMD{label}", f"Y{label}", drive, "VSS", "VSS"),
+                self.floor.spice(f"XMF{label}", "VHIGH", "FLOOR", node, "VSS"),
+                self.cascode_n.spice(f"XMS{label}", node, "VCAS", f"Z{label}", "VSS"),
+                self.pull.spice(f"XMZ{label}", f"Z{label}", low, "VSS", "VSS")]
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+
+        # input phases, and their LOWV paths from inverters supplied by LOWV,
+        # so no series stack leaves a floating node for LOWV's edge to push
+        lines += self.invert.devices("I", "IN", "INB", "VIN", "VSS")
+        lines += self.invert.devices("IB", "INB", "INC", "VIN", "VSS")
+        lines += self.invert.devices("LA", "INB", "LA", "LOWV", "VSS")
+        lines += self.invert.devices("LB", "INC", "LB", "LOWV", "VSS")
+
+        # latch, cascodes, pull-downs, floors
+        lines += self.side("A", "OUT", "OUTB", "IN", "LA")
+        lines += self.side("B", "OUTB", "OUT", "INB", "LB")
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -143,21 +203,44 @@ class Driver:
 
 @dataclass
 class Decoder:
-    """Stage k runs while the code BIT2 BIT1 is at least k."""
+    """Stage enables and the one-hot bypass selects of the control-bit table.
 
-    name:   str = "decoder"
-    kit:    str = KIT
+    Stage k runs while the code BIT2 BIT1 is at least k. Select k is high
+    while both the code and the code delayed by the bit delay lines are k-1,
+    so the old select falls at a step and the new one rises a delay later.
+    """
+
+    delay_l:    float = 1.0       # long inverter of each delay stage, um
+    delay:      int = 2           # non-inverting stages a bit
+    name:       str = "decoder"
+    kit:        str = KIT
 
     def __post_init__(self):
         check_kit(self.kit)
+        if not isinstance(self.delay, int) or self.delay < 1:
+            raise ValueError(f"delay: {self.delay} must be a whole number of at least 1")
         self.gate = Nand(0.5, 0.5, kit=self.kit)
         self.nor = Nor(0.5, 1.0, kit=self.kit)
         self.first = Inverter(0.5, 1.0, kit=self.kit)
         self.output = Inverter(1.0, 2.0, kit=self.kit)
+        self.slow = Inverter(0.42, 0.42, l=2 * self.delay_l, lp=self.delay_l, kit=self.kit)
+        # a large load against a short slow gate, so a bit's edge cannot kick
+        # the slow node past the rails through the gate's own capacitance
+        self.load = Mosfet("nfet_01v8", 4.0, 4.0, kit=self.kit)
 
     @property
     def ports(self):
-        return ["BIT1", "BIT2", "EN1", "EN2", "EN3", "VIN", "VSS"]
+        return ["BIT1", "BIT2", "EN1", "EN2", "EN3", "S1", "S2", "S3", "S4", "VIN", "VSS"]
+
+    def delayed(self, bit):
+        lines, net = [], bit
+        for index in range(self.delay):
+            middle, out = f"{bit}L{index}", f"{bit}D{index}"
+            lines += self.slow.devices(f"{bit}L{index}", net, middle, "VIN", "VSS")
+            lines.append(self.load.spice(f"XMC{bit}{index}", "VSS", middle, "VSS", "VSS"))
+            lines += self.first.devices(f"{bit}D{index}", middle, out, "VIN", "VSS")
+            net = out
+        return lines, net
 
     def spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
@@ -166,8 +249,24 @@ class Decoder:
         lines += self.nor.devices("R1", "BIT1", "BIT2", "E1B", "VIN", "VSS")
         lines += self.first.devices("I2", "BIT2", "E2B", "VIN", "VSS")
         lines += self.gate.devices("A3", "BIT1", "BIT2", "E3B", "VIN", "VSS")
-
         for index in (1, 2, 3):
             lines += self.output.devices(f"O{index}", f"E{index}B", f"EN{index}", "VIN", "VSS")
+
+        # bits, delayed bits and their complements
+        literals = {}
+        for bit in ("BIT1", "BIT2"):
+            chain, late = self.delayed(bit)
+            lines += chain
+            lines += self.first.devices(f"{bit}N", bit, f"{bit}B", "VIN", "VSS")
+            lines += self.first.devices(f"{bit}M", late, f"{late}B", "VIN", "VSS")
+            literals[bit] = {1: (bit, late), 0: (f"{bit}B", f"{late}B")}
+
+        # one-hot selects, now and delayed
+        for code in range(4):
+            one, two = literals["BIT1"][code & 1], literals["BIT2"][code >> 1]
+            label = f"S{code + 1}"
+            lines += self.gate.devices(f"{label}N", one[0], two[0], f"{label}NB", "VIN", "VSS")
+            lines += self.gate.devices(f"{label}D", one[1], two[1], f"{label}DB", "VIN", "VSS")
+            lines += self.nor.devices(f"{label}O", f"{label}NB", f"{label}DB", label, "VIN", "VSS")
         lines.append(".ends")
         return "\n".join(lines) + "\n"

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py    device stress, dead time and efficiency of ngspice runs
+# measure.py    sign-off figures of ngspice transient runs
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -81,7 +81,12 @@ class Waveforms:
         return self.vector(f"v({net})")
 
     def current(self, source):
-        return self.vector(f"i({source.lower()})")
+        # older ngspice releases name a source current vin#branch in the raw file
+        source = source.lower()
+        for name in (f"i({source})", f"{source}#branch"):
+            if name in self.vectors:
+                return self.vectors[name]
+        raise MeasureError(f"{self.path}: no vector i({source}) or {source}#branch")
 
 
 def read_raw(path):
@@ -449,6 +454,27 @@ def average(times, values):
     return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (times[-1] - times[0])
 
 
+def period_averages(time, values, edges):
+    return np.array([average(*window(time, values, low, high)) for low, high in zip(edges[:-1], edges[1:])])
+
+
+def running_average(times, values, width):
+    """Mean over the width before each sample time, from one width into the samples on."""
+    charge = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(times) / 2)])
+    steps = np.diff(times)
+
+    def integral(at):
+        index = np.clip(np.searchsorted(times, at, side="right") - 1, 0, len(times) - 2)
+        into = at - times[index]
+        slope = np.divide(values[index + 1] - values[index], steps[index],
+                          out=np.zeros_like(into), where=steps[index] > 0)
+        return charge[index] + values[index] * into + slope * into ** 2 / 2
+
+    first = times[0] + width
+    ends = np.concatenate([[first], times[times > first]])
+    return ends, (integral(ends) - integral(ends - width)) / width
+
+
 # ------------------------------------------------------------------------------
 # Dead time
 # ------------------------------------------------------------------------------
@@ -616,6 +642,155 @@ def run_efficiency(arguments):
 
 
 # ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def measure_startup(waveforms, node, period, settle):
+    """Settled value and the end of the first period of the final run at or above 90 % of it."""
+    time, values = waveforms.time, waveforms.node(node)
+    end = time[-1]
+    if abs(time[0]) > 1e-9 * end:
+        raise MeasureError(f"run starts at {microseconds(time[0])}, not at 0, so start-up cannot be timed")
+    edges = period_edges(0.0, end, period, least=2)
+    period_edges(end - settle, end, period)
+    check_window(waveforms, end - settle, end)
+
+    # settled value
+    settled = average(*window(time, values, end - settle, end))
+    if settled <= 0:
+        raise MeasureError(f"{node} averages {settled:.4f} V over the last {microseconds(settle)}, "
+                           f"not above 0 V, so nothing started")
+    level = 0.9 * settled
+
+    # last upward crossing
+    averages = period_averages(time, values, edges)
+    above = averages >= level
+    if above[0]:
+        raise MeasureError(f"{node} averages {averages[0]:.4f} V in the first period, already at or above "
+                           f"90 % of its settled {settled:.4f} V, so nothing started")
+    if not above[-1]:
+        fall = edges[np.nonzero(above)[0][-1] + 1]
+        raise MeasureError(f"{node} falls below 90 % of its settled {settled:.4f} V from the period at "
+                           f"{microseconds(fall)} on, so it does not stay started to the end of the run")
+    last_below = np.nonzero(~above)[0][-1]
+    return settled, level, edges[last_below + 2]
+
+
+def run_startup(arguments):
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    node = arguments.node.lower()
+    settled, level, time = measure_startup(read_raw(raw), node, arguments.period, arguments.settle)
+    print(f"startup: {node} holds 90 % of its settled {settled:.4f} V, {level:.4f} V, "
+          f"from the period ending at {microseconds(time)} on")
+    print(f"startup_us = {time * 1e6:.4f}")
+    print(f"vhigh_end_v = {settled:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+def step_drifts(waveforms, node, period, befores, span):
+    """Last period average minus the first over the span before each step."""
+    values = waveforms.node(node)
+    drifts = []
+    for before in befores:
+        edges = period_edges(before - span, before, period, least=2)
+        check_window(waveforms, before - span, before)
+        averages = period_averages(waveforms.time, values, edges)
+        drifts.append(float(averages[-1] - averages[0]))
+    return drifts
+
+
+def run_drift(arguments):
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    node = arguments.node.lower()
+    drifts = step_drifts(read_raw(raw), node, arguments.period, arguments.before, arguments.span)
+    for before, drift in zip(arguments.before, drifts):
+        print(f"drift: {node} drifts {drift * 1e3:+.4f} mV over the {microseconds(arguments.span)} "
+              f"before the step at {microseconds(before)}")
+    worst = max(drifts, key=abs)
+    print(f"drift_mv = {worst * 1e3:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Reverse current
+# ------------------------------------------------------------------------------
+
+def reverse_current(waveforms, source, start, stop, period):
+    """Largest one-period mean of the current pushed back into a source, with the end of its period."""
+    period_edges(start, stop, period)
+    check_window(waveforms, start, stop)
+    times, amperes = window(waveforms.time, waveforms.current(source), start, stop)
+    ends, averages = running_average(times, amperes, period)
+    worst = int(np.argmax(averages))
+    return float(averages[worst]), float(ends[worst])
+
+
+def run_reverse(arguments):
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    source = arguments.source.lower()
+    amperes, time = reverse_current(read_raw(raw), source, arguments.start, arguments.stop, arguments.period)
+    print(f"reverse: largest one-period mean of i({source}) over the period ending at {microseconds(time)}")
+    print(f"reverse_ma = {amperes * 1e3:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Isolated p-wells
+# ------------------------------------------------------------------------------
+
+def well_nodes(text):
+    well, colon, nodes = text.partition(":")
+    nodes = nodes.split(",")
+    if not colon or not well or not all(nodes):
+        raise argparse.ArgumentTypeError(f"'{text}' is not WELL:NODE,NODE")
+    return well.lower(), [node.lower() for node in nodes]
+
+
+@dataclass(frozen=True)
+class Bias:
+    well:  str
+    node:  str
+    volts: float
+    time:  float
+
+
+def well_bias(waveforms, wells):
+    """Largest v(well) - v(node) of each well and n+ node over the whole run."""
+    found = []
+    for well, nodes in wells:
+        try:
+            body = waveforms.node(well)
+        except MeasureError as error:
+            raise MeasureError(f"{error}, the well {well}") from None
+        for node in nodes:
+            try:
+                difference = body - waveforms.node(node)
+            except MeasureError as error:
+                raise MeasureError(f"{error}, an n+ node of well {well}") from None
+            index = int(np.argmax(difference))
+            found.append(Bias(well, node, float(difference[index]), float(waveforms.time[index])))
+    return found
+
+
+def run_pwell(arguments):
+    raw = in_folder(arguments.dir, arguments.raw, "--raw")
+    names = [well for well, _ in arguments.well]
+    if len(set(names)) != len(names):
+        raise MeasureError("a well is named twice in --well")
+
+    found = well_bias(read_raw(raw), arguments.well)
+    worst = max(found, key=lambda bias: bias.volts)
+    print(f"pwell: {len(found)} well and node pairs, largest forward bias from well {worst.well} "
+          f"to node {worst.node} at {microseconds(worst.time)}")
+    print(f"pwell_fwd_v = {worst.volts:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -676,10 +851,46 @@ def parser():
     efficiency.add_argument("--start", type=number, required=True)
     efficiency.add_argument("--stop", type=number, required=True)
     efficiency.add_argument("--period", type=number, required=True)
+
+    startup = kinds.add_parser("startup", help="time to hold 90 %% of the settled output from 0 V")
+    startup.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    startup.add_argument("--raw", required=True)
+    startup.add_argument("--node", required=True)
+    startup.add_argument("--period", type=number, required=True)
+    startup.add_argument("--settle", type=number, required=True)
+
+    drift = kinds.add_parser("drift", help="largest output drift before a load step")
+    drift.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    drift.add_argument("--raw", required=True)
+    drift.add_argument("--node", required=True)
+    drift.add_argument("--period", type=number, required=True)
+    drift.add_argument("--before", type=number, nargs="+", required=True, metavar="TIME")
+    drift.add_argument("--span", type=number, required=True)
+
+    reverse = kinds.add_parser("reverse", help="largest one-period current pushed back into a source")
+    reverse.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    reverse.add_argument("--raw", required=True)
+    reverse.add_argument("--source", required=True)
+    reverse.add_argument("--start", type=number, required=True)
+    reverse.add_argument("--stop", type=number, required=True)
+    reverse.add_argument("--period", type=number, required=True)
+
+    pwell = kinds.add_parser("pwell", help="largest forward bias of isolated p-wells")
+    pwell.add_argument("--dir", default=environment("SIGNOFF_DIR"))
+    pwell.add_argument("--raw", required=True)
+    pwell.add_argument("--well", type=well_nodes, nargs="+", required=True, metavar="WELL:NODE,NODE")
     return top
 
 
-COMMANDS = {"stress": run_stress, "dead": run_dead, "efficiency": run_efficiency}
+COMMANDS = {
+    "stress":     run_stress,
+    "dead":       run_dead,
+    "efficiency": run_efficiency,
+    "startup":    run_startup,
+    "drift":      run_drift,
+    "reverse":    run_reverse,
+    "pwell":      run_pwell,
+}
 
 
 def main(argv=None):

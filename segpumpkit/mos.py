@@ -30,6 +30,12 @@ PAD           = round(rule("via.1a") + 2 * rule("via.5a"), 3)   # via1 landing o
 CLEARANCE     = 0.45                    # device wiring to the inner tap ring
 HVI_MARGIN    = 0.2                     # hvi past the outer guard ring
 GRID_UM       = GRID * DBU
+JUNCTION      = 0.29                    # diffusion length that the netlists give a junction
+
+
+def junction(finger):
+    """Area and perimeter of one contacted diffusion, JUNCTION um long."""
+    return round(finger * JUNCTION, 6), round(2 * (finger + JUNCTION), 6)
 
 
 @dataclass
@@ -72,9 +78,12 @@ class Mosfet:
     def spice(self, name, drain, gate, source, body):
         # One finger a device, multiplied by m: the kit's models bin on the whole w, so
         # w=20 nf=4 falls in a bin whose parameters fail at 5 um a finger. mult scales
-        # the mismatch to the whole area.
+        # the mismatch to the whole area. Without junction areas a floating node between
+        # two off devices has no junction capacitance or diode, and couples past the rails.
+        area, perimeter = junction(self.finger)
         return (f"{name} {drain} {gate} {source} {body} {self.device.name} "
-                f"w={self.finger:g} l={self.l:g} nf=1 m={self.fingers} mult={self.fingers}")
+                f"w={self.finger:g} l={self.l:g} nf=1 m={self.fingers} mult={self.fingers} "
+                f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
     # --------------------------------------------------------------------------
     # Layout

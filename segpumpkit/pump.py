@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 from .logic import Decoder
 from .mim import MimArray
 from .noc import NonOverlapClock
-from .stage import PumpStage
+from .rail import VlowRail
+from .stage import RAILS, BypassSwitch, PumpStage
 from .tech import KIT, check_kit
 from .views import GENERATOR
 
@@ -31,14 +32,18 @@ class Pump:
                              f"the most that two control bits select")
         if not isinstance(self.cfly, MimArray):
             raise ValueError(f"cfly: {self.cfly!r} is not a MimArray")
-        if self.bypass:
-            raise ValueError("bypass: the bypass path (M1 to M4, level shifters, VLOW rail) is not built yet, "
-                             "use bypass=False")
+        if self.bypass and self.stages != STAGES_MAX:
+            raise ValueError(f"stages: {self.stages} with the bypass path, whose control-bit table "
+                             f"selects {STAGES_MAX}; use bypass=False for fewer")
         if self.stage is None:
-            self.stage = PumpStage(cfly=self.cfly, kit=self.kit)
+            switch = BypassSwitch(kit=self.kit) if self.bypass else None
+            self.stage = PumpStage(cfly=self.cfly, bypass=switch, kit=self.kit)
         elif self.stage.cfly != self.cfly:
             raise ValueError("stage: its flying capacitor differs from the pump's cfly")
+        elif (self.stage.bypass is not None) != self.bypass:
+            raise ValueError(f"stage: its bypass switch does not match bypass={self.bypass}")
         self.decoder = Decoder(kit=self.kit)
+        self.rail = VlowRail(kit=self.kit) if self.bypass else None
         self.name = f"pump{self.stages}"
 
     @property
@@ -48,16 +53,31 @@ class Pump:
     def top(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}",
                  f"XCLOCK CLK PH1 PH2 VIN VSS {self.clock.name}",
-                 f"XDECODE BIT1 BIT2 EN1 EN2 EN3 VIN VSS {self.decoder.name}"]
-        nodes = ["VIN"] + [f"N{index}" for index in range(1, self.stages)] + ["VHIGH"]
+                 f"XDECODE BIT1 BIT2 EN1 EN2 EN3 S1 S2 S3 S4 VIN VSS {self.decoder.name}"]
+        if not self.bypass:
+            nodes = ["VIN"] + [f"N{index}" for index in range(1, self.stages)] + ["VHIGH"]
+            for index in range(1, self.stages + 1):
+                lines.append(f"XS{index} {nodes[index - 1]} {nodes[index]} PH1 PH2 EN{index} VIN VSS "
+                             f"{self.stage.name}")
+            lines.append(".ends")
+            return "\n".join(lines) + "\n"
+
+        # rails, M1 and the stages with M2 to M4
+        rails = " ".join(RAILS)
+        lines.append(f"XRAIL {rails} LOWV VIN VSS {self.rail.name}")
+        lines += self.stage.bypass.devices("B1", "VIN", "S1")
+        nodes = ["VIN"] + [f"N{index}" for index in range(1, self.stages + 1)]
         for index in range(1, self.stages + 1):
-            lines.append(f"XS{index} {nodes[index - 1]} {nodes[index]} PH1 PH2 EN{index} VIN VSS "
-                         f"{self.stage.name}")
+            lines.append(f"XS{index} {nodes[index - 1]} {nodes[index]} PH1 PH2 EN{index} S{index + 1} LOWV "
+                         f"{rails} VIN VSS {self.stage.name}")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
     def spice(self):
-        parts = [self.cfly.spice(), self.stage.spice(), self.clock.spice(), self.decoder.spice(), self.top()]
+        parts = [self.cfly.spice(), self.stage.spice(), self.clock.spice(), self.decoder.spice()]
+        if self.bypass:
+            parts += [self.stage.bypass.shifter.spice(), self.rail.spice()]
+        parts.append(self.top())
         return "\n".join(parts)
 
     def write(self, folder):

@@ -1,24 +1,48 @@
 # ------------------------------------------------------------------------------
-# stage.py    one latch stage with its plate drivers
+# stage.py    one latch stage with its drivers and bypass switch
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
 
-from .logic import Driver, Inverter, Nor, fingered
+from .logic import Driver, Inverter, LevelShifter, Nor, fingered
 from .mim import MimArray
 from .tech import KIT, check_kit
 
 SWITCH_L = 0.5
+RAILS    = ["VHIGH", "VLOW", "VCAS", "FLOOR"]
+
+
+@dataclass
+class BypassSwitch:
+    """One of M1 to M4 with its n-well pair and level shifter."""
+
+    w:          float = 40.0
+    well_w:     float = 1.0
+    shifter:    LevelShifter = field(default_factory=LevelShifter)
+    kit:        str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        self.switch = fingered("pfet_g5v0d10v5", self.w, SWITCH_L, self.kit)
+        self.well = fingered("pfet_g5v0d10v5", self.well_w, SWITCH_L, self.kit)
+
+    def devices(self, name, node, select):
+        gate, other, well = f"{name}G", f"{name}GB", f"{name}W"
+        return [f"X{name}SH {select} LOWV {gate} {other} VHIGH VLOW VCAS FLOOR VIN VSS {self.shifter.name}",
+                self.switch.spice(f"XM{name}", "VHIGH", gate, node, well),
+                self.well.spice(f"XM{name}W1", well, "VHIGH", node, well),
+                self.well.spice(f"XM{name}W2", well, node, "VHIGH", well)]
 
 
 @dataclass
 class PumpStage:
     cfly:       MimArray = field(default_factory=lambda: MimArray(unit_pf=2.5, count=4))
     switch_n:   float = 10.0      # each latch nMOS, um
-    switch_p:   float = 20.0      # each latch pMOS, um
+    switch_p:   float = 40.0      # each latch pMOS, um
     bias_w:     float = 1.0       # well bias devices
     share_w:    float = 5.0       # bottom-plate charge-sharing switch
     driver:     Driver = field(default_factory=Driver)
+    bypass:     BypassSwitch = None
     name:       str = "stage"
     kit:        str = KIT
 
@@ -26,6 +50,8 @@ class PumpStage:
         check_kit(self.kit)
         if not isinstance(self.cfly, MimArray):
             raise ValueError(f"cfly: {self.cfly!r} is not a MimArray")
+        if self.bypass is not None and not isinstance(self.bypass, BypassSwitch):
+            raise ValueError(f"bypass: {self.bypass!r} is not a BypassSwitch")
         self.latch_n = fingered("nfet_g5v0d10v5", self.switch_n, SWITCH_L, self.kit)
         self.latch_p = fingered("pfet_g5v0d10v5", self.switch_p, SWITCH_L, self.kit)
         self.bias_n = fingered("nfet_g5v0d10v5", self.bias_w, SWITCH_L, self.kit)
@@ -36,7 +62,10 @@ class PumpStage:
 
     @property
     def ports(self):
-        return ["NIN", "NOUT", "P1", "P2", "EN", "VIN", "VSS"]
+        core = ["NIN", "NOUT", "P1", "P2", "EN"]
+        if self.bypass is None:
+            return core + ["VIN", "VSS"]
+        return core + ["SEL", "LOWV"] + RAILS + ["VIN", "VSS"]
 
     def spice(self):
         n, p = self.latch_n, self.latch_p
@@ -71,5 +100,9 @@ class PumpStage:
         # charge sharing in the dead time
         lines += self.share_gate.devices("S", "P1", "P2", "SHARE", "VIN", "VSS")
         lines.append(self.share.spice("XMS", "PA", "SHARE", "PB", "VSS"))
+
+        # switch from the output to VHIGH
+        if self.bypass is not None:
+            lines += self.bypass.devices("B", "NOUT", "SEL")
         lines.append(".ends")
         return "\n".join(lines) + "\n"

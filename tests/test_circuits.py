@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_circuits.py    decoder, clock generator and stage in ngspice
+# test_circuits.py    decoder, clock, stage, rail and shifter in ngspice
 # ------------------------------------------------------------------------------
 
 import os
@@ -14,11 +14,16 @@ from segpumpkit.noc import NonOverlapClock
 from segpumpkit.pump import Pump
 
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+VIN     = 1.8
+HALF    = VIN / 2
+EDGE    = 0.1       # ns, every bit and input edge
 
 
 def simulate(body, folder, pump=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+    if not LIBRARY.is_file():
+        pytest.fail(f"no sky130A model library at {LIBRARY}")
     netlist = folder / "pump.spice"
     netlist.write_text((pump or Pump(bypass=False)).spice())
     deck = folder / "deck.sp"
@@ -30,26 +35,126 @@ def simulate(body, folder, pump=None):
     return {name: float(value) for name, value in figures.items() if re.match(r"^[-+0-9.eE]+$", value)}
 
 
-def test_decoder_enables_stage_k_from_code_k(tmp_path):
-    control = []
-    for code in range(4):
-        control += [f"alter vb1 dc={1.8 * (code % 2)}", f"alter vb2 dc={1.8 * (code // 2)}", "op"]
-        control += [f"let code{code}_en{stage} = v(en{stage})" for stage in (1, 2, 3)]
-        control += [f"print code{code}_en{stage}" for stage in (1, 2, 3)]
-    body = """
-xd bit1 bit2 en1 en2 en3 vin 0 decoder
-vin  vin  0 1.8
-vb1  bit1 0 0
-vb2  bit2 0 0
-.control
-set num_threads=1
-""" + "\n".join(control) + "\nquit\n.endc\n"
-    figures = simulate(body, tmp_path)
+def pwl(first, edges):
+    points, level = [f"0 {first:g}"], first
+    for time, new in edges:
+        points += [f"{time:g}n {level:g}", f"{time + EDGE:g}n {new:g}"]
+        level = new
+    return f"pwl({' '.join(points)})"
+
+
+def deck(lines, control):
+    return "\n".join([*lines, ".control", "set num_threads=1", *control, "quit", ".endc"]) + "\n"
+
+
+def grouped(figures, cases):
+    # no case name may begin another's
+    return {case: {name[len(case) + 1:]: value for name, value in figures.items() if name.startswith(f"{case}_")}
+            for case in cases}
+
+
+# ------------------------------------------------------------------------------
+# Decoder truth table
+# ------------------------------------------------------------------------------
+
+HOLD = 200     # ns each code is held, far past the select delay
+
+
+@pytest.fixture(scope="module")
+def code_levels(tmp_path_factory):
+    codes = range(4)
+    bit1 = pwl(0, [(HOLD * code, VIN * (code & 1)) for code in codes[1:]])
+    bit2 = pwl(0, [(HOLD * code, VIN * (code >> 1)) for code in codes[1:]])
+    lines = ["xd bit1 bit2 en1 en2 en3 s1 s2 s3 s4 vin 0 decoder",
+             f"vin  vin  0 {VIN}",
+             f"vb1  bit1 0 {bit1}",
+             f"vb2  bit2 0 {bit2}"]
+    # trapezoidal integration rings by about 10 mV on the held levels, gear does not
+    control = ["option method=gear", f"tran 0.1n {HOLD * len(codes)}n 0 1n"]
+    for code in codes:
+        end = HOLD * (code + 1) - 10
+        control += [f"meas tran code{code}_en{stage} find v(en{stage}) at={end}n" for stage in (1, 2, 3)]
+        control += [f"meas tran code{code}_s{select} find v(s{select}) at={end}n" for select in (1, 2, 3, 4)]
+    return simulate(deck(lines, control), tmp_path_factory.mktemp("codes"))
+
+
+def test_decoder_enables_stage_k_from_code_k(code_levels):
     for code in range(4):
         for stage in (1, 2, 3):
-            level = figures[f"code{code}_en{stage}"]
+            level = code_levels[f"code{code}_en{stage}"]
             expected = 1.8 if code >= stage else 0.0
             assert level == pytest.approx(expected, abs=0.01), (code, stage)
+
+
+def test_decoder_selects_one_switch_for_each_code(code_levels):
+    for code in range(4):
+        for select in (1, 2, 3, 4):
+            level = code_levels[f"code{code}_s{select}"]
+            expected = VIN if select == code + 1 else 0.0
+            assert level == pytest.approx(expected, abs=0.01), (code, select)
+
+
+# ------------------------------------------------------------------------------
+# Break-before-make of the selects
+# ------------------------------------------------------------------------------
+
+STEP     = 20.0     # ns, the first bit edge
+STOP     = 70.0     # ns
+FALL_MAX = 2.0      # ns from the step to the old select crossing VIN/2
+GAP_MIN  = 5.0      # ns with no select above VIN/2
+
+# name, old code, new code, BIT2 edge less BIT1 edge in ns
+CODE_STEPS = [
+    ("down_together",    3, 0,  0.0),
+    ("down_bit1_leads",  3, 0,  2.0),
+    ("down_bit2_leads",  3, 0, -2.0),
+    ("cross_together",   1, 2,  0.0),
+    ("cross_bit1_leads", 1, 2,  2.0),
+    ("cross_bit2_leads", 1, 2, -2.0),
+]
+
+
+@pytest.fixture(scope="module")
+def code_steps(tmp_path_factory):
+    lines, control = [f"vin vin 0 {VIN}"], [f"tran 0.02n {STOP:g}n 0 0.1n"]
+    for name, old, new, skew in CODE_STEPS:
+        bit1_edge, bit2_edge = STEP + max(0.0, -skew), STEP + max(0.0, skew)
+        selects = [f"{name}_s{select}" for select in (1, 2, 3, 4)]
+        enables = [f"{name}_en{stage}" for stage in (1, 2, 3)]
+        lines += [f"x{name} {name}_b1 {name}_b2 {' '.join(enables)} {' '.join(selects)} vin 0 decoder",
+                  f"v{name}_b1 {name}_b1 0 {pwl(VIN * (old & 1), [(bit1_edge, VIN * (new & 1))])}",
+                  f"v{name}_b2 {name}_b2 0 {pwl(VIN * (old >> 1), [(bit2_edge, VIN * (new >> 1))])}"]
+
+        # selects above VIN/2 at each time point
+        control += [f"let {name}_on = " + " + ".join(f"(v({select}) gt {HALF:g})" for select in selects),
+                    f"meas tran {name}_most max {name}_on",
+                    f"meas tran {name}_fall when v({selects[old]})={HALF:g} fall=1",
+                    f"meas tran {name}_rise when v({selects[new]})={HALF:g} rise=1",
+                    f"meas tran {name}_old_end find v({selects[old]}) at={STOP - 1:g}n",
+                    f"meas tran {name}_new_end find v({selects[new]}) at={STOP - 1:g}n"]
+        control += [f"meas tran {name}_other{index + 1} max v({select})"
+                    for index, select in enumerate(selects) if index not in (old, new)]
+    figures = simulate(deck(lines, control), tmp_path_factory.mktemp("steps"))
+    return grouped(figures, [step[0] for step in CODE_STEPS])
+
+
+@pytest.mark.parametrize("name, old, new, skew", CODE_STEPS, ids=[step[0] for step in CODE_STEPS])
+def test_select_breaks_before_it_makes(name, old, new, skew, code_steps):
+    figures = code_steps[name]
+    fall = figures["fall"] * 1e9 - STEP
+    gap = (figures["rise"] - figures["fall"]) * 1e9
+    print(f"{name}: old select falls {fall:.2f} ns after the step, gap {gap:.1f} ns")
+
+    assert figures["most"] <= 1
+    assert 0 < fall < FALL_MAX, fall
+    assert gap >= GAP_MIN, gap
+    assert figures["old_end"] < 0.1
+    assert figures["new_end"] > VIN - 0.1
+
+    # a skewed step passes through a third code, which the delayed bits mask
+    for index in (1, 2, 3, 4):
+        if index not in (old + 1, new + 1):
+            assert figures[f"other{index}"] < HALF, index
 
 
 CLOCK = """
@@ -123,3 +228,77 @@ def test_enabled_stage_swings_both_plates(tmp_path):
         assert figures[name] < 0.1, name
     # halfway through the dead time after phase 1 the shared plate sits in between
     assert 0.3 < figures["share_mid"] < 1.5
+
+
+# ------------------------------------------------------------------------------
+# VLOW rail
+# ------------------------------------------------------------------------------
+
+PUMPED   = 6.2     # V, VHIGH with three stages running
+BYPASSED = VIN     # V, VHIGH with code 00
+
+
+def test_rail_follows_vhigh_and_flags_the_bypass(tmp_path):
+    lines = ["xr vhigh vlow vcas floor lowv vin 0 rail",
+             f"vin   vin   0 {VIN}",
+             f"vhigh vhigh 0 {PUMPED}"]
+    control = []
+    for case, vhigh in (("pumped", PUMPED), ("bypassed", BYPASSED)):
+        control += [f"alter vhigh dc={vhigh}", "op"]
+        for node in ("vlow", "vcas", "floor", "lowv"):
+            control += [f"let {case}_{node} = v({node})", f"print {case}_{node}"]
+    figures = simulate(deck(lines, control), tmp_path, Pump())
+
+    assert 1.0 < figures["pumped_vlow"] < 3.0
+    assert VIN + 0.5 < figures["pumped_vcas"] < PUMPED - 2.5
+    assert figures["pumped_floor"] > figures["pumped_vcas"] + 0.5
+    assert figures["pumped_lowv"] < 0.2
+
+    # two equal pMOS diodes span VHIGH to FLOOR, a third FLOOR to the tap that VCAS passes
+    diode = (PUMPED - figures["pumped_floor"]) / 2
+    assert abs(figures["pumped_floor"] - diode - figures["pumped_vcas"]) < 0.3
+
+    assert figures["bypassed_lowv"] > 1.6
+    assert figures["bypassed_vlow"] < 0.2
+    assert abs(figures["bypassed_vcas"] - VIN) < 0.1
+
+
+# ------------------------------------------------------------------------------
+# Level shifter
+# ------------------------------------------------------------------------------
+
+RISE   = 20.0      # ns, IN goes high
+FALL   = 120.0     # ns, IN goes low
+FINISH = 220.0     # ns
+
+
+@pytest.fixture(scope="module")
+def shifter_levels(tmp_path_factory):
+    # IN is written both ways, so neither state is only the operating point
+    lines = [f"vin   vin 0 {VIN}",
+             f"vsel  in  0 {pwl(0, [(RISE, VIN), (FALL, 0)])}"]
+    control = [f"tran 0.05n {FINISH:g}n 0 0.5n"]
+    for case, vhigh in (("pumped", PUMPED), ("bypassed", BYPASSED)):
+        rails = " ".join(f"{node}_{case}" for node in ("vhigh", "vlow", "vcas", "floor"))
+        lines += [f"xr_{case} {rails} lowv_{case} vin 0 rail",
+                  f"xs_{case} in lowv_{case} out_{case} outb_{case} {rails} vin 0 shifter",
+                  f"vh_{case} vhigh_{case} 0 {vhigh}"]
+        for state, at in (("in_high", FALL - 10), ("in_low", FINISH - 10)):
+            control += [f"meas tran {case}_{state}_{node} find v({node}_{case}) at={at:g}n"
+                        for node in ("out", "outb", "vlow", "vhigh")]
+    figures = simulate(deck(lines, control), tmp_path_factory.mktemp("shifter"), Pump())
+    return grouped(figures, [f"{case}_{state}" for case in ("pumped", "bypassed") for state in ("in_high", "in_low")])
+
+
+@pytest.mark.parametrize("state, low, high", [("in_high", "out", "outb"), ("in_low", "outb", "out")])
+def test_shifter_swings_between_vlow_and_vhigh(state, low, high, shifter_levels):
+    levels = shifter_levels[f"pumped_{state}"]
+    assert levels["vlow"] + 0.3 < levels[low] < levels["vlow"] + 1.8
+    assert abs(levels[high] - levels["vhigh"]) < 0.05
+
+
+@pytest.mark.parametrize("state, low, high", [("in_high", "out", "outb"), ("in_low", "outb", "out")])
+def test_shifter_pulls_to_ground_when_bypassed(state, low, high, shifter_levels):
+    levels = shifter_levels[f"bypassed_{state}"]
+    assert levels[low] < 0.1
+    assert abs(levels[high] - levels["vhigh"]) < 0.05

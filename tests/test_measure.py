@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_measure.py    stress, dead-time and efficiency measurements
+# test_measure.py    sign-off figures read from ngspice runs
 # ------------------------------------------------------------------------------
 
 import os
@@ -53,7 +53,8 @@ def write_ascii_raw(path, vectors):
     kinds = {"t": "time", "v": "voltage", "i": "current"}
     lines = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{kinds[name[0]]}" for index, name in enumerate(names)]
+    lines += [f"\t{index}\t{name}\t{'current' if name.endswith('#branch') else kinds[name[0]]}"
+              for index, name in enumerate(names)]
     lines.append("Values:")
     for point in range(points):
         lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
@@ -518,6 +519,282 @@ def test_falling_output_reads_its_stored_energy(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def startup_run(folder, lines):
+    deck = "\n".join(["start-up from 0 V", *lines, ".control", "set num_threads=1", "tran 5n 5u 0 5n",
+                      "write startup.raw", "quit", ".endc", ".end"])
+    simulate(deck + "\n", folder)
+    return ["startup", "--dir", folder, "--raw", "startup.raw", "--node", "vhigh", "--period", "50n"]
+
+
+def test_startup_of_rc_rise(tmp_path, capsys):
+    # 1.8 V reached at 1 ns through 10 kohm into 44.3 pF, tau 0.443 us, so
+    # 90 % at 0.5 ns + 0.443 us * ln 10 = 1.0205 us. The first period whose
+    # middle passes that ends at 1.05 us.
+    arguments = startup_run(tmp_path, ["vin vin 0 pwl(0 0 1n 1.8)", "r1 vin vhigh 10k", "c1 vhigh 0 44.3p"])
+    status, figures, out, err = measured([*arguments, "--settle", "1u"], capsys)
+    assert status == 0, err
+    hand = 0.5e-3 + 10e3 * 44.3e-12 * np.log(10) * 1e6
+    assert hand <= figures["startup_us"] < hand + 0.05
+    assert figures["startup_us"] == pytest.approx(1.05, abs=1e-4)
+    assert figures["vhigh_end_v"] == pytest.approx(1.8, abs=1e-3)
+    assert "startup: vhigh holds 90 % of its settled 1.7999 V, 1.6199 V, from the period ending at 1.0500 us" in out
+
+
+def test_startup_that_sags_at_the_end_fails(tmp_path, capsys):
+    # 1.8 V to 4.6 us, then 1.2 V from 4.7 us. The last 1 us averages
+    # 0.6 * 1.8 + 0.1 * 1.5 + 0.3 * 1.2 = 1.59 V, whose 90 % is 1.431 V.
+    arguments = startup_run(tmp_path, ["vhigh vhigh 0 pwl(0 0 1u 1.8 4.6u 1.8 4.7u 1.2)"])
+    failed([*arguments, "--settle", "1u"], capsys,
+           r"vhigh falls below 90 % of its settled 1.5900 V from the period at 4.6500 us on")
+
+
+def test_startup_already_high_fails(tmp_path, capsys):
+    arguments = startup_run(tmp_path, ["vhigh vhigh 0 pwl(0 0 1n 1.8)"])
+    failed([*arguments, "--settle", "1u"], capsys, "in the first period, already at or above 90 % .* nothing started")
+
+
+def test_startup_that_stays_low_fails(tmp_path, capsys):
+    arguments = startup_run(tmp_path, ["vhigh vhigh 0 pwl(0 0 1u -1)"])
+    failed([*arguments, "--settle", "1u"], capsys, "not above 0 V, so nothing started")
+
+
+@pytest.mark.parametrize("change, says", [
+    (["--settle", "0.975u"], "not a whole number"),
+    (["--settle", "6u"],     "outside the run"),
+    (["--settle", "0"],      "is empty"),
+    (["--period", "60n"],    "window of 5.0000 us is not a whole number of 60 ns periods"),
+    (["--node", "vlow"],     r"no vector v\(vlow\)"),
+], ids=["part period", "past the start", "no settling", "run in part periods", "node missing"])
+def test_startup_cannot_run(change, says, tmp_path, capsys):
+    arguments = [*startup_run(tmp_path, ["vhigh vhigh 0 pwl(0 0 1u 1.8)"]), "--settle", "1u"]
+    option, *values = change
+    place = arguments.index(option)
+    arguments[place + 1:place + 2] = values
+    failed(arguments, capsys, says)
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+def drift_raw(folder, changes):
+    """vhigh at 1.7 V under 20 mV of ripple, ramping in the 0.5 us before each
+    step so that it changes by the given volts between the middles of the first
+    and last periods of that span, 0.45 us apart."""
+    time = np.arange(241) * 12.5e-9
+    vhigh = 1.7 + 20e-3 * np.resize([0, 0.5, 0, -0.5], len(time))
+    for before, volts in changes:
+        vhigh += volts / 0.45e-6 * np.clip(time - (before - 0.5e-6), 0, 0.5e-6)
+    write_ascii_raw(folder / "drift.raw", {"time": time, "v(vhigh)": vhigh})
+    arguments = ["drift", "--dir", folder, "--raw", "drift.raw", "--node", "vhigh", "--period", "50n",
+                 "--span", "0.5u", "--before"]
+    return arguments + [f"{before * 1e6:g}u" for before, _ in changes]
+
+
+@pytest.mark.parametrize("volts", [10e-3, -10e-3], ids=["rising", "falling"])
+def test_drift_of_ramp(volts, tmp_path, capsys):
+    status, figures, out, err = measured(drift_raw(tmp_path, [(1e-6, volts)]), capsys)
+    assert status == 0, err
+    assert figures["drift_mv"] == pytest.approx(volts * 1e3, abs=1e-6)
+    assert f"drift: vhigh drifts {volts * 1e3:+.4f} mV over the 0.5000 us before the step at 1.0000 us" in out
+
+
+def test_drift_just_past_limit(tmp_path, capsys):
+    status, figures, out, err = measured(drift_raw(tmp_path, [(1e-6, 20.4e-3)]), capsys)
+    assert status == 0, err
+    assert figures["drift_mv"] > 20
+    assert figures["drift_mv"] == pytest.approx(20.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, larger", [
+    (8e-3,   -12e-3, -12e-3),
+    (-12e-3, 8e-3,   -12e-3),
+    (12e-3,  -8e-3,  12e-3),
+    (-8e-3,  12e-3,  12e-3),
+])
+def test_drift_takes_largest_step(first, second, larger, tmp_path, capsys):
+    status, figures, out, err = measured(drift_raw(tmp_path, [(1e-6, first), (2e-6, second)]), capsys)
+    assert status == 0, err
+    assert figures["drift_mv"] == pytest.approx(larger * 1e3, abs=1e-6)
+    assert f"drifts {first * 1e3:+.4f} mV over the 0.5000 us before the step at 1.0000 us" in out
+    assert f"drifts {second * 1e3:+.4f} mV over the 0.5000 us before the step at 2.0000 us" in out
+
+
+@pytest.mark.parametrize("change, says", [
+    (["--span", "0.475u"],                 "not a whole number"),
+    (["--before", "1u", "3.5u"],           "outside the run"),
+    (["--before", "0.25u"],                "outside the run"),
+    (["--span", "50n"],                    "1 periods, at least 2 needed"),
+    (["--node", "vlow"],                   r"no vector v\(vlow\)"),
+], ids=["part period", "past the end", "before the start", "one period", "node missing"])
+def test_drift_cannot_run(change, says, tmp_path, capsys):
+    arguments = drift_raw(tmp_path, [(1e-6, 10e-3)])
+    option, *values = change
+    place = arguments.index(option)
+    arguments[place + 1:place + 2] = values
+    failed(arguments, capsys, says)
+
+
+# ------------------------------------------------------------------------------
+# Reverse current
+# ------------------------------------------------------------------------------
+
+def discharge_run(folder, excesses):
+    """VIN 1.8 V, and a 100 pF capacitor for each excess, charged that far above
+    1.8 V and switched onto vin through 10 kohm at 0.5 us, 2.5 us and so on,
+    for 1 us each."""
+    lines = ["discharges into vin", "vin vin 0 dc 1.8", ".model switch sw vt=0.5 vh=0 ron=10k roff=1e12"]
+    for index, excess in enumerate(excesses):
+        lines += [f"c{index} cap{index} 0 100p",
+                  f"s{index} cap{index} vin control{index} 0 switch",
+                  f"vcontrol{index} control{index} 0 pulse(0 1 {0.5 + 2 * index}u 1n 1n 1u 10u)",
+                  f".ic v(cap{index})={1.8 + excess}"]
+    stop = 0.5 + 2 * len(excesses)
+    lines += [".control", "set num_threads=1", f"tran 1n {stop}u", "write discharge.raw", "quit", ".endc", ".end"]
+    simulate("\n".join(lines) + "\n", folder)
+    return ["reverse", "--dir", folder, "--raw", "discharge.raw", "--source", "vin", "--period", "50n",
+            "--start", "0", "--stop", f"{stop}u"]
+
+
+def first_period_ma(excess):
+    # C dV/dt over the first period, 100 pF * excess * (1 - exp(-50 ns / 1 us)) / 50 ns
+    return 1e3 * 100e-12 * excess * (1 - np.exp(-0.05)) / 50e-9
+
+
+def test_reverse_of_discharge(tmp_path, capsys):
+    # 1.5 V excess, 150 uA at first, 0.1463 mA over the first period
+    status, figures, out, err = measured(discharge_run(tmp_path, [1.5]), capsys)
+    assert status == 0, err
+    assert figures["reverse_ma"] == pytest.approx(first_period_ma(1.5), rel=0.1)
+    assert re.search(r"reverse: largest one-period mean of i\(vin\) over the period ending at 0\.55\d\d us", out)
+
+
+@pytest.mark.parametrize("excesses, ending", [([1.5, 1.0], "0.55"), ([1.0, 1.5], "2.55")])
+def test_reverse_takes_larger_discharge(excesses, ending, tmp_path, capsys):
+    status, figures, out, err = measured(discharge_run(tmp_path, excesses), capsys)
+    assert status == 0, err
+    assert figures["reverse_ma"] == pytest.approx(first_period_ma(1.5), rel=0.1)
+    assert f"over the period ending at {ending}" in out
+
+
+def delivering_run(folder):
+    supply_run(folder, 1.7)
+    return ["reverse", "--dir", folder, "--raw", "supply.raw", "--source", "vin", *SETTLED]
+
+
+def test_reverse_of_delivering_source_is_negative(tmp_path, capsys):
+    # vin delivers a steady 100 uA
+    status, figures, out, err = measured(delivering_run(tmp_path), capsys)
+    assert status == 0, err
+    assert figures["reverse_ma"] == pytest.approx(-0.1, rel=0.005)
+
+
+def test_reverse_averages_over_a_period(tmp_path, capsys):
+    # 100 uA delivered, a 2 ns spike of 2.1 mA back at 0.3 us, which averages
+    # to -58 uA over its period, and 150 uA back from 1.001 us to 1.1 us
+    time = np.array([0, 0.3, 0.301, 0.302, 1.0, 1.001, 1.1, 1.101, 1.5]) * 1e-6
+    amperes = np.array([-100, -100, 2000, -100, -100, 150, 150, -100, -100]) * 1e-6
+    write_ascii_raw(tmp_path / "spike.raw", {"time": time, "v(vin)": np.full(9, 1.8), "vin#branch": amperes})
+    status, figures, out, err = measured(["reverse", "--dir", tmp_path, "--raw", "spike.raw", "--source", "vin",
+                                          "--start", "0", "--stop", "1.5u", "--period", "50n"], capsys)
+    assert status == 0, err
+    assert figures["reverse_ma"] == pytest.approx(0.15, abs=1e-9)
+    assert "over the period ending at 1.1000 us" in out
+
+    status, figures, out, err = measured(["reverse", "--dir", tmp_path, "--raw", "spike.raw", "--source", "vin",
+                                          "--start", "0", "--stop", "0.5u", "--period", "50n"], capsys)
+    assert status == 0, err
+    assert figures["reverse_ma"] == pytest.approx(-0.058, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, says", [
+    (["--source", "vpump"], r"no vector i\(vpump\) or vpump#branch"),
+    (["--stop", "2u"],      "outside the run"),
+    (["--stop", "0.975u"],  "not a whole number"),
+], ids=["source missing", "past the end", "part period"])
+def test_reverse_cannot_run(change, says, tmp_path, capsys):
+    arguments = delivering_run(tmp_path)
+    option, *values = change
+    place = arguments.index(option)
+    arguments[place + 1:place + 2] = values
+    failed(arguments, capsys, says)
+
+
+# ------------------------------------------------------------------------------
+# Isolated p-wells
+# ------------------------------------------------------------------------------
+
+def well_raw(folder, first, second):
+    """pw1 rises first volts above na at 0.25 us and pw2 second volts above nc
+    at 0.75 us. nb sits at 5 V, so pw1 is reverse biased to it throughout."""
+    time = np.array([0, 0.25, 0.5, 0.75, 1.0]) * 1e-6
+    zero = np.zeros(5)
+    write_ascii_raw(folder / "wells.raw", {
+        "time":   time,
+        "v(pw1)": np.array([0, first, 0, 0, 0]),
+        "v(na)":  zero,
+        "v(nb)":  np.full(5, 5.0),
+        "v(pw2)": np.array([1, 1, 1, 1 + second, 1]),
+        "v(nc)":  np.ones(5),
+    })
+    return ["pwell", "--dir", folder, "--raw", "wells.raw", "--well"]
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (0.3, 0.5, "from well pw2 to node nc at 0.7500 us"),
+    (0.5, 0.3, "from well pw1 to node na at 0.2500 us"),
+])
+@pytest.mark.parametrize("wells", [["pw1:na,nb", "pw2:nc"], ["pw2:nc", "pw1:nb,na"]], ids=["pw1 first", "pw2 first"])
+def test_pwell_takes_larger_forward_bias(first, second, worst, wells, tmp_path, capsys):
+    status, figures, out, err = measured([*well_raw(tmp_path, first, second), *wells], capsys)
+    assert status == 0, err
+    assert figures["pwell_fwd_v"] == pytest.approx(0.5, abs=1e-9)
+    assert f"pwell: 3 well and node pairs, largest forward bias {worst}" in out
+
+
+def test_pwell_in_reverse_bias_reads_negative(tmp_path, capsys):
+    status, figures, out, err = measured([*well_raw(tmp_path, 0.3, 0.5), "pw1:nb"], capsys)
+    assert status == 0, err
+    assert figures["pwell_fwd_v"] == pytest.approx(-4.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("wells, says", [
+    (["pw1:na,nd"],          r"no vector v\(nd\), an n\+ node of well pw1"),
+    (["pw1:na", "pw3:nc"],   r"no vector v\(pw3\), the well pw3"),
+    (["pw1:na", "pw1:nb"],   "a well is named twice"),
+], ids=["node missing", "well missing", "well twice"])
+def test_pwell_cannot_run(wells, says, tmp_path, capsys):
+    failed([*well_raw(tmp_path, 0.3, 0.5), *wells], capsys, says)
+
+
+# ------------------------------------------------------------------------------
+# Raw files of the supply checks
+# ------------------------------------------------------------------------------
+
+SUPPLY_CHECKS = {
+    "startup": ["--node", "vhigh", "--period", "50n", "--settle", "1u"],
+    "drift":   ["--node", "vhigh", "--period", "50n", "--before", "1u", "--span", "0.5u"],
+    "reverse": ["--source", "vin", "--start", "0", "--stop", "1u", "--period", "50n"],
+    "pwell":   ["--well", "pw1:na"],
+}
+
+
+@pytest.mark.parametrize("content, says", [
+    (None,                                "cannot read raw file"),
+    (b"Title: x\nno header at all\n" * 4, "not an ngspice raw file"),
+], ids=["missing", "garbled"])
+@pytest.mark.parametrize("kind", SUPPLY_CHECKS)
+def test_supply_check_bad_raw_fails(kind, content, says, tmp_path, capsys):
+    path = tmp_path / "bad.raw"
+    if content is not None:
+        path.write_bytes(content)
+    failed([kind, "--raw", path, *SUPPLY_CHECKS[kind]], capsys, says)
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -529,7 +806,11 @@ def test_falling_output_reads_its_stored_energy(tmp_path, capsys):
      "measure efficiency: cannot read raw file .*missing.raw"),
     (["dead", "--raw", "missing.raw", "--phases", "ph1", "ph2", "--period", "fifty", "--start", "0", "--stop", "1u"],
      "measure dead: error: argument --period: 'fifty' is not a number"),
-], ids=["dead", "efficiency", "bad number"])
+    (["startup", "--raw", "missing.raw", "--node", "vhigh", "--period", "50n", "--settle", "1u"],
+     "measure startup: cannot read raw file .*missing.raw"),
+    (["pwell", "--raw", "missing.raw", "--well", "pw1"],
+     "measure pwell: error: argument --well: 'pw1' is not WELL:NODE,NODE"),
+], ids=["dead", "efficiency", "bad number", "startup", "bad well"])
 def test_command_fails_in_one_line(arguments, says, tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "segpumpkit.measure", *arguments], cwd=tmp_path,

@@ -13,7 +13,7 @@ from segpumpkit import MimArray
 from segpumpkit.logic import Driver, Inverter, Nand, Nor, fingered
 from segpumpkit.noc import LONG_MAX, NonOverlapClock
 from segpumpkit.pump import Pump
-from segpumpkit.stage import PumpStage
+from segpumpkit.stage import BypassSwitch, PumpStage
 
 ROOT = pathlib.Path(__file__).parent.parent
 PUMP = ["pump", "--stages", "3", "--cfly-pf", "10", "--no-bypass"]
@@ -111,9 +111,29 @@ def test_pump_bounds():
     fails("kit", lambda: Pump(bypass=False, kit="nokit"))
 
 
-def test_pump_refuses_the_bypass_path():
-    with pytest.raises(ValueError, match="^bypass: the bypass path .* not built yet"):
-        Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4), bypass=True)
+def test_bypass_stage_holds_its_switch_and_shifter():
+    text = PumpStage(bypass=BypassSwitch()).spice()
+    assert text.startswith(".subckt stage NIN NOUT P1 P2 EN SEL LOWV VHIGH VLOW VCAS FLOOR VIN VSS\n")
+    assert "XBSH SEL LOWV BG BGB VHIGH VLOW VCAS FLOOR VIN VSS shifter\n" in text
+    assert "XMB VHIGH BG NOUT BW " in text
+    assert "XC1 A PA cfly" in text and "XC2 B PB cfly" in text
+
+
+def test_pump_bounds_with_the_bypass_path():
+    Pump()
+    Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4), bypass=True)
+    fails("stages", lambda: Pump(stages=1))
+    fails("stages", lambda: Pump(stages=2, bypass=True))
+    fails("kit", lambda: Pump(kit="nokit"))
+
+
+@pytest.mark.parametrize("bypass, stage", [
+    (True,  PumpStage()),
+    (False, PumpStage(bypass=BypassSwitch())),
+])
+def test_pump_refuses_a_stage_whose_bypass_switch_differs(bypass, stage):
+    with pytest.raises(ValueError, match=f"^stage: its bypass switch does not match bypass={bypass}"):
+        Pump(bypass=bypass, stage=stage)
 
 
 def test_pump_refuses_a_stage_with_another_capacitor():
@@ -127,6 +147,33 @@ def test_pump_chains_its_stages():
     assert "XS2 N1 N2 PH1 PH2 EN2 VIN VSS stage" in text
     assert "XS3 N2 VHIGH PH1 PH2 EN3 VIN VSS stage" in text
     assert "XS1 VIN VHIGH" in Pump(stages=1, bypass=False).top()
+
+
+def test_pump_chains_its_stages_through_the_bypass_switches():
+    lines = Pump().top().splitlines()
+    assert "XRAIL VHIGH VLOW VCAS FLOOR LOWV VIN VSS rail" in lines
+    assert "XB1SH S1 LOWV B1G B1GB VHIGH VLOW VCAS FLOOR VIN VSS shifter" in lines
+    assert [line for line in lines if line.startswith("XMB1 ")][0].startswith("XMB1 VHIGH B1G VIN B1W ")
+    stages = [line for line in lines if line.startswith("XS")]
+    assert stages == ["XS1 VIN N1 PH1 PH2 EN1 S2 LOWV VHIGH VLOW VCAS FLOOR VIN VSS stage",
+                      "XS2 N1 N2 PH1 PH2 EN2 S3 LOWV VHIGH VLOW VCAS FLOOR VIN VSS stage",
+                      "XS3 N2 N3 PH1 PH2 EN3 S4 LOWV VHIGH VLOW VCAS FLOOR VIN VSS stage"]
+
+
+@pytest.mark.parametrize("bypass", [True, False])
+def test_every_instance_matches_its_subckt(bypass):
+    # a port count off by one only shows once ngspice reads the deck
+    ports, instances = {}, []
+    for line in Pump(bypass=bypass).spice().splitlines():
+        words = line.split()
+        if line.startswith(".subckt "):
+            ports[words[1]] = len(words) - 2
+        elif line.startswith("X") and "=" not in line:
+            instances.append(words)
+    assert instances
+    for words in instances:
+        assert words[-1] in ports, words
+        assert len(words) - 2 == ports[words[-1]], words
 
 
 # ------------------------------------------------------------------------------
@@ -145,7 +192,6 @@ def test_pump_command_writes_the_netlist_only(tmp_path):
 
 
 @pytest.mark.parametrize("arguments, field", [
-    (["pump", "--stages", "3", "--cfly-pf", "10"], "bypass"),
     (["pump", "--stages", "0", "--cfly-pf", "10", "--no-bypass"], "stages"),
     (["pump", "--stages", "4", "--cfly-pf", "10", "--no-bypass"], "stages"),
     (["pump", "--stages", "3", "--cfly-pf", "400", "--no-bypass"], "cfly_pf"),

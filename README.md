@@ -8,7 +8,7 @@
 
 SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. Every device is drawn by the library itself with klayout.db.
 
-This release holds the primitives, the first three signed-off cells and the pump core as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator and the stage enables. The core runs on the schematic full bench at five corners. The bypass path and every layout of the pump are not built yet, and everything that is missing stands in `signoff/pending`.
+This release holds the primitives, the first three signed-off cells and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their level shifters. The block runs on the full, single, startup, modes and lowv benches at five corners. No part of the pump is laid out yet, and everything that is missing or missed stands in `signoff/pending`.
 
 ## 2 Cells
 
@@ -20,7 +20,7 @@ The table lists the cells that sign-off judges now, each built by the command be
 | nswitch | Cross-coupled nfet_g5v0d10v5 pair, 20 um each in 4 fingers, L 0.5 um, isolated p-well in a deep n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw` |
 | pswitch | Cross-coupled pfet_g5v0d10v5 pair, 40 um each in 8 fingers, L 0.5 um, n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap` |
 
-The pump core is built by `segpump pump --stages 3 --cfly-pf 10 --no-bypass --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4), bypass=False).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. `bypass=True`, and the command without `--no-bypass`, are refused until the bypass path exists. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH, where VHIGH is N3. doc/sizing.rst gives its sizes and figures.
+The pump is built by `segpump pump --stages 3 --cfly-pf 10 --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4), bypass=True).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH. The core without the bypass path stays available with `--no-bypass` or `bypass=False`, in which VHIGH is N3 and one to three stages may be asked for. With the bypass path the control-bit table needs three stages, and other counts are refused. doc/sizing.rst gives the sizes and figures.
 
 The ports of each cell are labelled on metal in its top cell.
 
@@ -39,7 +39,7 @@ python3 -m pip install -e ".[test]" && make views
 python3 -m pytest -q
 ```
 
-`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the core at tt with each part on a supply of its own and prints where the input power goes. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `.ci/run` does all of this but the breakdown on a clean clone and then runs sign-off.
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the block at tt in code 11 with each part on a supply of its own and prints where the input power goes. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `.ci/run` does all of this but the breakdown on a clean clone and then runs sign-off.
 
 ## 4 Tools
 
@@ -56,10 +56,20 @@ The project needs the machine's tools below. None of them is installed by pip. p
 
 `signoff run signoff/pump3.toml` judges the project. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the project is then not signed off. The specification rows and corners are the locked `signoff/pump3.limits.toml`, which the configuration includes unchanged.
 
-The full bench, `benches/full.sp`, runs code 11 from VHIGH 4.5 V for 4 us and measures over 3 to 4 us. Its post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints vstress_v, vstress_lv_v, dead_ns, efficiency_pct, ripple_mv and the power of each source. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`. `signoff sim signoff/pump3.toml full --schematic` runs the bench alone while designing.
+The benches are plain ngspice decks under benches/ that instantiate `pump3`. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below.
+
+| Bench | Run | Figures |
+|---|---|---|
+| full | code 11 from VHIGH 4.5 V for 4 us, window 3 to 4 us | vout_v, efficiency_pct, dead_ns, ripple_mv, vstress_v, vstress_lv_v |
+| single | code 01 from VHIGH 2.8 V, otherwise as full | vout_v, vstress_v, vstress_lv_v |
+| startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
+| modes | three runs from a code 11 preset, steps 11 to 01, 01 to 00, 00 to 11, 11 to 00, 11 to 10 and 10 to 00 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
+| lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
+
+Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
 
 `make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. `make sweep-signoff` runs drc, lvs, pex and lef on the size sweep of `signoff/sweep.toml`, whose verdict is PARTIAL because the sweep has no specification rows. None of these targets adds a check of its own.
 
 ## 6 Documents
 
-`doc/cells.rst` is the datasheet of the signed-off cells and the size sweep. `doc/sizing.rst` gives the sizes of the pump core, its hand figures, its schematic figures at five corners, where its input power goes, and the sizing attempts. `doc/design_review.rst` holds the project's table of the design-review findings against the pump plan, with the status of each.
+`doc/cells.rst` is the datasheet of the signed-off cells and the size sweep. `doc/sizing.rst` gives the sizes of `pump3`, its hand figures, its schematic figures at five corners, where its input power goes, and the sizing attempts. `doc/design_review.rst` holds the project's table of the design-review findings against the pump plan, with the status of each and the findings of the project's own runs.
