@@ -117,7 +117,11 @@ The SPICE view writes each device as one finger of W/fingers, with m and
 mult set to the finger count. The kit's g5v0d10v5 models pick their bin from
 the whole w, so w = 20 um with nf = 4 falls in the 15 to 20 um bin, whose
 parameters fail at 5 um a finger (ngspice stops on a negative Pclm). mult
-scales the mismatch of the kit's models to the whole gate area.
+scales the mismatch of the kit's models to the whole gate area. Each line
+also gives its finger's drain and source junctions, W x 0.29 um of area and
+2 (W + 0.29) um of perimeter, so that a floating node between two devices
+carries junction capacitance and a diode in simulation. The lvs check of
+this release passes with them.
 
 In ``nswitch`` the pair sits in an isolated p-well with its p-tap ring
 (BODY), inside a deep n-well whose n-well ring carries an n-tap ring (DNW),

@@ -207,6 +207,10 @@ plan. The table gives them for Vin 1.8 V, 100 uA, 20 MHz and 20 pF a stage.
      - 6.450 V
    * - Output, n = 3, beta = 0.05
      - 6.193 V
+   * - Output, n = 2, beta = 0.05
+     - 4.729 V
+   * - Output, n = 1, beta = 0.05
+     - 3.264 V
    * - Output resistance, n = 3
      - 7.5 kohm
    * - Efficiency bound at 6.2 V, alpha = 0
@@ -214,8 +218,13 @@ plan. The table gives them for Vin 1.8 V, 100 uA, 20 MHz and 20 pF a stage.
    * - Efficiency bound at 6.2 V, alpha = 0.02
      - 79.7 %
 
-The schematic output at tt, 6.237 V, lies 3.3 % under the hand figure for
+The schematic output at tt, 6.259 V, lies 3.0 % under the hand figure for
 beta = 0. ``tests/test_sizing.py`` holds the two within 10 %.
+
+Section 6.1 of the plan bounds the settled output of code 10 at 4.3 V and
+calls it the hand output for n = 2 less 0.5 V. sizing.py gives 4.729 V at
+beta = 0.05 and 4.900 V at beta = 0, which less 0.5 V are 4.229 V and
+4.400 V. The project row keeps the plan's own 4.3 V.
 
 4 Schematic figures at five corners
 ===================================
@@ -759,7 +768,11 @@ the stage's.
 8 Run times
 ===========
 
-One full bench takes about 52 s of one core at tt on the schematic. The
-sign-off run of this release took 9 min 15 s on eight cores, of which the
-spec check (35 runs of the full bench) took 255 s and the faults check
-300 s.
+The sign-off run of this release took 38 min 23 s on eight cores, with 228
+core minutes of user time. Its spec check (48 items, every bench at five
+corners and the full bench at 30 mismatch samples) took 1465 s and its
+faults check 837 s. Each bench's header gives its run time at tt with eight
+runs sharing eight cores: full and single about 175 s, startup about 270 s,
+modes about 610 s and lowv about 15 s. On two cores the sign-off run alone
+would take about two hours, past the 60 minutes of section 10 of the plan,
+and ``.ci/run`` was not timed on two cores (R8).

@@ -15,10 +15,10 @@ HIGH_P = "pfet_g5v0d10v5"
 class VlowRail:
     """VLOW, VCAS, the floor tap and LOWV, all derived from VHIGH.
 
-    The reference stack runs VHIGH, T1, T2, GN, MID, GP: three pMOS diodes,
-    an nMOS diode and a pMOS diode, each pMOS in its own n-well tied to its
-    source. The follower pair copies the last two diodes, so VLOW sits at MID
-    and is driven both ways. GN is VCAS's tap, T2 the floor tap.
+    The reference stack runs VHIGH, T1, FLOOR, GN, MID, GP: three pMOS
+    diodes, an nMOS diode and a pMOS diode, each pMOS in its own n-well tied
+    to its source. The follower pair copies the last two diodes, so VLOW sits
+    at MID and is driven both ways. GN is VCAS's tap.
     """
 
     diode_w:        float = 1.0
