@@ -6,12 +6,12 @@ PYTHON   ?= python3
 SEGPUMP  = $(PYTHON) -m segpumpkit
 PDK_ROOT ?= /opt/pdk
 CONFIG   = signoff/pump3.toml
-CELLS    = cfly nswitch pswitch
+CELLS    = cfly nswitch pswitch stage
 NETLISTS = pump3
 
 SWEEP    = build/sweep
 
-.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean breakdown
+.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean breakdown beta-drop
 
 all: views
 
@@ -23,6 +23,7 @@ cells:
 	$(SEGPUMP) mim-array --unit-pf 2.5 --count 4 --out build/cfly
 	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw
 	$(SEGPUMP) switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap
+	$(SEGPUMP) stage --cfly-pf 10 --out build/stage
 	$(SEGPUMP) pump --stages 3 --cfly-pf 10 --out build/pump3
 
 views: cells
@@ -88,3 +89,27 @@ breakdown: views
 	grep -E '^(vout_v|n1_v|n2_v) ' $(BREAKDOWN)/breakdown.log
 	$(PYTHON) -m segpumpkit.measure efficiency --dir $(BREAKDOWN) --raw breakdown.raw --output vhigh --load 100u \
 	    --cout 100p --sources $(SOURCES) --period 50n --start 3u --stop 4u
+
+BETA = build/beta
+
+# output drop of the stage bench from the capacitance that beta counts, at tt, outside sign-off
+beta-drop: views
+	signoff extract $(CONFIG) stage
+	mkdir -p $(BETA)/full $(BETA)/bare
+	cp build/extracted/stage.spice $(BETA)/full/stage.spice
+	$(PYTHON) -m segpumpkit.measure plates --netlist $(BETA)/full/stage.spice --plates A:PA B:PB --substrate VSS \
+	    --without-top $(BETA)/bare/stage.spice | tee $(BETA)/plates.log
+	for variant in full bare; do \
+	    (echo "* stage bench on the $$variant extracted netlist"; \
+	     echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	     echo ".param vdd=1.8"; echo ".temp 27"; echo ".include stage.spice"; \
+	     tail -n +2 benches/stage.sp) > $(BETA)/$$variant/stage.sp || exit 1; \
+	done
+	(cd $(BETA)/full && ngspice -b stage.sp > stage.log 2>&1) & \
+	(cd $(BETA)/bare && ngspice -b stage.sp > stage.log 2>&1); wait
+	grep -H '^vout_v ' $(BETA)/full/stage.log $(BETA)/bare/stage.log
+	$(PYTHON) -c "from segpumpkit.sizing import output_voltage as v; \
+	    import re; text = open('$(BETA)/plates.log').read(); \
+	    flying = sum(map(float, re.findall(r'flying (\S+) pF', text))) * 1e-12; \
+	    beta = sum(map(float, re.findall(r'(\S+) fF on the top', text))) * 1e-15 / flying; \
+	    print(f'beta of both plates {beta:.5f}, sizing.py drop {1e3 * (v(1, 1.8, 100e-6, 20e6, flying) - v(1, 1.8, 100e-6, 20e6, flying, beta=beta)):.2f} mV')"

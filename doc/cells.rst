@@ -9,9 +9,9 @@ segpumpkit primitive cells
 1 Scope
 =======
 
-This sheet gives the three cells that ``signoff/pump3.toml`` signs off so
-far, ``cfly``, ``nswitch`` and ``pswitch``, and the size sweep of
-``signoff/sweep.toml``. Each figure names the run that made it. The runs
+This sheet gives the four cells that ``signoff/pump3.toml`` signs off so
+far, ``cfly``, ``nswitch``, ``pswitch`` and the pump stage ``stage``, and the
+size sweep of ``signoff/sweep.toml``. Each figure names the run that made it. The runs
 were made on this release with ``signoff run signoff/pump3.toml`` (drc, lvs,
 pex, lef, rebuilt and faults passing, spec open on the pending list) and
 ``make sweep-signoff``.
@@ -148,7 +148,125 @@ The sign-off run gave these figures.
      - 207.63 um2
      - 49.7 fF
 
-4 Size sweep
+4 Pump stage
+============
+
+``stage`` is one latch stage of ``pump3`` as ``PumpStage(bypass=BypassSwitch())``
+draws it with ``segpump stage --cfly-pf 10``. It holds the two flying
+capacitors, the latch switches with their well bias devices, the two plate
+drivers with the enable inverter and the charge-sharing switch, and the
+bypass switch with its n-well pair and level shifter. doc/sizing.rst,
+section 2, gives the sizes.
+
+4.1 Ports
+---------
+
+The table gives the ports. Each is labelled on its met3 track in the top
+cell, and a port used by both device rows is labelled on both tracks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Use
+   * - NIN, NOUT
+     - Stage input N(k-1) and output N(k). NOUT also ties the deep n-well.
+   * - P1, P2
+     - Clock phases into the plate drivers
+   * - EN
+     - Stage enable, high to pump
+   * - SEL
+     - Select of the bypass switch from NOUT to VHIGH, high to close
+   * - LOWV
+     - High while VHIGH is low, the shifter's second pull-down path
+   * - VHIGH, VLOW, VCAS, FLOOR
+     - Pump output and the three rails of the level shifter
+   * - VIN, VSS
+     - Supply and ground
+
+4.2 Layout
+----------
+
+The two ``cfly`` arrays sit side by side on top, 6 um apart. Each top plate
+leaves its array on a met4 tab from a bottom-row unit, 1.4 um clear of the
+bottom plate (capm.2b), and each bottom plate on a met3 tab. Met2 drops take
+both down into the upper channel.
+
+Devices sit in islands. An island is a row of devices of one polarity, one
+oxide and one body, closed by the rings that the primitives draw: a p-tap
+ring on VSS for devices on the substrate, a p-tap ring in a deep n-well with
+its n-tap ring and an outer p-tap ring for the latch nMOS, and an n-tap ring
+with its n-well and an outer p-tap ring for each pMOS body. Each device has
+its source bus on met1 under the diffusion, its drains on a met2 bus and its
+gate bar on met1 above, and takes one met2 riser for each terminal. Each
+ring takes a riser from its top left corner.
+
+The upper row holds the latch nMOS and pMOS islands and, for each plate
+driver, an nMOS and a pMOS island of its own, so that the nets inside a
+driver stay short. Its risers go up into the upper channel under the
+capacitors. The lower row holds the shifter and the bypass switch, is drawn
+mirrored, and its risers go down into a channel of its own. VIN, VSS, NOUT
+and the other nets of both rows join the two channels by met2 links past the
+right end of the rows. In each channel every net has a met3 track, nets that
+do not overlap share one, and a net rising from below takes a lower track
+than one coming down at the same column. PA and PB take the top tracks of
+the upper channel, 2 um from the others, next to their drops.
+
+The layout takes its devices and their nets from the lines of the stage's
+own netlist, with the shifter's devices flattened under its instance name.
+This differs from the plan's section 4, where the layout and the netlist are
+written by separate code paths. The lvs check therefore judges the drawing
+and the routing against the netlist, but a wrong connection in the netlist
+would be drawn as written.
+
+4.3 Figures
+-----------
+
+The table gives the figures of the sign-off run of this release, with
+alpha and beta from the ``plates`` bench on the extracted netlist
+(``python3 -m segpumpkit.measure plates``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - Devices
+     - 91
+     - lvs check, after parallel fingers merge
+   * - Cell size
+     - 168.59 x 137.68 um
+     - lef check
+   * - Area
+     - 23211 um2
+     - ``stage.area_um2``
+   * - Wiring capacitance
+     - 1979.6 fF
+     - ``stage.wiring_fF``
+   * - alpha, bottom plate to the substrate
+     - 0.00836
+     - row stage_alpha, target 0.01 of the plan's section 3.3
+   * - alpha_all, bottom plate to every other net
+     - 0.01013
+     - printed, no row
+   * - beta, top plate to every other net
+     - 0.00623
+     - row stage_beta, target 0.02
+
+The flying capacitance of each pair is the four MIM units, 4 x 2.49995 pF,
+with the 440 fF of wiring capacitance that Magic puts between the two
+plates, since that part is in parallel and pumps charge. Alpha counts the
+bottom plate's capacitance to VSS, the net of the substrate taps. alpha_all
+also counts the bottom plate's coupling to VIN, to the other bottom plate
+and to driver nets, and reads 0.01013, just above the plan's 0.01. It stays
+in ``signoff/pending`` as a project row. The array alone gives 78.3 fF of the
+bottom plate's capacitance to the substrate, 0.0075 of the flying
+capacitance.
+
+5 Size sweep
 ============
 
 ``make sweep`` draws the primitives at sizes beyond the pump's own, and

@@ -14,7 +14,8 @@ for ``pump3``, each with the fix or rule it leads to and the bench that
 shows it, and the findings of the project's own runs. The status column says
 what is built and what the benches read. The block exists as a netlist with
 its bypass path and runs on the schematic full, single, startup, modes and
-lowv benches. No layout of the pump is built yet.
+lowv benches. One stage is laid out and signed off as the cell ``stage``,
+and the rest of the pump is not laid out yet.
 
 Figures in the status column come from the sign-off run of this release,
 ``signoff run signoff/pump3.toml``, whose spec check ran every bench on the
@@ -115,8 +116,11 @@ and the plan now carries every fix.
      - ``signoff sim signoff/pump3.toml full --schematic`` at tt and ss_hot,
        then the extracted efficiency row at all five corners.
      - met on the schematic with the bypass path in place, 72.97 % at tt and
-       72.01 % at ss_hot. The extracted row waits for the layout.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R5``.
+       72.01 % at ss_hot. The laid-out stage reads alpha 0.00836 and beta 0.00623
+       on its extracted netlist, within the targets, but the extracted stage
+       takes 32.3 uW more than its schematic at tt (P9). The extracted row
+       waits for the pump's layout. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R5``.
    * - R6
      - minor
      - Row 2 at ff 125 C with low MIM capacitance read 3.126 V, close to its
@@ -491,6 +495,26 @@ The bypass path's runs showed the further findings below.
        putting the static input next to the supply (B2), which the NAND
        cannot copy, since its phase input toggles while EN is static.
      - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P8``.
+
+   * - P9
+     - serious
+     - The extracted stage on its own bench takes 32.3 uW more input than
+       its schematic at tt, and its efficiency falls 5.4 to 6.8 points over
+       five corners. The wiring capacitance that swings with the clock does
+       it: the bottom plates, the nets inside the plate drivers, and A and
+       B. Three such stages would put the full bench at about 59.8 % at
+       ff_hot, under row 3's 60 %.
+     - A pair of islands for each plate driver cut the loss from 44 to
+       32 uW at tt (doc/sizing.rst, section 9.4). The denser stage that P10
+       asks for shortens the same nets.
+     - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P9``.
+   * - P10
+     - serious
+     - The stage as drawn is 23211 um2. Three of them with the rest of the
+       plan's section 7 come to about 72150 um2, 36 % over row 6.
+     - Two rows under the flying capacitors cut the stage from 30000 um2.
+       A stage of at most 16790 um2 meets row 6 with the rest as planned.
+     - open. Listed in ``signoff/pending`` under ``pump3:spec:area``.
 
 6 Not examined
 ==============

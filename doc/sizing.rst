@@ -14,8 +14,9 @@ figures. The block is ``Pump(stages=3, bypass=True)``: three latch stages
 with their plate drivers and charge-sharing switches, the non-overlapping
 clock generator, the decoder with stage enables and break-before-make
 bypass selects, the VLOW rail with its LOWV detector, and the bypass
-switches M1 to M4 with their level shifters. No part of the block is laid
-out yet, and every figure here is a schematic figure.
+switches M1 to M4 with their level shifters. One stage is laid out and
+signed off as the cell ``stage`` (section 9). The block as a whole is not
+laid out, and every figure of sections 3 to 8 is a schematic figure.
 
 Figures of the five corners and the mismatch samples come from the sign-off
 run of this release, ``signoff run signoff/pump3.toml`` (section 5). The
@@ -768,11 +769,287 @@ the stage's.
 8 Run times
 ===========
 
-The sign-off run of this release took 38 min 23 s on eight cores, with 228
-core minutes of user time. Its spec check (48 items, every bench at five
-corners and the full bench at 30 mismatch samples) took 1465 s and its
-faults check 837 s. Each bench's header gives its run time at tt with eight
-runs sharing eight cores: full and single about 175 s, startup about 270 s,
-modes about 610 s and lowv about 15 s. On two cores the sign-off run alone
-would take about two hours, past the 60 minutes of section 10 of the plan,
-and ``.ci/run`` was not timed on two cores (R8).
+The sign-off run of this release took 33 min 21 s on eight cores, with 188
+core minutes of user time. Its spec check (50 items, every bench of pump3
+at five corners, the full bench at 30 mismatch samples and the plates bench)
+took 1469 s and its faults check 531 s. The drawn checks of the four cells
+took 11 s for drc and 3 s each for lvs and pex. Each bench's header gives
+its run time at tt with eight runs sharing eight cores: full and single
+about 175 s, startup about 270 s, modes about 610 s and lowv about 15 s.
+The stage bench, which no row reads and sign-off therefore does not run,
+takes about 20 s of one core on the schematic and 34 s on the extracted
+netlist at tt. On two cores the sign-off run alone would take about 95
+minutes, past the 60 minutes of section 10 of the plan, and ``.ci/run`` was
+not timed on two cores (R8).
+
+9 Stage layout
+==============
+
+``segpump stage --cfly-pf 10`` draws one stage with its drivers, bypass
+switch and shifter, and ``signoff/pump3.toml`` signs it off as the cell
+``stage``. doc/cells.rst, section 4, describes the drawing. The figures of
+this section come from the sign-off run of this release unless a figure
+names another run.
+
+9.1 Stage bench
+---------------
+
+``benches/stage.sp`` runs one stage from VIN 1.8 V on ideal 20 MHz phases
+with 1.8 ns of dead time at each edge, into 100 uA and 100 pF. VHIGH sits on
+NOUT, as in code 01, and VLOW, VCAS and FLOOR are DC sources at the rail's
+operating point for VHIGH 3.3 V at tt (0.34, 1.80 and 1.99 V). NOUT starts
+at 3.1 V, and the window is 3 to 4 us. The specification gives the stage no
+row, so the bench's figures gate nothing.
+
+The table gives the output and the efficiency at five corners, on the
+schematic from ``signoff sim signoff/pump3.toml stage --schematic`` and on
+the extracted netlist from the sign-off run. The input counts VIN, both
+phases, EN, SEL, LOWV and the three rail sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Output, schematic (V)
+     - Output, extracted (V)
+     - Efficiency, schematic (%)
+     - Efficiency, extracted (%)
+     - Input, schematic (uW)
+     - Input, extracted (uW)
+   * - tt
+     - 3.3180
+     - 3.3136
+     - 85.26
+     - 78.63
+     - 389.18
+     - 421.43
+   * - ss_cold
+     - 3.3472
+     - 3.3425
+     - 86.68
+     - 79.87
+     - 386.16
+     - 418.48
+   * - ss_hot
+     - 3.3257
+     - 3.3179
+     - 84.35
+     - 77.84
+     - 394.26
+     - 426.25
+   * - ff_cold
+     - 3.2914
+     - 3.2901
+     - 85.06
+     - 78.53
+     - 386.97
+     - 418.99
+   * - ff_hot
+     - 3.2772
+     - 3.2719
+     - 79.12
+     - 73.77
+     - 414.18
+     - 443.50
+
+The hand figure of ``sizing.output_voltage(1, 1.8, 100e-6, 20e6, 20e-12)``
+is 3.35 V, and the schematic at tt reads 32 mV below it. The extracted
+stage reads 1.3 to 7.8 mV lower than its schematic. Its efficiency is 5.4
+to 6.8 points lower, since its input grows by 29.3 to 32.3 uW. That input goes
+into wiring capacitance that swings with the clock: about 210 fF on the two
+bottom plates, about 20 fF on each of the twelve nets inside the drivers,
+and about 120 fF on A and B (``signoff extract`` and the per-net sums of its
+capacitors, at tt). With three such stages the full bench of the sign-off run would take
+904.2 + 96.8 uW at tt and 993.5 + 88.0 uW at ff_hot for the same output,
+about 65.9 % and 59.8 %. The second is under row 3's 60 %, before the clock
+generator, the decoder and the top-level wiring are extracted.
+doc/design_review.rst holds this as P9.
+
+9.2 Plate parasitics
+--------------------
+
+The ``plates`` bench runs ``python3 -m segpumpkit.measure plates`` on the
+extracted netlist of ``stage``. The table gives what it read for each pair
+of plates. The flying capacitance counts the four MIM units and the wiring
+capacitance between the two plates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Plates
+     - Flying (pF)
+     - Top plate (fF)
+     - Bottom plate, all (fF)
+     - Bottom plate, substrate (fF)
+     - alpha / alpha_all / beta
+   * - A, PA
+     - 10.4399
+     - 57.05
+     - 105.71
+     - 87.23
+     - 0.00836 / 0.01013 / 0.00546
+   * - B, PB
+     - 10.4399
+     - 65.02
+     - 101.57
+     - 84.58
+     - 0.00810 / 0.00973 / 0.00623
+
+The rows ``stage_alpha`` and ``stage_beta`` hold alpha and beta to the
+plan's 0.01 and 0.02. alpha_all, which also counts the bottom plate's
+coupling to VIN, to the other bottom plate and to driver nets, is 0.01013
+and stays listed. On the extracted ``cfly`` alone the command reads alpha
+0.00750, which is 78.303 fF over 4 x 2.49995 + 0.43983 pF by hand.
+
+``make beta-drop`` checks beta against the output. It runs the stage bench
+at tt in ngspice on the extracted netlist, and again on a copy without the
+capacitors that beta counts (``--without-top``), and compares the drop with
+``sizing.output_voltage`` at the beta of both plates together. In the run
+of this release the copy read 3.32542 V and the extracted netlist
+3.31358 V, a drop of 11.84 mV. sizing.py gives 10.46 mV for beta 0.00585
+and 20.88 pF, so the two agree within 13 %. Half or twice that beta would
+give 5.2 or 20.9 mV. The drop runs somewhat above the formula because the
+19 fF between A and B swing in opposite senses and count twice.
+
+9.3 Area
+--------
+
+The stage measures 168.59 x 137.68 um, 23211 um2 from its GDS bounding box
+(``stage.area_um2``, checked against the hand product of the box in
+``tests/test_stage_layout.py``). The table splits its height into bands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Band
+     - Height (um)
+     - Area (um2)
+   * - Flying capacitors, 2 x 73.21 um arrays 6 um apart
+     - 73.21
+     - 12342
+   * - Plate tabs and drops to the upper channel
+     - 5.5
+     - 927
+   * - Upper channel, 15 tracks and the 2 um around PA and PB
+     - 16.4
+     - 2765
+   * - Upper row, latch switches and plate drivers
+     - 12.9
+     - 2175
+   * - Row gap
+     - 6.4
+     - 1079
+   * - Lower row, shifter and bypass switch
+     - 10.3
+     - 1737
+   * - Lower channel, 13 tracks
+     - 12.6
+     - 2124
+
+The plan's section 7 budget is recomputed below with three stages as drawn.
+The parts not laid out keep the plan's figures with its 20 % for routing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Part
+     - Plan (um2)
+     - Now (um2)
+     - Source
+   * - Three stages: six flying capacitors, switches, drivers, M2 to M4
+       with their shifters, routing
+     - 44600
+     - 69633
+     - 3 x ``stage.area_um2``
+   * - M1 with its shifter
+     - 600
+     - 720
+     - plan, with routing
+   * - Clock generator and decoder
+     - 1500
+     - 1800
+     - plan, with routing
+   * - Total
+     - 48500
+     - 72153
+     -
+
+The plan's 44600 um2 for three stages is its MIM units, switches, drivers,
+three quarters of the bypass switches and shifters, and their share of the
+routing. Row 6 allows 52900 um2, so the drawn stage puts the pump about
+36 % over it. A stage of at most 16790 um2 would meet row 6 with the rest
+as planned. The flying capacitors take 10720 um2 of that, which leaves
+about 6000 um2 for the devices and routing, against 10870 um2 now. Row 6
+is judged on ``pump3`` when the block is laid out, and stays in
+``signoff/pending`` with this figure.
+
+9.4 Layout attempts
+-------------------
+
+The attempts below changed the stage's drawing, each read with ``signoff
+extract`` and the ``plates`` command on the working tree, and the stage
+bench at tt with ``signoff sim``. Each kept the drc and lvs checks passing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Drawing
+     - alpha
+     - alpha_all
+     - beta
+     - Area (um2)
+   * - One row, A, B, PA, PB, NIN, NOUT, VIN and VSS on 1.2 um tracks
+     - 0.0081
+     - 0.0115
+     - 0.0068
+     - 31215
+   * - A, B, PA and PB on 0.4 um tracks
+     - 0.0080
+     - 0.0110
+     - 0.0065
+     - not read
+   * - VIN and VSS alone on 1.2 um tracks
+     - 0.0080
+     - 0.0111
+     - 0.0063
+     - not read
+   * - PA and PB on the top tracks
+     - 0.0083
+     - 0.0108
+     - 0.0062
+     - not read
+   * - PA and PB 2 um clear of the other tracks
+     - 0.0084
+     - 0.0105
+     - 0.0062
+     - not read
+   * - Capacitors 6 um apart instead of 2 um
+     - 0.0085
+     - 0.0105
+     - 0.0062
+     - not read
+   * - One pair of islands for each plate driver
+     - 0.0084
+     - 0.0102
+     - 0.0061
+     - 31968
+   * - Islands 1.5 um apart, 3 um beside the deep n-well
+     - 0.0084
+     - 0.0101
+     - 0.0062
+     - 30000
+   * - Two rows, the shifter and bypass switch mirrored beneath (kept)
+     - 0.0084
+     - 0.0101
+     - 0.0062
+     - 23211
+
+The islands of each driver raised the stage bench's efficiency at tt from
+76.4 to 78.5 %, since the nets inside a driver no longer run the 60 um
+between one island of all nMOS and one of all pMOS. Moving the plate tracks
+lowered alpha_all by 0.001, and the second row cut the area by 23 %.

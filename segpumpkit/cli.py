@@ -10,6 +10,7 @@ from . import rules
 from .mim import SIDE_MAX, MimArray, unit_capacitance
 from .mos import SwitchPair
 from .pump import Pump
+from .stage import BypassSwitch, PumpStage
 from .tech import KIT, rule
 
 CFLY_UNITS = 4     # units of one flying capacitor
@@ -43,6 +44,12 @@ def parser():
     pump.add_argument("--out", default=None)
     pump.add_argument("--kit", default=KIT)
 
+    stage = commands.add_parser("stage", help="one pump stage with its drivers, bypass switch and shifter")
+    stage.add_argument("--cfly-pf", type=float, required=True)
+    stage.add_argument("--no-bypass", dest="bypass", action="store_false")
+    stage.add_argument("--out", default=None)
+    stage.add_argument("--kit", default=KIT)
+
     check = commands.add_parser("check", help="the library's guard-ring rule check on a GDS file")
     check.add_argument("gds")
     return top
@@ -61,6 +68,9 @@ def build(arguments):
     if arguments.command == "pump":
         return Pump(stages=arguments.stages, cfly=flying_capacitor(arguments.cfly_pf, arguments.kit),
                     bypass=arguments.bypass, kit=arguments.kit)
+    if arguments.command == "stage":
+        switch = BypassSwitch(kit=arguments.kit) if arguments.bypass else None
+        return PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit), bypass=switch, kit=arguments.kit)
     if arguments.command == "mim-array":
         return MimArray(unit_pf=arguments.unit_pf, count=arguments.count, name=arguments.name, kit=arguments.kit)
     return SwitchPair(kind=arguments.kind, w=arguments.w, l=arguments.l, fingers=arguments.fingers,

@@ -19,14 +19,23 @@ class Canvas:
     def __init__(self, name):
         self.layout = new_layout()
         self.cell = self.layout.create_cell(name)
+        self.origin = (0.0, 0.0)
+        self.flipped = False     # y mirrored before the origin is added
+        self.flipped = False     # y mirrored before the origin is added
 
     def layer(self, name):
         number, datatype = LAYERS[name]
         return self.layout.layer(number, datatype)
 
+    def place(self, x1, y1, x2, y2):
+        dx, dy = self.origin
+        sign = -1 if self.flipped else 1
+        left, right = sorted((nm(x1 + dx), nm(x2 + dx)))
+        bottom, top = sorted((nm(sign * y1 + dy), nm(sign * y2 + dy)))
+        return left, bottom, right, top
+
     def box(self, layer, x1, y1, x2, y2):
-        left, right = sorted((nm(x1), nm(x2)))
-        bottom, top = sorted((nm(y1), nm(y2)))
+        left, bottom, right, top = self.place(x1, y1, x2, y2)
         for value in (left, right, bottom, top):
             if value % GRID:
                 raise ValueError(f"{layer} box edge {value * DBU:.4f} um is off the {GRID * DBU} um grid")
@@ -36,8 +45,7 @@ class Canvas:
 
     def pin(self, name, layer, x1, y1, x2, y2):
         """A port: pin shape and text label on a drawn metal shape."""
-        left, right = sorted((nm(x1), nm(x2)))
-        bottom, top = sorted((nm(y1), nm(y2)))
+        left, bottom, right, top = self.place(x1, y1, x2, y2)
         box = db.Box(left, bottom, right, top)
         self.cell.shapes(self.layout.layer(*PINS[layer])).insert(box)
         self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))

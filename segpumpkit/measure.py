@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py    sign-off figures of ngspice transient runs
+# measure.py    sign-off figures of ngspice runs and extracted netlists
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 
 import numpy as np
+
+from .tech import MIM_MODEL, mim_parameters
 
 
 class MeasureError(Exception):
@@ -791,6 +793,205 @@ def run_pwell(arguments):
 
 
 # ------------------------------------------------------------------------------
+# Plate parasitics
+# ------------------------------------------------------------------------------
+
+def plate_pair(text):
+    top, colon, bottom = text.lower().partition(":")
+    if not colon or not top or not bottom or ":" in bottom:
+        raise argparse.ArgumentTypeError(f"'{text}' is not TOP:BOTTOM")
+    if top == bottom:
+        raise argparse.ArgumentTypeError(f"'{text}' names one net as both plates")
+    return top, bottom
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    nets:   tuple
+    farads: float
+    mim:    bool
+
+
+@dataclass
+class Plates:
+    top:       str
+    bottom:    str
+    flying:    float = 0.0
+    devices:   int   = 0
+    on_top:    float = 0.0
+    on_bottom: float = 0.0
+    to_ground: float = 0.0
+
+    @property
+    def label(self):
+        return f"{self.top}:{self.bottom}"
+
+    @property
+    def alpha(self):
+        return self.to_ground / self.flying
+
+    @property
+    def alpha_all(self):
+        return self.on_bottom / self.flying
+
+    @property
+    def beta(self):
+        return self.on_top / self.flying
+
+
+def positive(path, line, key, text):
+    try:
+        value = spice_number(text)
+    except ValueError:
+        raise MeasureError(f"{path}: {key}={text} in '{line}' is not a number") from None
+    if value <= 0:
+        raise MeasureError(f"{path}: {key}={text} in '{line}' is not positive")
+    return value
+
+
+def mim_farads(path, line, parameters, area, offset):
+    """C = ca (w + dw) (l + dw) m, the kit model's own form."""
+    # The kit model has no perimeter term, though xschem's symbol label shows
+    # one. It reads mult only to scale mismatch, so ngspice multiplies by m
+    # alone; the library's netlists write m and mult both as the unit count.
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MeasureError(f"{path}: {MIM_MODEL} without {key} in '{line}'")
+    width, length = (positive(path, line, key, parameters[key]) for key in ("w", "l"))
+    count = positive(path, line, "m", parameters.get("m", "1"))
+    positive(path, line, "mult", parameters.get("mult", "1"))
+    return area * 1e-12 * (width + offset) * (length + offset) * count
+
+
+def plate_capacitors(path):
+    """Wiring capacitors and MIM devices of every line at any level, with the nets they join."""
+    try:
+        area, offset = mim_parameters()
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the kit's MIM parameters: {error}") from None
+
+    capacitors, nets, control = [], set(), False
+    for line in logical_lines(read_text(path)):
+        tokens = [token.lower() for token in words(line)]
+        first = tokens[0]
+        if control:
+            control = first != ".endc"
+            continue
+
+        if first == ".control":
+            control = True
+        elif first == ".end":
+            break
+        elif first.startswith("c"):
+            if len(tokens) != 4:
+                raise MeasureError(f"{path}: capacitor line '{line}' is not name, two nets and a value")
+            try:
+                farads = spice_number(tokens[3])
+            except ValueError:
+                raise MeasureError(f"{path}: capacitor line '{line}' has no value in farads") from None
+            if farads < 0:
+                raise MeasureError(f"{path}: capacitor line '{line}' is negative")
+            capacitors.append(Capacitor(tuple(tokens[1:3]), farads, False))
+            nets.update(tokens[1:3])
+        elif first.startswith("x"):
+            plain = [token for token in tokens[1:] if "=" not in token and token != "params:"]
+            if not plain:
+                raise MeasureError(f"{path}: instance line '{line}' names no model or subcircuit")
+            nodes, model = plain[:-1], plain[-1]
+            nets.update(nodes)
+            if model != MIM_MODEL:
+                continue
+            if len(nodes) != 2:
+                raise MeasureError(f"{path}: {MIM_MODEL} with {len(nodes)} terminals in '{line}'")
+            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            farads = mim_farads(path, line, parameters, area, offset)
+            capacitors.append(Capacitor(tuple(nodes), farads, True))
+
+    if control:
+        raise MeasureError(f"{path}: .control without .endc")
+    return capacitors, nets
+
+
+def plate_loads(capacitors, pairs, substrate):
+    """Flying capacitance and the capacitance from each plate to the substrate and to every other net."""
+    found = []
+    for top, bottom in pairs:
+        plates = Plates(top, bottom)
+        for capacitor in capacitors:
+            ends = set(capacitor.nets)
+            if ends == {top, bottom}:
+                plates.flying += capacitor.farads
+                plates.devices += capacitor.mim
+            elif ends == {top} or ends == {bottom}:
+                continue
+            elif top in ends:
+                plates.on_top += capacitor.farads
+            elif bottom in ends:
+                plates.on_bottom += capacitor.farads
+                if ends - {bottom} <= substrate:
+                    plates.to_ground += capacitor.farads
+        if not plates.devices:
+            raise MeasureError(f"no {MIM_MODEL} between {top} and {bottom}, the flying capacitor is missing")
+        found.append(plates)
+    return found
+
+
+def without_top(text, pairs):
+    """The netlist less every wiring capacitor that beta counts, for the drop it causes."""
+    tops = {top: bottom for top, bottom in pairs}
+    kept = []
+    for line in text.split("\n"):
+        tokens = line.lower().split()
+        if len(tokens) == 4 and tokens[0].startswith("c"):
+            ends = set(tokens[1:3])
+            counted = [top for top in tops if top in ends and ends != {top, tops[top]} and ends != {top}]
+            if counted:
+                continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def run_plates(arguments):
+    netlist = needed(arguments.netlist, "--netlist", "SIGNOFF_NETLIST")
+    names = [name for pair in arguments.plates for name in pair]
+    substrate = {name.lower() for name in arguments.substrate}
+    if substrate & set(names):
+        raise MeasureError("a plate is also named as substrate")
+    if len(set(names)) != len(names):
+        raise MeasureError("a plate is named twice in --plates")
+
+    capacitors, nets = plate_capacitors(netlist)
+    if all(capacitor.mim for capacitor in capacitors):
+        raise MeasureError(f"{netlist}: no wiring capacitor, so a schematic and not an extraction")
+    absent = [name for name in names if name not in nets]
+    if not substrate & nets:
+        absent.append(" or ".join(sorted(substrate)))
+    if absent:
+        raise MeasureError(f"{netlist}: no net {', '.join(absent)}")
+
+    found = plate_loads(capacitors, arguments.plates, substrate)
+    for plates in found:
+        print(f"plates: {plates.label} flying {plates.flying * 1e12:.4f} pF in {plates.devices} MIM devices, "
+              f"{plates.on_top * 1e15:.4f} fF on the top plate, {plates.on_bottom * 1e15:.4f} fF on the bottom "
+              f"of which {plates.to_ground * 1e15:.4f} fF to the substrate")
+    if arguments.without_top:
+        kept = without_top(read_text(netlist), arguments.plates)
+        with open(arguments.without_top, "w") as handle:
+            handle.write(kept)
+        print(f"plates: wrote {arguments.without_top} without the top plates' parasitics")
+
+    alpha = max(found, key=lambda plates: plates.alpha)
+    alpha_all = max(found, key=lambda plates: plates.alpha_all)
+    beta = max(found, key=lambda plates: plates.beta)
+    print(f"alpha = {alpha.alpha:.5f}")
+    print(f"alpha_all = {alpha_all.alpha_all:.5f}")
+    print(f"beta = {beta.beta:.5f}")
+    print(f"plates: largest alpha on {alpha.label}, largest alpha_all on {alpha_all.label}, "
+          f"largest beta on {beta.label}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -823,7 +1024,7 @@ def needed(value, option, variable):
 
 def parser():
     environment = os.environ.get
-    top = Parser(prog="measure", description="figures of a sign-off run from its ngspice raw file")
+    top = Parser(prog="measure", description="figures of a sign-off run from its ngspice raw file or netlist")
     kinds = top.add_subparsers(dest="kind", required=True)
 
     stress = kinds.add_parser("stress", help="largest abs(Vgs), abs(Vds) or abs(Vgd) of every MOS device")
@@ -879,6 +1080,12 @@ def parser():
     pwell.add_argument("--dir", default=environment("SIGNOFF_DIR"))
     pwell.add_argument("--raw", required=True)
     pwell.add_argument("--well", type=well_nodes, nargs="+", required=True, metavar="WELL:NODE,NODE")
+
+    plates = kinds.add_parser("plates", help="bottom- and top-plate parasitics over the flying capacitance")
+    plates.add_argument("--netlist", default=environment("SIGNOFF_NETLIST"))
+    plates.add_argument("--plates", type=plate_pair, nargs="+", required=True, metavar="TOP:BOTTOM")
+    plates.add_argument("--substrate", nargs="+", required=True, metavar="NET")
+    plates.add_argument("--without-top", default=None, metavar="FILE")
     return top
 
 
@@ -890,6 +1097,7 @@ COMMANDS = {
     "drift":      run_drift,
     "reverse":    run_reverse,
     "pwell":      run_pwell,
+    "plates":     run_plates,
 }
 
 

@@ -70,7 +70,11 @@ class MimArray(Part):
             x, y = column * pitch, row * pitch
             yield Rect(x, y, x + self.side, y + self.side)
 
-    def draw(self, canvas):
+    def plate(self):
+        units = list(self.units())
+        return Rect(0, 0, max(unit.x2 for unit in units), max(unit.y2 for unit in units)).grown(PLATE_MARGIN)
+
+    def draw(self, canvas, pins=True):
         units = list(self.units())
         right = max(unit.x2 for unit in units)
         top = max(unit.y2 for unit in units)
@@ -92,5 +96,6 @@ class MimArray(Part):
                     middle = snap((unit.x1 + unit.x2) / 2)
                     canvas.box("met4", middle - STRAP / 2, unit.y2 - TOP_INSET, middle + STRAP / 2, other.y1 + TOP_INSET)
 
-        canvas.pin("TOP", "met4", *units[0].grown(-TOP_INSET))
-        canvas.pin("BOT", "met3", plate.x1, plate.y1, plate.x1 + PLATE_MARGIN, plate.y1 + PLATE_MARGIN)
+        if pins:
+            canvas.pin("TOP", "met4", *units[0].grown(-TOP_INSET))
+            canvas.pin("BOT", "met3", plate.x1, plate.y1, plate.x1 + PLATE_MARGIN, plate.y1 + PLATE_MARGIN)

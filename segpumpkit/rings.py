@@ -52,6 +52,7 @@ class GuardRing:
     inner:  Rect           # clear area the ring surrounds
     net:    str = "VSS"
     well:   bool = False   # an n-tap ring draws the n-well it ties
+    label:  bool = True    # False inside a cell whose ports are elsewhere
 
     def __post_init__(self):
         if self.kind not in ("ptap", "ntap"):
@@ -90,8 +91,9 @@ class GuardRing:
         for side in sides:
             cuts(canvas, "licon", *side)
             cuts(canvas, "mcon", *side)
-        label = (inner.x1 + inner.x2) / 2
-        canvas.pin(self.net, "met1", label - LABEL / 2, outer.y1, label + LABEL / 2, inner.y1)
+        if self.label:
+            middle = (inner.x1 + inner.x2) / 2
+            canvas.pin(self.net, "met1", middle - LABEL / 2, outer.y1, middle + LABEL / 2, inner.y1)
 
 
 # ------------------------------------------------------------------------------
@@ -106,6 +108,7 @@ WELL_OUTSIDE = 1.9   # to the n-well ring's outer edge, nwell.7 and nwell.5a wit
 class DeepNwell:
     inner:  Rect           # isolated p-well area, up to the outer edge of its p-tap ring
     net:    str = "DNW"
+    label:  bool = True
 
     def __post_init__(self):
         if self.inner.width <= 0 or self.inner.height <= 0:
@@ -119,8 +122,11 @@ class DeepNwell:
     def dnwell(self):
         return self.outer.grown(-rule("nwell.5a"))
 
+    @property
+    def ring(self):
+        return GuardRing("ntap", self.inner.grown(rule("diff/tap.20")), net=self.net, label=self.label)
+
     def draw(self, canvas):
         canvas.box("dnwell", *self.dnwell)
         frame(canvas, "nwell", self.inner.grown(WELL_INSIDE), WELL_OUTSIDE - WELL_INSIDE)
-        tap = GuardRing("ntap", self.inner.grown(rule("diff/tap.20")), net=self.net)
-        tap.draw(canvas)
+        self.ring.draw(canvas)

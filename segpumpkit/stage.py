@@ -4,12 +4,34 @@
 
 from dataclasses import dataclass, field
 
+from .draw import Canvas, cuts
+from .island import RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks
 from .logic import Driver, Inverter, LevelShifter, Nor, fingered
 from .mim import MimArray
-from .tech import KIT, check_kit
+from .mos import Mosfet
+from .rings import Rect
+from .tech import KIT, check_kit, snap
+from .views import Part
 
 SWITCH_L = 0.5
 RAILS    = ["VHIGH", "VLOW", "VCAS", "FLOOR"]
+
+# ------------------------------------------------------------------------------
+# Layout constants
+# ------------------------------------------------------------------------------
+
+CAP_GAP      = 6.0      # between the two flying capacitors, for their coupling
+CHANNEL_GAP  = 1.0      # island tops to the first track, last track to the plate tabs
+TAB          = 1.5      # plate tab width
+TAB_LENGTH   = 2.5
+PAD_GAP      = 1.4      # top-plate pad to the bottom plate, capm.2b
+DROP         = 1.0      # met2 from a plate tab into the channel
+VIA_MARGIN   = 0.1
+WIDE_NETS    = {"VIN", "VSS"}
+SHIFTER_NETS = "BSH_"   # prefix of the shifter's inner nets
+ROW_GAP      = 1.5      # upper row's rings to the lower row's
+LINK_GAP     = 2.0      # last island to the first link between the channels
+LINK_PITCH   = 1.0
 
 
 @dataclass
@@ -35,7 +57,7 @@ class BypassSwitch:
 
 
 @dataclass
-class PumpStage:
+class PumpStage(Part):
     cfly:       MimArray = field(default_factory=lambda: MimArray(unit_pf=2.5, count=4))
     switch_n:   float = 10.0      # each latch nMOS, um
     switch_p:   float = 40.0      # each latch pMOS, um
@@ -106,3 +128,182 @@ class PumpStage:
             lines += self.bypass.devices("B", "NOUT", "SEL")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
+
+    def schematic(self):
+        parts = [self.cfly.spice()]
+        if self.bypass is not None:
+            parts.append(self.bypass.shifter.spice())
+        parts.append(self.spice())
+        return "\n".join(parts)
+
+    # --------------------------------------------------------------------------
+    # Layout
+    # --------------------------------------------------------------------------
+
+    def placed(self):
+        """Every MOS device of the netlist with its nets, the shifter's flattened."""
+        devices = []
+        for line in self.spice().splitlines()[1:-1]:
+            words = line.split()
+            if words[0].startswith("XM"):
+                devices.append(parse_device(words))
+            elif self.bypass is not None and words[-1] == self.bypass.shifter.name:
+                shifter = self.bypass.shifter
+                nets = dict(zip(shifter.ports, words[1:-1]))
+                for inner in shifter.spice().splitlines()[1:-1]:
+                    parts = inner.split()
+                    if not parts[0].startswith("XM"):
+                        raise ValueError(f"shifter: line '{inner}' is not a MOS device")
+                    parts[0] = f"{words[0]}_{parts[0]}"
+                    parts[1:5] = [nets.get(net, SHIFTER_NETS + net) for net in parts[1:5]]
+                    devices.append(parse_device(parts))
+            elif words[-1] != self.cfly.name:
+                raise ValueError(f"stage: line '{line}' is neither a device, a capacitor nor the shifter")
+        return devices
+
+    def halves(self):
+        """Each plate driver's devices, with the enable inverter on one side and charge sharing on the other."""
+        side_a = self.enable.devices("E", "", "", "", "") + self.driver.devices("DA", *[""] * 7)
+        side_b = (self.driver.devices("DB", *[""] * 7) + self.share_gate.devices("S", *[""] * 5)
+                  + [self.share.spice("XMS", "", "", "", "")])
+        return {line.split()[0]: half for half, lines in (("A", side_a), ("B", side_b)) for line in lines}
+
+    def islands(self):
+        """Devices grouped by driver half, polarity, oxide and body, in the netlist's order.
+
+        Each driver keeps its own pair of islands, so that the nets between its
+        nMOS and pMOS stay short.
+        """
+        halves = self.halves()
+        found = {}
+        for placed in self.placed():
+            device = placed.mosfet.device
+            key = (halves.get(placed.name, ""), device.polarity, device.thick, placed.body)
+            if key not in found:
+                if device.polarity == "p":
+                    found[key] = Island("nwell", placed.body)
+                elif placed.body == "VSS":
+                    found[key] = Island("psub", "VSS")
+                else:
+                    found[key] = Island("pwell", placed.body, well="NOUT")
+            found[key].add(placed)
+        return list(found.values())
+
+    def rows(self):
+        """Latch switches and plate drivers under the capacitors, the bypass path in the row beneath."""
+        halves = self.halves()
+        upper, lower = [], []
+        for island in self.islands():
+            near = island.kind == "pwell" or island.body == "NW" or island.devices[0].name in halves
+            (upper if near else lower).append(island)
+        return upper, lower
+
+    def draw(self, canvas):
+        upper, lower = self.rows()
+        up_risers, up_outers = place_row(canvas, upper)
+
+        # the lower row mirrored beneath, with its own channel under it
+        low_risers, low_outers, base = [], [], 0.0
+        if lower:
+            scratch = place_row(Canvas("scratch"), lower)[1]
+            base = snap(min(outer.y1 for outer in up_outers) - ROW_GAP - max(outer.y2 for outer in scratch))
+            canvas.flipped, canvas.origin = True, (0.0, base)
+            low_risers, low_outers = place_row(canvas, lower)
+            canvas.flipped, canvas.origin = False, (0.0, 0.0)
+
+        # capacitors over the upper channel, their drops placed clear of the risers
+        plate = self.cfly.plate()
+        first = Rect(0.0, 0.0, plate.width, plate.height)
+        second = Rect(first.x2 + CAP_GAP, 0.0, first.x2 + CAP_GAP + plate.width, plate.height)
+        side = self.cfly.side
+        drops = []
+        for area, top, bottom_net in ((first, "A", "PA"), (second, "B", "PB")):
+            left = area.x1 - plate.x1
+            drops.append(Riser(top, free_column(left + side / 2, up_risers, left + TAB, left + side - TAB), 0.0,
+                               DROP, above=True))
+            drops.append(Riser(bottom_net, free_column(left + 1.5 * side, up_risers, area.x1 + TAB,
+                                                       area.x2 - TAB), 0.0, DROP, above=True))
+
+        # nets of both rows join past their right ends
+        shared = sorted({riser.net for riser in up_risers} & {riser.net for riser in low_risers})
+        end = max(outer.x2 for outer in up_outers + low_outers + [second]) + LINK_GAP
+        up_links = [Riser(net, snap(end + index * LINK_PITCH), 0.0) for index, net in enumerate(shared)]
+        low_links = [Riser(net, snap(end + index * LINK_PITCH), 0.0) for index, net in enumerate(shared)]
+
+        low_tracks = []
+        if lower:
+            low_tracks = assign_tracks(low_risers + low_links, WIDE_NETS,
+                                       max(outer.y2 for outer in low_outers) + CHANNEL_GAP)
+        up_tracks = assign_tracks(up_risers + drops + up_links, WIDE_NETS,
+                                  max(outer.y2 for outer in up_outers) + CHANNEL_GAP, last=("PA", "PB"))
+        low_y = {net: base - track.y for track in low_tracks for net in track.spans}
+        up_y = {net: track.y for track in up_tracks for net in track.spans}
+        for up, low in zip(up_links, low_links):
+            up.y = low_y[up.net]
+            low.y = base - up_y[low.net]
+
+        channel_top = max(track.y + track.height / 2 for track in up_tracks)
+        plate_y = snap(channel_top + CHANNEL_GAP + TAB_LENGTH + PAD_GAP)
+        for area, (top_drop, bottom_drop) in zip((first, second), zip(drops[0::2], drops[1::2])):
+            saved = canvas.origin
+            canvas.origin = (saved[0] + area.x1 - plate.x1, saved[1] + plate_y - plate.y1)
+            self.cfly.draw(canvas, pins=False)
+            canvas.origin = saved
+            top_drop.y = self.top_plate_tab(canvas, top_drop.x, plate_y)
+            bottom_drop.y = self.bottom_plate_tab(canvas, bottom_drop.x, plate_y)
+        draw_tracks(canvas, up_tracks, up_risers + drops + up_links, self.ports)
+        if lower:
+            canvas.flipped, canvas.origin = True, (0.0, base)
+            draw_tracks(canvas, low_tracks, low_risers + low_links, self.ports)
+            canvas.flipped, canvas.origin = False, (0.0, 0.0)
+
+    def top_plate_tab(self, canvas, x, plate_y):
+        """met4 from a bottom-row unit past the plate, down to a via stack; returns the drop's top."""
+        unit_y = plate_y - self.cfly.plate().y1
+        pad = Rect(x - TAB / 2, plate_y - PAD_GAP - TAB_LENGTH, x + TAB / 2, plate_y - PAD_GAP)
+        canvas.box("met4", pad.x1, pad.y1, pad.x2, unit_y + 1.0)
+        canvas.box("met3", *pad)
+        middle = snap((pad.y1 + pad.y2) / 2)
+        cuts(canvas, "via3", pad.x1 + VIA_MARGIN, middle + VIA_MARGIN, pad.x2 - VIA_MARGIN, pad.y2 - VIA_MARGIN)
+        return self.drop_vias(canvas, x, pad.y1, middle - VIA_MARGIN)
+
+    def bottom_plate_tab(self, canvas, x, plate_y):
+        tab = Rect(x - TAB / 2, plate_y - TAB_LENGTH, x + TAB / 2, plate_y)
+        canvas.box("met3", *tab)
+        return self.drop_vias(canvas, x, tab.y1, tab.y1 + TAB_LENGTH / 2)
+
+    @staticmethod
+    def drop_vias(canvas, x, low, high):
+        cuts(canvas, "via2", x - DROP / 2 + VIA_MARGIN, low + VIA_MARGIN, x + DROP / 2 - VIA_MARGIN,
+             high - VIA_MARGIN)
+        canvas.box("met2", x - DROP / 2, low, x + DROP / 2, high)
+        return high
+
+
+def place_row(canvas, islands):
+    """Islands left to right on y = 0; returns their risers and outer rings."""
+    risers, outers, x, gap = [], [], 0.0, 0.0
+    for island in islands:
+        found, outer = island.place(canvas, x + (max(gap, island.gap) if gap else 0.0))
+        risers += found
+        outers.append(outer)
+        x, gap = outer.x2, island.gap
+    return risers, outers
+
+
+def parse_device(words):
+    name, drain, gate, source, body, model = words[:6]
+    values = dict(word.split("=", 1) for word in words[6:])
+    finger, fingers = float(values["w"]), int(values["m"])
+    mosfet = Mosfet(device_kind(model), snap(finger * fingers), float(values["l"]), fingers)
+    return Placed(name, mosfet, drain, gate, source, body)
+
+
+def free_column(preferred, risers, low, high, step=0.05):
+    """Nearest x to preferred, within low to high, that no rising riser crowds."""
+    clear = DROP / 2 + RISER / 2 + 0.3
+    for index in range(int((high - low) / step) + 1):
+        for x in (preferred + index * step, preferred - index * step):
+            if low <= x <= high and all(abs(riser.x - x) >= clear - 1e-9 for riser in risers):
+                return snap(x)
+    raise ValueError(f"no free column for a plate drop between {low:.2f} and {high:.2f} um")

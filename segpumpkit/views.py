@@ -19,6 +19,10 @@ class Part:
 
     name = ""
 
+    def schematic(self):
+        """The SPICE file: this part's subcircuit after those it instantiates."""
+        return self.spice()
+
     def layout(self):
         canvas = Canvas(self.name)
         self.draw(canvas)
@@ -30,7 +34,7 @@ class Part:
         os.makedirs(folder, exist_ok=True)
         base = os.path.join(folder, self.name)
         layout = self.layout()
-        spice = self.spice()
+        spice = self.schematic()
         lef = lef_text(layout, self.name)
         with open(base + ".spice", "w") as handle:
             handle.write(f"* {self.name}.spice    {GENERATOR}\n" + spice)

@@ -771,6 +771,126 @@ def test_pwell_cannot_run(wells, says, tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Plate parasitics
+# ------------------------------------------------------------------------------
+
+PAIR_LINE = re.compile(r"^plates: (\S+) flying (\S+) pF in (\d+) MIM devices, (\S+) fF on the top plate, "
+                       r"(\S+) fF on the bottom of which (\S+) fF to the substrate$", re.MULTILINE)
+
+
+SUBSTRATE = ["--substrate", "VSS", "untied_substrate"]
+
+
+def plates(cases, name, pairs, capsys):
+    return measured(["plates", "--netlist", cases / name, "--plates", *pairs, *SUBSTRATE], capsys)
+
+
+def test_plates_match_hand_values(cases, capsys):
+    # kit MIM: 2 fF/um2 x (w + 0.15) x (l + 0.15) x m, and mult does not count
+    # A:PA  flying 4 x 2 x 10 x 10 + 10 = 810 fF
+    #       bottom 5.67 + 2.43 = 8.1 fF, all of it to the substrate, alpha 8.1 / 810 = 0.01
+    #       top 4.05 + 8.1 + 4.05 = 16.2 fF, beta 16.2 / 810 = 0.02
+    # B:PB  flying 2 x 10 x 20 + 2 x 5 x 5 + 50 = 500 fF
+    #       bottom 4.05 + 1.95 = 6 fF, alpha_all 6 / 500 = 0.012
+    #       of which 1.95 fF to the substrate, alpha 1.95 / 500 = 0.0039
+    #       top 8.1 + 0.9 = 9 fF, beta 9 / 500 = 0.018
+    status, figures, out, err = plates(cases, "plates_hand.spice", ["A:PA", "b:pb"], capsys)
+    assert status == 0, err
+    assert figures == pytest.approx({"alpha": 0.01, "alpha_all": 0.012, "beta": 0.02}, rel=1e-4)
+    rows = [(label, float(flying), int(devices), float(top), float(bottom), float(ground))
+            for label, flying, devices, top, bottom, ground in PAIR_LINE.findall(out)]
+    assert rows == [
+        ("a:pa", pytest.approx(0.81, rel=1e-4), 1, pytest.approx(16.2, rel=1e-4), pytest.approx(8.1, rel=1e-4),
+         pytest.approx(8.1, rel=1e-4)),
+        ("b:pb", pytest.approx(0.5, rel=1e-4),  2, pytest.approx(9.0, rel=1e-4),  pytest.approx(6.0, rel=1e-4),
+         pytest.approx(1.95, rel=1e-4)),
+    ]
+
+
+@pytest.mark.parametrize("name, alpha, beta", [
+    # flying 2 x 9.5 x 10 + 10 = 200 fF
+    ("plates_above.spice", (1.502 + 0.5) / 200, 4.002 / 200),
+    ("plates_below.spice", (1.498 + 0.5) / 200, 3.998 / 200),
+])
+def test_plates_just_past_targets(name, alpha, beta, cases, capsys):
+    status, figures, out, err = plates(cases, name, ["TOP:BOT"], capsys)
+    assert status == 0, err
+    assert figures["alpha"] == pytest.approx(alpha, rel=1e-4)
+    assert figures["beta"] == pytest.approx(beta, rel=1e-4)
+    above = "above" in name
+    assert (figures["alpha"] > 0.01) == above
+    assert (figures["beta"] > 0.02) == above
+
+
+def test_plates_count_substrate_nets_only(cases, capsys):
+    # the substrate named as VSS alone leaves the 2.43 fF to untied_substrate out
+    status, figures, out, err = measured(["plates", "--netlist", cases / "plates_hand.spice", "--plates", "A:PA",
+                                          "--substrate", "VSS"], capsys)
+    assert status == 0, err
+    assert figures["alpha"] == pytest.approx(5.67 / 810, rel=1e-4)
+    assert figures["alpha_all"] == pytest.approx(8.1 / 810, rel=1e-4)
+
+
+# A:PA has the larger alpha and beta, B:PB the larger alpha_all, so each order
+# puts one worst ratio on the first pair and another on the second
+@pytest.mark.parametrize("pairs", [["A:PA", "B:PB"], ["B:PB", "A:PA"]], ids=["a first", "b first"])
+def test_plates_take_worst_pair(pairs, cases, capsys):
+    status, figures, out, err = plates(cases, "plates_hand.spice", pairs, capsys)
+    assert status == 0, err
+    assert figures == pytest.approx({"alpha": 0.01, "alpha_all": 0.012, "beta": 0.02}, rel=1e-4)
+    assert "plates: largest alpha on a:pa, largest alpha_all on b:pb, largest beta on a:pa" in out
+
+
+@pytest.mark.parametrize("name, pairs, says", [
+    ("plates_no_flying.spice",   ["TOP:BOT"],         "no sky130_fd_pr__cap_mim_m3_1 between top and bot"),
+    ("plates_garbled.spice",     ["TOP:BOT"],         "capacitor line 'Cw1 BOT untied_substrate 2..5f'"),
+    ("plates_garbled_mim.spice", ["TOP:BOT"],         "w=nine in .* is not a number"),
+    ("plates_missing.spice",     ["TOP:BOT"],         "cannot read .*plates_missing.spice"),
+    ("plates_schematic.spice",   ["TOP:BOT"],         "no wiring capacitor"),
+    ("plates_hand.spice",        ["A:PA", "C:PC"],    "no net c, pc"),
+    ("plates_hand.spice",        ["A:PA", "A:PB"],    "a plate is named twice"),
+], ids=["flying missing", "garbled capacitor", "garbled mim", "missing file", "schematic", "unknown plate",
+        "plate twice"])
+def test_plates_cannot_run(name, pairs, says, cases, capsys):
+    failed(["plates", "--netlist", cases / name, "--plates", *pairs, *SUBSTRATE], capsys, says)
+
+
+@pytest.mark.parametrize("substrate, says", [
+    (["GND"],       "no net gnd"),
+    (["VSS", "PA"], "a plate is also named as substrate"),
+], ids=["unknown substrate", "plate as substrate"])
+def test_plates_substrate_cannot_run(substrate, says, cases, capsys):
+    failed(["plates", "--netlist", cases / "plates_hand.spice", "--plates", "A:PA", "--substrate", *substrate],
+           capsys, says)
+
+
+def test_plates_without_top_drops_what_beta_counts(cases, tmp_path, capsys):
+    bare = tmp_path / "bare.spice"
+    status, figures, out, err = measured(["plates", "--netlist", cases / "plates_hand.spice", "--plates", "A:PA",
+                                          "B:PB", *SUBSTRATE, "--without-top", bare], capsys)
+    assert status == 0, err
+    names = {line.split()[0] for line in bare.read_text().splitlines() if line.startswith("Cw")}
+
+    # Cw3, Cw4, Cw5 and Cw8 load a top plate; Cw0 and Cw6 join a pair and stay
+    assert names == {"Cw0", "Cw1", "Cw2", "Cw6", "Cw7", "Cw9", "Cw10"}
+    status, figures, out, err = measured(["plates", "--netlist", bare, "--plates", "A:PA", "B:PB", *SUBSTRATE],
+                                         capsys)
+    assert status == 0, err
+    assert figures["beta"] == 0.0
+    assert figures["alpha_all"] == pytest.approx(0.01, rel=1e-4)
+    assert "b:pb flying 0.5000 pF in 2 MIM devices, 0.0000 fF on the top plate, 1.9500 fF on the bottom" in out
+
+
+def test_plates_as_signoff_command(cases):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_NETLIST=str(cases / "plates_hand.spice"))
+    result = subprocess.run([sys.executable, "-m", "segpumpkit.measure", "plates", "--plates", "A:PA", "B:PB",
+                             *SUBSTRATE], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    assert re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE) == [
+        ("alpha", "0.01000"), ("alpha_all", "0.01200"), ("beta", "0.02000")]
+
+
+# ------------------------------------------------------------------------------
 # Raw files of the supply checks
 # ------------------------------------------------------------------------------
 

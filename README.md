@@ -6,9 +6,9 @@
 
 ## 1 What it is
 
-SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. Every device is drawn by the library itself with klayout.db.
+SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. The pump stage is the exception: its layout takes its devices and their nets from the lines of its own netlist (doc/cells.rst, section 4.2). Every device is drawn by the library itself with klayout.db.
 
-This release holds the primitives, the first three signed-off cells and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their level shifters. The block runs on the full, single, startup, modes and lowv benches at five corners. No part of the pump is laid out yet, and everything that is missing or missed stands in `signoff/pending`.
+This release holds the primitives, four signed-off cells with the laid-out pump stage among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their level shifters. The block runs on the full, single, startup, modes and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own bench. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
 
 ## 2 Cells
 
@@ -19,6 +19,7 @@ The table lists the cells that sign-off judges now, each built by the command be
 | cfly | 10 pF flying capacitor, 2 x 2 units of 2.5 pF cap_mim_m3_1 on one met3 bottom plate, met4 top straps | `segpump mim-array --unit-pf 2.5 --count 4 --out build/cfly` |
 | nswitch | Cross-coupled nfet_g5v0d10v5 pair, 20 um each in 4 fingers, L 0.5 um, isolated p-well in a deep n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw` |
 | pswitch | Cross-coupled pfet_g5v0d10v5 pair, 40 um each in 8 fingers, L 0.5 um, n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap` |
+| stage | One pump stage: two 10 pF flying capacitors, latch switches with their well bias, plate drivers with charge sharing, bypass switch with its n-well pair and level shifter | `segpump stage --cfly-pf 10 --out build/stage` |
 
 The pump is built by `segpump pump --stages 3 --cfly-pf 10 --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4), bypass=True).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH. The core without the bypass path stays available with `--no-bypass` or `bypass=False`, in which VHIGH is N3 and one to three stages may be asked for. With the bypass path the control-bit table needs three stages, and other counts are refused. doc/sizing.rst gives the sizes and figures.
 
@@ -29,6 +30,7 @@ The ports of each cell are labelled on metal in its top cell.
 | cfly | TOP (met4, capm top plate), BOT (met3 bottom plate) |
 | nswitch | A, B (drains, met2), S (common source, met1), BODY (p-well tap), DNW (deep n-well tap), VSS (guard ring) |
 | pswitch | A, B (drains, met2), S (common source, met1), BODY (n-well tap), VSS (guard ring) |
+| stage | NIN, NOUT, P1, P2, EN, SEL, LOWV, VHIGH, VLOW, VCAS, FLOOR, VIN, VSS, each on a met3 track |
 
 ## 3 Set-up
 
@@ -39,7 +41,7 @@ python3 -m pip install -e ".[test]" && make views
 python3 -m pytest -q
 ```
 
-`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the block at tt in code 11 with each part on a supply of its own and prints where the input power goes. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `.ci/run` does all of this but the breakdown on a clean clone and then runs sign-off.
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the block at tt in code 11 with each part on a supply of its own and prints where the input power goes. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `.ci/run` does all of this but the two studies on a clean clone and then runs sign-off.
 
 ## 4 Tools
 
@@ -56,7 +58,7 @@ The project needs the machine's tools below. None of them is installed by pip. p
 
 `signoff run signoff/pump3.toml` judges the project. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the project is then not signed off. The specification rows and corners are the locked `signoff/pump3.limits.toml`, which the configuration includes unchanged.
 
-The benches are plain ngspice decks under benches/ that instantiate `pump3`. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below.
+The benches are plain ngspice decks under benches/ that instantiate `pump3` or `stage`. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below. The plates bench is that command alone, on the extracted netlist of `stage`.
 
 | Bench | Run | Figures |
 |---|---|---|
@@ -65,8 +67,10 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3`. Eac
 | startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
 | modes | three runs from a code 11 preset, steps 11 to 01, 01 to 00, 00 to 11, 11 to 00, 11 to 10 and 10 to 00 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
 | lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
+| stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
+| plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
 
-Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
+The rows stage_alpha and stage_beta hold the stage's alpha and beta to the plan's 0.01 and 0.02. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
 
 `make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. `make sweep-signoff` runs drc, lvs, pex and lef on the size sweep of `signoff/sweep.toml`, whose verdict is PARTIAL because the sweep has no specification rows. None of these targets adds a check of its own.
 
