@@ -4,9 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from .draw import Canvas, cut_positions, cuts
-from .mos import BAR_MARGIN, COLUMN, CONTACT, GATE_GAP, HVI_MARGIN, POLY_BAR, SOURCE_BUS, SOURCE_GAP, STRIP, \
-    TO_GATE, Mosfet
+from .draw import Canvas, cuts
+from .mos import COLUMN, HVI_MARGIN, SOURCE_BUS, SOURCE_GAP, STRIP, Mosfet
 from .rings import TAP, DeepNwell, GuardRing, Rect
 from .tech import DEVICES, rule, snap
 
@@ -23,6 +22,7 @@ TRACK_SPACE  = 0.4
 SPAN_SPACE   = 0.6      # two nets on one track
 TRACK_MIN    = 1.0      # shortest track, for met3 area
 QUIET_SPACE  = 2.0      # around the tracks of the plates' nets
+LI_MARGIN    = 0.05     # gate li past its contacts, for li.6 on one contact
 
 ISLAND_KINDS = {"psub", "pwell", "nwell"}
 
@@ -49,40 +49,8 @@ class Placed:
         mosfet = self.mosfet
         finger = mosfet.finger
         length = mosfet.length
-        n_type = mosfet.device.polarity == "n"
-
-        canvas.box("diff", x0, y0, x0 + length, y0 + finger)
-        implant = rule("nsd.5a")
-        canvas.box("nsdm" if n_type else "psdm", x0 - implant, y0 - implant, x0 + length + implant,
-                   y0 + finger + implant)
-        if mosfet.device.thick and n_type:
-            margin = rule("hvntm.3")
-            canvas.box("hvntm", x0 - margin, y0 - margin, x0 + length + margin, y0 + finger + margin)
-
-        # gates and a poly bar wide enough for one contact
-        bar_bottom = y0 + finger + GATE_GAP
-        bar_top = bar_bottom + POLY_BAR
-        gate_left = x0 + COLUMN
-        gate_right = x0 + length - COLUMN
-        for index in range(mosfet.fingers):
-            left = gate_left + index * mosfet.pitch
-            canvas.box("poly", left, y0 - rule("poly.8"), left + mosfet.l, bar_bottom)
-        middle = (gate_left + gate_right) / 2
-        bar_left = min(gate_left, snap(middle - POLY_BAR / 2))
-        bar_right = max(gate_right, snap(middle + POLY_BAR / 2))
-        canvas.box("poly", bar_left, bar_bottom, bar_right, bar_top)
-        contact_y = (bar_bottom + BAR_MARGIN, bar_top - BAR_MARGIN)
-        xs = cut_positions(bar_left + BAR_MARGIN, bar_right - BAR_MARGIN, CONTACT, rule("licon.2"))
-        for x in xs:
-            canvas.box("licon", x - CONTACT / 2, contact_y[0], x + CONTACT / 2, contact_y[1])
-        first, last = xs[0] - CONTACT / 2, xs[-1] + CONTACT / 2
-        canvas.box("npc", first - BAR_MARGIN, contact_y[0] - BAR_MARGIN, last + BAR_MARGIN, contact_y[1] + BAR_MARGIN)
-        li_margin = 0.05
-        canvas.box("li", first - rule("li.5"), contact_y[0] - li_margin, last + rule("li.5"), contact_y[1] + li_margin)
+        contact_y, mcon_xs, bar_top = mosfet.draw_gates(canvas, x0, y0, li_margin=LI_MARGIN)
         half = rule("ct.1") / 2
-        mcon_xs = cut_positions(first, last, rule("ct.1"), rule("ct.2"))
-        for x in mcon_xs:
-            canvas.box("mcon", x - half, contact_y[0], x + half, contact_y[1])
 
         # gate bar runs right to the gate riser
         gate_x = x0 + self.last_column + RISER_OFFSET
@@ -97,12 +65,7 @@ class Placed:
         source_bus = Rect(x0 - RISER_OFFSET - PAD / 2, y0 - SOURCE_GAP - SOURCE_BUS, x0 + length, y0 - SOURCE_GAP)
         drain_y = snap(y0 + finger / 2)
         drains = []
-        for column in range(mosfet.fingers + 1):
-            centre = x0 + COLUMN / 2 + column * mosfet.pitch
-            left, right = centre - CONTACT / 2, centre + CONTACT / 2
-            cuts(canvas, "licon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
-            canvas.box("li", left, y0 + TO_GATE - rule("li.5"), right, y0 + finger - TO_GATE + rule("li.5"))
-            cuts(canvas, "mcon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
+        for column, centre in enumerate(mosfet.draw_columns(canvas, x0, y0)):
             if column % 2 == 0:
                 canvas.box("met1", centre - STRIP / 2, source_bus.y1, centre + STRIP / 2, y0 + finger)
             else:

@@ -89,18 +89,21 @@ class Mosfet:
     # Layout
     # --------------------------------------------------------------------------
 
-    def draw(self, canvas, x0, y0, drain_bus_y):
-        """Finger row with its diffusion at (x0, y0); returns the nets' shapes."""
+    def draw_gates(self, canvas, x0, y0, li_margin=0.0):
+        """Diffusion, implants, gate fingers and the contacted poly bar; returns the bar's contacts.
+
+        The bar grows to one contact's width where a single short gate is
+        narrower.
+        """
         finger = self.finger
         length = self.length
-        thick = self.device.thick
         n_type = self.device.polarity == "n"
 
         canvas.box("diff", x0, y0, x0 + length, y0 + finger)
         implant = rule("nsd.5a")
         canvas.box("nsdm" if n_type else "psdm",
                    x0 - implant, y0 - implant, x0 + length + implant, y0 + finger + implant)
-        if thick and n_type:
+        if self.device.thick and n_type:
             margin = rule("hvntm.3")
             canvas.box("hvntm", x0 - margin, y0 - margin, x0 + length + margin, y0 + finger + margin)
 
@@ -112,18 +115,42 @@ class Mosfet:
         for index in range(self.fingers):
             left = gate_left + index * self.pitch
             canvas.box("poly", left, y0 - rule("poly.8"), left + self.l, bar_bottom)
-        canvas.box("poly", gate_left, bar_bottom, gate_right, bar_top)
+        middle = (gate_left + gate_right) / 2
+        bar_left = min(gate_left, snap(middle - POLY_BAR / 2))
+        bar_right = max(gate_right, snap(middle + POLY_BAR / 2))
+        canvas.box("poly", bar_left, bar_bottom, bar_right, bar_top)
         contact_y = (bar_bottom + BAR_MARGIN, bar_top - BAR_MARGIN)
-        xs = cut_positions(gate_left + BAR_MARGIN, gate_right - BAR_MARGIN, CONTACT, rule("licon.2"))
+        xs = cut_positions(bar_left + BAR_MARGIN, bar_right - BAR_MARGIN, CONTACT, rule("licon.2"))
         for x in xs:
             canvas.box("licon", x - CONTACT / 2, contact_y[0], x + CONTACT / 2, contact_y[1])
         first, last = xs[0] - CONTACT / 2, xs[-1] + CONTACT / 2
         canvas.box("npc", first - BAR_MARGIN, contact_y[0] - BAR_MARGIN, last + BAR_MARGIN, contact_y[1] + BAR_MARGIN)
-        canvas.box("li", first - rule("li.5"), contact_y[0], last + rule("li.5"), contact_y[1])
+        canvas.box("li", first - rule("li.5"), contact_y[0] - li_margin, last + rule("li.5"), contact_y[1] + li_margin)
         half = rule("ct.1") / 2
         mcon_xs = cut_positions(first, last, rule("ct.1"), rule("ct.2"))
         for x in mcon_xs:
             canvas.box("mcon", x - half, contact_y[0], x + half, contact_y[1])
+        return contact_y, mcon_xs, bar_top
+
+    def draw_columns(self, canvas, x0, y0):
+        """Contacts of every source and drain column, up to li and mcon; returns their centres."""
+        centres = []
+        for column in range(self.fingers + 1):
+            centre = x0 + COLUMN / 2 + column * self.pitch
+            left, right = centre - CONTACT / 2, centre + CONTACT / 2
+            cuts(canvas, "licon", left, y0 + TO_GATE, right, y0 + self.finger - TO_GATE)
+            canvas.box("li", left, y0 + TO_GATE - rule("li.5"), right, y0 + self.finger - TO_GATE + rule("li.5"))
+            cuts(canvas, "mcon", left, y0 + TO_GATE, right, y0 + self.finger - TO_GATE)
+            centres.append(centre)
+        return centres
+
+    def draw(self, canvas, x0, y0, drain_bus_y):
+        """Finger row with its diffusion at (x0, y0); returns the nets' shapes."""
+        finger = self.finger
+        length = self.length
+        implant = rule("nsd.5a")
+        contact_y, mcon_xs, bar_top = self.draw_gates(canvas, x0, y0)
+        half = rule("ct.1") / 2
         gate_bar = Rect(mcon_xs[0] - half - rule("m1.5"), contact_y[0] - rule("m1.4"),
                         mcon_xs[-1] + half + rule("m1.5"), contact_y[1] + rule("m1.4"))
         canvas.box("met1", *gate_bar)
@@ -132,13 +159,8 @@ class Mosfet:
         strips = {"source": [], "drain": []}
         source_bus = Rect(x0, y0 - SOURCE_GAP - SOURCE_BUS, x0 + length, y0 - SOURCE_GAP)
         bus = Rect(x0, drain_bus_y, x0 + length, drain_bus_y + BUS)
-        for column in range(self.fingers + 1):
-            centre = x0 + COLUMN / 2 + column * self.pitch
+        for column, centre in enumerate(self.draw_columns(canvas, x0, y0)):
             net = "source" if column % 2 == 0 else "drain"
-            left, right = centre - CONTACT / 2, centre + CONTACT / 2
-            cuts(canvas, "licon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
-            canvas.box("li", left, y0 + TO_GATE - rule("li.5"), right, y0 + finger - TO_GATE + rule("li.5"))
-            cuts(canvas, "mcon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
             bottom = source_bus.y1 if net == "source" else y0
             strip = Rect(centre - STRIP / 2, bottom, centre + STRIP / 2, y0 + finger)
             canvas.box("met1", *strip)
