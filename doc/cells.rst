@@ -206,8 +206,8 @@ The upper row holds the latch nMOS and pMOS islands and, for each plate
 driver, an nMOS and a pMOS island of its own, so that the nets inside a
 driver stay short. Its risers go up into the upper channel under the
 capacitors. The lower row holds the shifter and the bypass switch, is drawn
-mirrored, and its risers go down into a channel of its own. VIN, VSS, NOUT
-and the other nets of both rows join the two channels by met2 links past the
+mirrored, and its risers go down into a channel of its own. VIN, VSS and
+NOUT, the nets of both rows, join the two channels by met2 links past the
 right end of the rows. In each channel every net has a met3 track, nets that
 do not overlap share one, and a net rising from below takes a lower track
 than one coming down at the same column. PA and PB take the top tracks of

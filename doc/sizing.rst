@@ -788,8 +788,8 @@ not timed on two cores (R8).
 ``segpump stage --cfly-pf 10`` draws one stage with its drivers, bypass
 switch and shifter, and ``signoff/pump3.toml`` signs it off as the cell
 ``stage``. doc/cells.rst, section 4, describes the drawing. The figures of
-this section come from the sign-off run of this release unless a figure
-names another run.
+this section come from the sign-off run of this release, from ``signoff
+sim`` of the stage bench or from the runs that a figure names.
 
 9.1 Stage bench
 ---------------
@@ -803,8 +803,10 @@ row, so the bench's figures gate nothing.
 
 The table gives the output and the efficiency at five corners, on the
 schematic from ``signoff sim signoff/pump3.toml stage --schematic`` and on
-the extracted netlist from the sign-off run. The input counts VIN, both
-phases, EN, SEL, LOWV and the three rail sources.
+the extracted netlist from ``signoff sim signoff/pump3.toml stage``, both
+run on this release. The sign-off run does not run this bench, since no
+row reads it. The input counts VIN, both phases, EN, SEL, LOWV and the three
+rail sources.
 
 .. list-table::
    :header-rows: 1
@@ -856,13 +858,14 @@ phases, EN, SEL, LOWV and the three rail sources.
 The hand figure of ``sizing.output_voltage(1, 1.8, 100e-6, 20e6, 20e-12)``
 is 3.35 V, and the schematic at tt reads 32 mV below it. The extracted
 stage reads 1.3 to 7.8 mV lower than its schematic. Its efficiency is 5.4
-to 6.8 points lower, since its input grows by 29.3 to 32.3 uW. That input goes
-into wiring capacitance that swings with the clock: about 210 fF on the two
-bottom plates, about 20 fF on each of the twelve nets inside the drivers,
-and about 120 fF on A and B (``signoff extract`` and the per-net sums of its
-capacitors, at tt). With three such stages the full bench of the sign-off run would take
-904.2 + 96.8 uW at tt and 993.5 + 88.0 uW at ff_hot for the same output,
-about 65.9 % and 59.8 %. The second is under row 3's 60 %, before the clock
+to 6.8 points lower, since its input grows by 29.3 to 32.3 uW. That input
+goes into wiring capacitance that swings with the clock: about 210 fF on
+the two bottom plates, about 20 fF on each of the ten gate nets inside the
+two drivers, and about 120 fF on A and B (the capacitors of the netlist
+that ``signoff extract`` writes, summed for each net). With three such
+stages the full bench of the sign-off run would take 904.2 + 96.8 uW at tt
+and 993.5 + 88.0 uW at ff_hot for the same output, about 65.9 % and
+59.8 %. The second is under row 3's 60 %, before the clock
 generator, the decoder and the top-level wiring are extracted.
 doc/design_review.rst holds this as P9.
 
@@ -911,7 +914,7 @@ of this release the copy read 3.32542 V and the extracted netlist
 3.31358 V, a drop of 11.84 mV. sizing.py gives 10.46 mV for beta 0.00585
 and 20.88 pF, so the two agree within 13 %. Half or twice that beta would
 give 5.2 or 20.9 mV. The drop runs somewhat above the formula because the
-19 fF between A and B swing in opposite senses and count twice.
+12.9 fF between A and B swing in opposite senses and count twice.
 
 9.3 Area
 --------
@@ -931,22 +934,22 @@ The stage measures 168.59 x 137.68 um, 23211 um2 from its GDS bounding box
      - 73.21
      - 12342
    * - Plate tabs and drops to the upper channel
-     - 5.5
-     - 927
-   * - Upper channel, 15 tracks and the 2 um around PA and PB
-     - 16.4
-     - 2765
+     - 4.90
+     - 826
+   * - Upper channel, 15 tracks with 1 um above and below
+     - 17.40
+     - 2933
    * - Upper row, latch switches and plate drivers
-     - 12.9
-     - 2175
-   * - Row gap
-     - 6.4
-     - 1079
+     - 12.87
+     - 2170
+   * - Row gap, set by the deep n-well's rings
+     - 6.37
+     - 1074
    * - Lower row, shifter and bypass switch
-     - 10.3
-     - 1737
+     - 10.33
+     - 1742
    * - Lower channel, 13 tracks
-     - 12.6
+     - 12.60
      - 2124
 
 The plan's section 7 budget is recomputed below with three stages as drawn.
@@ -962,37 +965,42 @@ The parts not laid out keep the plan's figures with its 20 % for routing.
      - Source
    * - Three stages: six flying capacitors, switches, drivers, M2 to M4
        with their shifters, routing
-     - 44600
+     - 45980
      - 69633
      - 3 x ``stage.area_um2``
    * - M1 with its shifter
-     - 600
      - 720
-     - plan, with routing
-   * - Clock generator and decoder
-     - 1500
+     - 720
+     - plan
+   * - Clock generator and decoder, with the drivers in the plan
      - 1800
-     - plan, with routing
+     - 1800
+     - plan
    * - Total
      - 48500
      - 72153
      -
 
-The plan's 44600 um2 for three stages is its MIM units, switches, drivers,
-three quarters of the bypass switches and shifters, and their share of the
-routing. Row 6 allows 52900 um2, so the drawn stage puts the pump about
-36 % over it. A stage of at most 16790 um2 would meet row 6 with the rest
-as planned. The flying capacitors take 10720 um2 of that, which leaves
-about 6000 um2 for the devices and routing, against 10870 um2 now. Row 6
-is judged on ``pump3`` when the block is laid out, and stays in
+The plan's figures here carry its 20 % for routing. Its 45980 um2 for three
+stages holds the MIM units, the stage switches and three quarters of the
+bypass switches and shifters, while it counts the plate drivers with the
+clock generator. Row 6 allows 52900 um2, so the drawn stage puts the pump
+about 36 % over it. A stage of at most 16790 um2 would meet row 6 with the
+rest as planned. The two flying capacitors take 10720 um2 of that, which
+leaves about 6070 um2 for the devices and routing, against 12491 um2 now.
+Row 6 is judged on ``pump3`` when the block is laid out, and stays in
 ``signoff/pending`` with this figure.
 
 9.4 Layout attempts
 -------------------
 
 The attempts below changed the stage's drawing, each read with ``signoff
-extract`` and the ``plates`` command on the working tree, and the stage
-bench at tt with ``signoff sim``. Each kept the drc and lvs checks passing.
+extract`` and the ``plates`` command on the working tree. The drc and lvs
+checks ran on the first drawing, on the pair of islands for each driver, on
+the 1.5 um gaps and on the two rows, and passed each time. The other
+attempts were read through extraction alone. The stage bench ran at tt with
+``signoff sim`` on the one-row drawing before and after the driver islands,
+and on the two rows.
 
 .. list-table::
    :header-rows: 1
