@@ -49,6 +49,8 @@ iload   vhigh   0  100u
 
 .control
 set num_threads=1
+* no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
 tran 0.1n 4u 0 0.5n
 write breakdown.raw
 meas tran vout_v avg v(vhigh) from=3u to=4u

@@ -21,6 +21,8 @@ vhalf   half   0  {vdd/2}
 
 .control
 set num_threads=1
+* no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
 tran 10n 44u 0 20n
 meas tran lowv_trip_v find v(vhigh) when v(xdut.lowv)=v(half) fall=1
 meas tran vlow_at_62_v find v(xdut.vlow) when v(vhigh)=6.2 rise=1

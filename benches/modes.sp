@@ -43,7 +43,8 @@ iload   vhigh 0  100u
 .control
 set num_threads=1
 
-* run 1
+* run 1, no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
 tran 0.1n 9.5u 0 0.5n
 write modes1.raw
 meas tran vhigh_11_v avg v(vhigh) from=2u to=2.5u
@@ -56,6 +57,7 @@ alterparam one1=0
 alterparam one3=0
 alterparam two3=0
 reset
+save nointernals
 tran 0.1n 3.5u 0 0.5n
 write modes2.raw
 meas tran vhigh_11_v avg v(vhigh) from=2u to=2.5u
@@ -64,6 +66,7 @@ meas tran vhigh_00_v avg v(vhigh) from=3u to=3.5u
 * run 3
 alterparam two1=1
 reset
+save nointernals
 tran 0.1n 7.5u 0 0.5n
 write modes3.raw
 meas tran vhigh_11_v avg v(vhigh) from=2u to=2.5u

@@ -44,6 +44,8 @@ iload   nout   0  100u
 
 .control
 set num_threads=1
+* no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
 tran 0.1n 4u 0 0.5n
 write stage.raw
 meas tran vout_v avg v(nout) from=3u to=4u

@@ -22,6 +22,8 @@ iload   vhigh 0  100u
 
 .control
 set num_threads=1
+* no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
 tran 0.1n 8u 0 0.5n
 write startup.raw
 .endc
