@@ -782,6 +782,14 @@ netlist at tt. On two cores the sign-off run alone would take about 95
 minutes, past the 60 minutes of section 10 of the plan, and ``.ci/run`` was
 not timed on two cores (R8).
 
+The benches leave the device-internal nodes (#body, #dbody, #sbody) out of
+their raw files, since no measure reads them and they made up six sevenths of
+each file. ``.ci/run`` on a clean clone of 9a09328, before that change, left
+16 GB in its clone, and a CI run of it stopped with a full disk. On a clean
+clone of 3981aa7 the clone grew to at most 2.4 GB, of which the faults
+check's copies under build/signoff/pump3 took 2.3 GB. Its spec and faults
+checks printed the same items and figures as the run before the change.
+
 9 Stage layout
 ==============
 
