@@ -28,6 +28,7 @@ class VlowRail:
     selector_w:     float = 1.0
     detect_w:       float = 60.0     # LOWV stack diodes
     detect_l:       float = 0.5
+    detect_lower_w: float = 100.0    # lower diode, an nMOS
     detect_wn:      float = 0.42     # LOWV inverter, weak nMOS
     detect_ln:      float = 8.0
     detect_wp:      float = 8.0
@@ -43,6 +44,7 @@ class VlowRail:
         self.sink = fingered(HIGH_N, 0.42, self.sink_l, self.kit)
         self.selector = fingered(HIGH_P, self.selector_w, 0.5, self.kit)
         self.detect = fingered(HIGH_P, self.detect_w, self.detect_l, self.kit)
+        self.detect_lower = fingered(HIGH_N, self.detect_lower_w, self.detect_l, self.kit)
         self.detect_n = fingered(HIGH_N, self.detect_wn, self.detect_ln, self.kit)
         self.detect_p = fingered(HIGH_P, self.detect_wp, 0.5, self.kit)
         self.buffers = [Inverter(0.5, 1.0, kit=self.kit), Inverter(1.0, 2.0, kit=self.kit)]
@@ -77,9 +79,11 @@ class VlowRail:
         lines += [self.selector.spice("XMSA", "VCAS", "GN", "VIN", "VCAS"),
                   self.selector.spice("XMSB", "VCAS", "VIN", "GN", "VCAS")]
 
-        # LOWV detector
+        # LOWV detector. The lower diode is an nMOS on the substrate, whose body
+        # effect widens its drop as VHIGH rises; with two pMOS diodes L2 reached
+        # 5.6 V at VHIGH 6.65 V and ff 125 C.
         lines += [self.detect.spice("XML1", "L1", "L1", "VHIGH", "VHIGH"),
-                  self.detect.spice("XML2", "L2", "L2", "L1", "L1")]
+                  self.detect_lower.spice("XML2", "L1", "L1", "L2", "VSS")]
         lines += self.sink_device("DETECT", "L2")
         lines += [self.detect_n.spice("XMLN", "LOWVA", "L2", "VSS", "VSS"),
                   self.detect_p.spice("XMLP", "LOWVA", "L2", "VIN", "VIN")]
