@@ -11,7 +11,8 @@ NETLISTS = pump3
 
 SWEEP    = build/sweep
 
-.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean breakdown beta-drop
+.PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean breakdown beta-drop \
+        corners mc
 
 all: views
 
@@ -75,6 +76,15 @@ clean:
 # ------------------------------------------------------------------------------
 # Studies
 # ------------------------------------------------------------------------------
+
+LONG = signoff/corners.toml
+
+# long forms at five corners and 300 mismatch samples, for the datasheet
+corners: views
+	signoff sim $(LONG) full single startup modes --out build/corners
+
+mc: views
+	signoff sim $(LONG) full --samples 300 --out build/mc
 
 BREAKDOWN = build/breakdown
 SOURCES   = vpump:vpump vdrive1:vdrive1 vdrive2:vdrive2 vdrive3:vdrive3 vclock:vclock vdecode:vdecode vrail:vrail vshift:vshift \

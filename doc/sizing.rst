@@ -1069,3 +1069,49 @@ The islands of each driver raised the stage bench's efficiency at tt from
 76.4 to 78.5 %, since the nets inside a driver no longer run the 60 um
 between one island of all nMOS and one of all pMOS. Moving the plate tracks
 lowered alpha_all by 0.001, and the second row cut the area by 23 %.
+
+10 Bench forms
+==============
+
+10.1 Settled levels
+-------------------
+
+The short forms start from presets set against the settled VHIGH of each
+code. The table gives the levels that the long modes bench read at five
+corners in the sign-off run of the bypass path's release, before the LOWV
+stack of section 2 changed.
+
+.. list-table:: Settled VHIGH of the long forms
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Code 11 (V)
+     - Code 10 (V)
+     - Code 01 (V)
+     - Code 00 (V)
+   * - tt
+     - 6.301
+     - 4.817
+     - 3.299
+     - 1.754
+   * - ss_cold
+     - 6.396
+     - 4.877
+     - 3.315
+     - 1.749
+   * - ss_hot
+     - 6.316
+     - 4.822
+     - 3.300
+     - 1.752
+   * - ff_cold
+     - 6.224
+     - 4.766
+     - 3.275
+     - 1.758
+   * - ff_hot
+     - 6.177
+     - 4.726
+     - 3.263
+     - 1.758

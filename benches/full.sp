@@ -1,0 +1,62 @@
+* full bench: pump3 in code 11 at row 1 conditions
+* ------------------------------------------------------------------------------
+* full.sp    code 11 from just under row 1, then a stress run
+* ------------------------------------------------------------------------------
+* RUNTIME
+*
+* Short form of architecture section 10. The first run starts 0.05 V under
+* row 1, so a copy that cannot hold the row cannot read past it, and reads
+* over 1.0 to 1.5 us. Stress read there is low, since VHIGH has not settled,
+* so a second run starts 0.2 V above the highest settled level of the five
+* corners and prints stress again. The long form is benches/long/full.sp.
+
+xdut vin 0 clk bit1 bit2 vhigh pump3
+
+* ------------------------------------------------------------------------------
+* Sources and load
+* ------------------------------------------------------------------------------
+
+vin     vin   0  {vdd}
+vclk    clk   0  pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+vbit1   bit1  0  {vdd}
+vbit2   bit2  0  {vdd}
+cload   vhigh 0  100p
+iload   vhigh 0  100u
+
+* trapezoidal steps ring on the floating middle node of a series stack
+.option method=gear
+
+* ------------------------------------------------------------------------------
+* Presets
+* ------------------------------------------------------------------------------
+
+* stage outputs evenly spaced from VIN to VHIGH, with phase 2 high at the
+* start (B boosted, A recharged); an operating point alone leaves A equal to
+* B and the first edges then swing the floating plates past the supplies
+.param top=5.45  n1=3.017  n2=4.233
+
+.ic v(vhigh)={top}      v(xdut.n3)={top}
+.ic v(xdut.n1)={n1}     v(xdut.n2)={n2}
+.ic v(xdut.xs1.a)={vdd} v(xdut.xs1.b)={n1}
+.ic v(xdut.xs2.a)={n1}  v(xdut.xs2.b)={n2}
+.ic v(xdut.xs3.a)={n2}  v(xdut.xs3.b)={top}
+
+.control
+set num_threads=1
+
+* output run, no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
+tran 0.1n 1.5u 0 0.5n
+write full.raw
+meas tran vout_v avg v(vhigh) from=1u to=1.5u
+
+* stress run (alterparam takes one parameter a line)
+alterparam top=6.65
+alterparam n1=3.417
+alterparam n2=5.033
+reset
+save nointernals
+tran 0.1n 0.5u 0 0.5n
+write stress.raw
+.endc
+.end

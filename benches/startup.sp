@@ -1,0 +1,30 @@
+* startup bench: pump3 in code 11 from 0 V
+* ------------------------------------------------------------------------------
+* startup.sp    every node at 0 V, VIN ramped in 100 ns, 8 us
+* ------------------------------------------------------------------------------
+* One run takes about 270 s of one core on the schematic at tt, eight runs
+* sharing eight cores.
+
+xdut vin 0 clk bit1 bit2 vhigh pump3
+
+* ------------------------------------------------------------------------------
+* Sources and load
+* ------------------------------------------------------------------------------
+
+vin     vin   0  pwl(0 0 100n {vdd})
+vclk    clk   0  pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+vbit1   bit1  0  pwl(0 0 100n {vdd})
+vbit2   bit2  0  pwl(0 0 100n {vdd})
+cload   vhigh 0  100p
+iload   vhigh 0  100u
+
+.option method=gear
+
+.control
+set num_threads=1
+* no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
+tran 0.1n 8u 0 0.5n
+write startup.raw
+.endc
+.end
