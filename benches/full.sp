@@ -2,8 +2,6 @@
 * ------------------------------------------------------------------------------
 * full.sp    code 11 from just under row 1, then a stress run
 * ------------------------------------------------------------------------------
-* RUNTIME
-*
 * Short form of architecture section 10. The first run starts 0.05 V under
 * row 1, so a copy that cannot hold the row cannot read past it, and reads
 * over 1.0 to 1.5 us. Stress read there is low, since VHIGH has not settled,

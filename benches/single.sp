@@ -2,8 +2,6 @@
 * ------------------------------------------------------------------------------
 * single.sp    code 01 from just under row 2, then a stress run
 * ------------------------------------------------------------------------------
-* RUNTIME
-*
 * Short form of architecture section 10, as the full bench. The first run
 * starts 0.05 V under row 2 and reads over 1.0 to 1.5 us, the second starts
 * 0.2 V above the highest settled level of the five corners and prints stress

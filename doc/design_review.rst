@@ -515,6 +515,27 @@ The bypass path's runs showed the further findings below.
      - Two rows under the flying capacitors cut the stage from 30000 um2.
        A stage of at most 16790 um2 meets row 6 with the rest as planned.
      - open. Listed in ``signoff/pending`` under ``pump3:spec:area``.
+   * - P11
+     - serious
+     - The stress run of the short full bench starts VHIGH at 6.65 V, 0.2 V
+       over the highest settled level of the five corners (section 10 of
+       the plan). With two pMOS diodes in the LOWV stack, the stack's lower
+       node sat at VHIGH less 1.05 V at ff 125 C, and the LOWV sink and
+       inverter read 5.597 V there, past row 5. At the settled 6.1 V the
+       long form had read 5.090 V, so the detector had 0.4 V of margin.
+     - The lower diode of the LOWV stack is an nfet_g5v0d10v5 of 100 um on
+       the substrate. Its body effect widens its drop as VHIGH rises, and
+       the trip stays inside 2.2 to 3.0 V. Attempts with the sink gated
+       from VCAS, or a cascode under the stack with the inverter on its
+       lower node, either drew four to five times the stack's current or
+       left the inverter's input under its threshold (doc/sizing.rst,
+       section 6, B10 to B13).
+     - fixed. The detector reads 5.110 V at VHIGH 6.65 V and ff_hot, and
+       the trip spreads from 2.312 to 2.932 V over five corners. The
+       larger nMOS diode slows the detector when VHIGH falls fast. After a
+       step from 11 to 00 LOWV rises 0.1 to 0.2 us later than before, and
+       code 00 read 0.5 to 1 us after the step is up to 37 mV higher
+       (long modes bench, run 2).
 
 6 Not examined
 ==============

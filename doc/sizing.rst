@@ -165,9 +165,12 @@ VIN and GN.
    * - VCAS selector pair
      - pfet_g5v0d10v5
      - 1 / 0.5
-   * - LOWV stack, two pMOS diodes in own n-wells
+   * - LOWV stack, upper diode, a pMOS in its own n-well
      - pfet_g5v0d10v5, 12 fingers
      - 60 / 0.5
+   * - LOWV stack, lower diode, an nMOS on the substrate
+     - nfet_g5v0d10v5, 20 fingers
+     - 100 / 0.5
    * - LOWV inverter on VIN
      - nfet_g5v0d10v5, pfet_g5v0d10v5
      - 0.42 / 8, 8 / 0.5
@@ -678,6 +681,31 @@ were run, and each row names where it ran.
    * - B9
      - LOWV stack 40 to 60 um, lowv bench as a 44 us ramp.
      - Trip 2.244 to 2.960 V at five corners (2.297 to 2.992 V at 40 um).
+   * - B10
+     - LOWV sink gated from VCAS instead of VIN. Rail alone, VHIGH ramped
+       1.5 to 7 V at five corners.
+     - Trips unchanged, since VCAS equals VIN at the trip. The detector's
+       worst device at VHIGH 6.65 V falls from 5.597 to 5.339 V at
+       ff 125 C, but its current at VHIGH 6.2 V rises from 0.86 to
+       3.7 uA at tt and 4.6 uA at ff 125 C. Not kept.
+   * - B11
+     - A cascode of 1 / 0.5 um under the LOWV stack, gated by VIN or by
+       VCAS, with the inverter on its lower node, and the inverter resized
+       for a lower threshold. Rail alone, five corners.
+     - The lower node tops out at 0.73 V (ss -40 C) to 1.04 V (ff 125 C),
+       under the inverter's threshold, so LOWV never falls. With the
+       inverter resized the trips spread from 1.57 to 5.02 V. Not kept.
+   * - B12
+     - The lower LOWV diode an nfet_g5v0d10v5 of 60 / 0.5 um on the
+       substrate. Rail alone, then the lowv bench in pump3, five corners.
+     - Worst detector device at VHIGH 6.65 V 4.295 to 5.080 V, trips
+       2.344 to 2.949 V, current unchanged.
+   * - B13
+     - As B12 at 100 / 0.5 um (kept). ``signoff sim`` of the lowv bench at
+       five corners.
+     - Trips 2.312 to 2.932 V, 0.112 V above the low end and 0.068 V
+       under the high end. The stress run of the full bench at ff_hot
+       reads 5.110 V on the LOWV sink.
 
 Three further runs tried the 11 to 01 step alone at ss 125 C, from the
 code 11 preset with the step at 0.3 us (1.3 us runs). As built the worst
@@ -1073,13 +1101,66 @@ lowered alpha_all by 0.001, and the second row cut the area by 23 %.
 10 Bench forms
 ==============
 
-10.1 Settled levels
+10.1 Forms
+----------
+
+Sign-off runs each bench in the short form of section 10 of the plan, and
+``make corners`` runs the long forms of benches/long/ through
+``signoff/corners.toml``. The table gives each form and its simulated time
+at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 15 15
+
+   * - Bench
+     - Short form, as sign-off runs it
+     - Short (us)
+     - Long (us)
+   * - full
+     - Code 11 from VHIGH 5.45 V with the stage outputs evenly spaced
+       under it, 1.5 us, read over 1.0 to 1.5 us. Then 0.5 us from
+       VHIGH 6.65 V for stress alone.
+     - 2.0
+     - 4.0
+   * - single
+     - Code 01 from VHIGH 3.05 V, 1.5 us, read over 1.0 to 1.5 us. Then
+       0.5 us from VHIGH 3.55 V for stress alone.
+     - 2.0
+     - 4.0
+   * - startup
+     - As the long form, from 0 V for 8 us (section 10.4).
+     - 8.0
+     - 8.0
+   * - modes
+     - Five runs, each from the node levels of its first code settled at
+       tt: 11 to 01, 11 to 10 and 11 to 00 after 2 us in code 11, 10 to 00
+       after 1.5 us in code 10, and 01 to 00 to 11 after 1.5 us in code
+       01. A step down is followed for 0.3 us, or for 1 us where the run
+       reads code 00, and the climb for 2 us.
+     - 14.6
+     - 20.5
+   * - lowv
+     - VHIGH ramped from 1.5 to 7 V with the clock stopped, one form only.
+     - 44
+     - 44
+
+The stress presets are 0.2 V or more above the highest settled level of
+section 10.2, 6.396 V in code 11 and 3.315 V in code 01 at ss_cold, so the
+stress rows see a level that no corner settles at. Below it, the output run
+of full and single starts 0.05 V under its row. A copy that cannot hold the
+row cannot rise past it in 1.5 us, so rows 1 and 2 read low. The lowv bench
+steps 10 ns at most and costs about a fiftieth of a microsecond of the
+pump's own transients.
+
+10.2 Settled levels
 -------------------
 
-The short forms start from presets set against the settled VHIGH of each
-code. The table gives the levels that the long modes bench read at five
-corners in the sign-off run of the bypass path's release, before the LOWV
-stack of section 2 changed.
+The table gives the settled VHIGH of each code that the long modes bench
+reads at five corners, in ``make corners`` of this release. Run 3 of that
+deck, which reads code 10, timed out at the four corners other than tt on a
+loaded machine and ran again alone there. Code 00 is the least of the three
+steps into it. The tests of tests/test_benches.py read the table.
 
 .. list-table:: Settled VHIGH of the long forms
    :header-rows: 1
@@ -1094,24 +1175,24 @@ stack of section 2 changed.
      - 6.301
      - 4.817
      - 3.299
-     - 1.754
+     - 1.756
    * - ss_cold
      - 6.396
      - 4.877
      - 3.315
-     - 1.749
+     - 1.752
    * - ss_hot
      - 6.316
-     - 4.822
+     - 4.821
      - 3.300
-     - 1.752
+     - 1.753
    * - ff_cold
      - 6.224
-     - 4.766
+     - 4.765
      - 3.275
-     - 1.758
+     - 1.759
    * - ff_hot
      - 6.177
      - 4.726
      - 3.263
-     - 1.758
+     - 1.759

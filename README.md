@@ -41,7 +41,7 @@ python3 -m pip install -e ".[test]" && make views
 python3 -m pytest -q
 ```
 
-`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the block at tt in code 11 with each part on a supply of its own and prints where the input power goes. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `.ci/run` does all of this but the two studies on a clean clone and then runs sign-off.
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the block at tt in code 11 with each part on a supply of its own and prints where the input power goes. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `make corners` runs the long forms of the full, single, startup and modes benches at five corners, and `make mc` the long full bench at 300 mismatch samples, both with `signoff sim` and for the datasheet's settled figures. `.ci/run` does all of this but the studies, `make corners` and `make mc` on a clean clone, then runs sign-off and prints the wall time of each step.
 
 ## 4 Tools
 
@@ -58,14 +58,14 @@ The project needs the machine's tools below. None of them is installed by pip. p
 
 `signoff run signoff/pump3.toml` judges the project. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the project is then not signed off. The specification rows and corners are the locked `signoff/pump3.limits.toml`, which the configuration includes unchanged.
 
-The benches are plain ngspice decks under benches/ that instantiate `pump3` or `stage`. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below. The plates bench is that command alone, on the extracted netlist of `stage`.
+The benches are plain ngspice decks under benches/ that instantiate `pump3` or `stage`. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below. The plates bench is that command alone, on the extracted netlist of `stage`. Sign-off runs the short forms of section 10 of the plan, which fit the CI budget. Their long forms lie in benches/long/ and run from `signoff/corners.toml` (`make corners`), and doc/sizing.rst, section 10, compares the two.
 
 | Bench | Run | Figures |
 |---|---|---|
-| full | code 11 from VHIGH 4.5 V for 4 us, window 3 to 4 us | vout_v, efficiency_pct, dead_ns, ripple_mv, vstress_v, vstress_lv_v |
-| single | code 01 from VHIGH 2.8 V, otherwise as full | vout_v, vstress_v, vstress_lv_v |
+| full | code 11 from VHIGH 5.45 V for 1.5 us, window 1.0 to 1.5 us, then 0.5 us from 6.65 V for stress | vout_v, efficiency_pct, dead_ns, ripple_mv, vstress_v, vstress_lv_v |
+| single | code 01 from VHIGH 3.05 V, otherwise as full, stress run from 3.55 V | vout_v, vstress_v, vstress_lv_v |
 | startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
-| modes | three runs from a code 11 preset, steps 11 to 01, 01 to 00, 00 to 11, 11 to 00, 11 to 10 and 10 to 00 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
+| modes | five runs, each from the settled level of its first code, steps 11 to 01, 11 to 10, 11 to 00, 10 to 00, 01 to 00 and 00 to 11 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
 | lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
 | plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
