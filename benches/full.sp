@@ -2,11 +2,14 @@
 * ------------------------------------------------------------------------------
 * full.sp    code 11 from just under row 1, then a stress run
 * ------------------------------------------------------------------------------
+* One run takes about 86 s of one core at tt on the schematic (doc/sizing.rst,
+* section 8).
+*
 * Short form of architecture section 10. The first run starts 0.05 V under
 * row 1, so a copy that cannot hold the row cannot read past it, and reads
 * over 1.0 to 1.5 us. Stress read there is low, since VHIGH has not settled,
-* so a second run starts 0.2 V above the highest settled level of the five
-* corners and prints stress again. The long form is benches/long/full.sp.
+* so a second run starts at least 0.2 V above the highest settled level of the
+* five corners and prints stress again. The long form is benches/long/full.sp.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * lowv.sp    VHIGH ramped from 1.5 to 7 V in 44 us, the rest of pump3 idle
 * ------------------------------------------------------------------------------
-* One run takes about 15 s of one core at tt, eight runs sharing eight cores.
+* One run takes about 20 s of one core at tt (doc/sizing.rst, section 8).
 *
 * Sign-off judges benches that instantiate a cell, so the rail is swept inside
 * pump3 with the clock stopped and code 00. M1 then ties VHIGH to VIN, which

@@ -2,6 +2,9 @@
 * ------------------------------------------------------------------------------
 * modes.sp    four runs, each from its own preset, 17.3 us in all
 * ------------------------------------------------------------------------------
+* One deck takes about 754 s of one core at tt on the schematic
+* (doc/sizing.rst, section 8).
+*
 * run 1    11 held to 2.5 us, 01 to 6.5 us, 00 to 7.5 us, then 11 to 9.5 us
 * run 2    11 held 2 us, then 10 for 0.3 us
 * run 3    11 held 2 us, then 00 for 1 us

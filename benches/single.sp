@@ -2,9 +2,12 @@
 * ------------------------------------------------------------------------------
 * single.sp    code 01 from just under row 2, then a stress run
 * ------------------------------------------------------------------------------
+* One run takes about 91 s of one core at tt on the schematic (doc/sizing.rst,
+* section 8).
+*
 * Short form of architecture section 10, as the full bench. The first run
-* starts 0.05 V under row 2 and reads over 1.0 to 1.5 us, the second starts
-* 0.2 V above the highest settled level of the five corners and prints stress
+* starts 0.05 V under row 2 and reads over 1.0 to 1.5 us, the second at least
+* 0.2 V above the highest settled level of the five corners, and prints stress
 * again. The long form is benches/long/single.sp.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3

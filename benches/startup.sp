@@ -2,8 +2,9 @@
 * ------------------------------------------------------------------------------
 * startup.sp    every node at 0 V, VIN ramped in 100 ns, 8 us
 * ------------------------------------------------------------------------------
-* One run takes about 270 s of one core on the schematic at tt, eight runs
-* sharing eight cores.
+* One run takes about 390 s of one core on the schematic at tt
+* (doc/sizing.rst, section 8). Sign-off runs this long form, since every
+* earlier end reads start-up sooner and stress lower (section 10.4).
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 

@@ -17,11 +17,12 @@ its bypass path and runs on the schematic full, single, startup, modes and
 lowv benches. One stage is laid out and signed off as the cell ``stage``,
 and the rest of the pump is not laid out yet.
 
-Figures in the status column come from the sign-off run of this release,
-``signoff run signoff/pump3.toml``, whose spec check ran every bench on the
-schematic at five corners and the full bench at 30 mismatch samples, and
-whose faults check ran the planted faults. doc/sizing.rst gives the figures
-in full and the attempts that the statuses name.
+Figures in the status column come from the long bench forms at five
+corners in ``make corners`` of this release, on the schematic. The mismatch
+samples and the planted faults come from the sign-off run of this release,
+``signoff run signoff/pump3.toml``, whose spec check ran the short forms of
+section 10 of the plan. doc/sizing.rst gives the figures in full, the two
+forms side by side (section 10) and the attempts that the statuses name.
 
 2 Findings of the first review
 ==============================
@@ -52,9 +53,10 @@ and the plan now carries every fix.
      - Full and startup benches at every corner, vstress_v at most 5.5 V
        with the worst device named in the log.
      - held on the schematic. The full and startup benches name their worst
-       device at every corner, 5.090 V and 5.118 V at most, both in the
+       device at every corner, 5.059 V and 5.069 V at most, both in the
        rail (the VLOW follower nMOS or the LOWV sink), so no shifter
-       device passes 5.118 V in them.
+       device passes 5.069 V in them. The short full bench's stress run
+       from VHIGH 6.65 V reads 5.168 V at most, in the VLOW follower.
    * - R2
      - serious
      - On a step from 11 to 01 at tt, M2's gate reached 0 V 5 ns after M4
@@ -145,9 +147,9 @@ and the plan now carries every fix.
        at ff_cold, and ff -40 C joins the crossing study (section 3.5 of the
        plan).
      - Full bench at ff_cold, dead_ns and dead_time_mc.
-     - met on the schematic. The generator gives 1.849 ns at tt and its least,
-       1.660 ns, at ff_cold. The 30 mismatch samples at tt read 1.763
-       to 1.925 ns. The extracted figure stands in
+     - met on the schematic. The generator gives 1.874 ns at tt and its least,
+       1.660 ns, at ff_cold. The 30 mismatch samples at tt read 1.735
+       to 1.931 ns in the short form. The extracted figure stands in
        ``pump3:spec:dead_time`` of ``signoff/pending``.
    * - R8
      - minor
@@ -158,9 +160,12 @@ and the plan now carries every fix.
        to 0.5 ns and records its run time, and the modes bench spends 1 us
        in each code.
      - Timed ``.ci/run`` on two cores.
-     - not met. The benches exist and their run times are in doc/sizing.rst,
-       section 8, but ``.ci/run`` was timed on eight cores only. Listed
-       in ``signoff/pending`` as ``segpumpkit:review:R8``.
+     - not met. The short forms cut a sign-off run from 382.5 to 246.5
+       simulated microseconds, about 184 core minutes of benches. Timed on
+       two cores, ``.ci/run`` took 114.6 minutes, its spec check 87 and
+       its faults check 22 (doc/sizing.rst, section 8). Three attempts at
+       the full bench, the largest item, were not kept. Listed in
+       ``signoff/pending`` as ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two
@@ -262,7 +267,7 @@ and the bench that will show it.
      - Modes and startup benches, with the project rows on settled and
        final VHIGH.
      - held on the schematic. The project rows hold the settled VHIGH of every
-       code (6.177, 4.726, 3.263 and 1.749 V least over five corners
+       code (6.177, 4.726, 3.263 and 1.752 V least over five corners
        for codes 11, 10, 01 and 00) and the start-up end (6.163 V
        least).
    * - S4
@@ -277,7 +282,7 @@ and the bench that will show it.
      - Every bench, with the 01v8 stress figure against 1.95 V.
      - partly held. The shifter pull-downs are nfet_g5v0d10v5, and every
        bench's vstress_lv_v has its row. Full, single and startup hold
-       (1.923 V at most). The modes bench reads 1.966 to 2.555 V (P5,
+       (1.930 V at most). The modes bench reads 1.966 to 2.556 V (P5,
        P8). Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
    * - S5
      - serious
@@ -334,7 +339,7 @@ that shows it.
      - Startup bench vhigh_end_v, modes bench vhigh_up_v after the step
        from 00 to 11.
      - partly held. The startup bench ends at 6.163 to 6.393 V. The climb from
-       code 00 reads 4.842 V at ff_cold and 4.950 V at ss_cold against
+       code 00 reads 4.843 V at ff_cold and 4.948 V at ss_cold against
        5.0 V, a matter of pump strength (doc/sizing.rst, section 7)
        rather than of a latch left unwritten. Listed in
        ``signoff/pending`` as ``segpumpkit:review:T1``.
@@ -348,7 +353,7 @@ that shows it.
      - Full and startup benches at ss_cold, vstress_v with the worst device
        named.
      - held on the schematic. Each latch node has its floor. At ss_cold the
-       full and startup benches read 5.056 V and 5.065 V at most, both
+       full and startup benches read 5.059 V and 5.069 V at most, both
        in the rail follower.
    * - T3
      - serious
@@ -359,8 +364,8 @@ that shows it.
        VHIGH 2.6 V, between 2.2 and 3.0 V at every corner (section 3.4 of
        the plan).
      - Lowv bench, project row lowv_trip_v at five corners.
-     - partly held. The lowv bench trips at 2.244 to 2.960 V over five
-       corners. Leaving code 00 at ss_cold climbs to 4.950 V in 2 us,
+     - partly held. The lowv bench trips at 2.312 to 2.932 V over five
+       corners (P11). Leaving code 00 at ss_cold climbs to 4.948 V in 2 us,
        under the 5.0 V row. Listed in ``signoff/pending`` as
        ``segpumpkit:review:T3``.
    * - T4
@@ -373,7 +378,7 @@ that shows it.
      - Modes bench vstress_lv_v at five corners.
      - partly held. A disabled stage holds its plates at VSS, and no plate of
        a disabled stage is named in the modes bench. The bench's
-       vstress_lv_v still reads 1.966 to 2.555 V, from stage 1 on the
+       vstress_lv_v still reads 1.966 to 2.556 V, from stage 1 on the
        step from 11 to 01 (P5) and from a driver gate at its disable
        edge (P8). Listed in ``signoff/pending`` as
        ``segpumpkit:review:T4``.

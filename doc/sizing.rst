@@ -18,10 +18,13 @@ switches M1 to M4 with their level shifters. One stage is laid out and
 signed off as the cell ``stage`` (section 9). The block as a whole is not
 laid out, and every figure of sections 3 to 8 is a schematic figure.
 
-Figures of the five corners and the mismatch samples come from the sign-off
-run of this release, ``signoff run signoff/pump3.toml`` (section 5). The
-lowv bench figures of section 4 come from ``signoff sim signoff/pump3.toml
-lowv --schematic --samples 0`` with the sizes of section 2. The attempts of
+The figures of the long bench forms in section 4 come from ``make corners``
+of this release, and those of the short forms that sign-off runs, with the
+mismatch samples, from the sign-off run of this release, ``signoff run
+signoff/pump3.toml`` (section 10). Section 5 keeps the breakdown of the
+core's and the bypass path's releases. The lowv bench figures come from
+``signoff sim signoff/pump3.toml lowv --samples 0`` with the sizes of
+section 2. The attempts of
 section 7 were run outside sign-off, with ngspice on the kit's model files
 in the order sign-off includes them, or with ``signoff sim`` where the
 attempt says so. The core attempts 1 to 7 are those of the core's own
@@ -233,9 +236,13 @@ beta = 0.05 and 4.900 V at beta = 0, which less 0.5 V are 4.229 V and
 4 Schematic figures at five corners
 ===================================
 
-Every bench of the block ran on the schematic at the five corners of the
-specification in the sign-off run of this release. The full bench runs code
-11 from VHIGH 4.5 V for 4 us and measures over 3 to 4 us.
+Every bench of the block ran in its long form (benches/long/, section 10) on
+the schematic at the five corners of the specification, in ``make corners``
+of this release. Run 3 of the long modes bench timed out at four corners on
+a loaded machine and ran again there as a deck of that run alone (section
+10.2). The lowv bench figures come from ``signoff sim signoff/pump3.toml lowv
+--samples 0``. The full bench runs code 11 from VHIGH 4.5 V for 4 us and
+measures over 3 to 4 us.
 
 .. list-table::
    :header-rows: 1
@@ -250,24 +257,24 @@ specification in the sign-off run of this release. The full bench runs code
      - vstress_lv_v
    * - tt
      - 6.259
-     - 72.97
-     - 1.849
-     - 14.30
+     - 72.96
+     - 1.874
+     - 14.37
      - 4.704
      - 1.906
    * - ss_cold
      - 6.361
-     - 75.77
-     - 2.059
-     - 14.13
-     - 5.056
+     - 75.75
+     - 2.072
+     - 14.14
+     - 5.059
      - 1.913
    * - ss_hot
      - 6.271
-     - 72.01
-     - 2.128
-     - 13.03
-     - 5.068
+     - 72.00
+     - 2.084
+     - 13.04
+     - 4.582
      - 1.892
    * - ff_cold
      - 6.171
@@ -275,23 +282,22 @@ specification in the sign-off run of this release. The full bench runs code
      - 1.660
      - 16.70
      - 4.849
-     - 1.903
+     - 1.902
    * - ff_hot
      - 6.115
      - 65.13
      - 1.831
      - 16.26
-     - 5.090
+     - 4.638
      - 1.891
 
 Rows 1, 3, 4 and 5 and the 1.95 V row hold at every corner, and the targets
-of section 8 of the plan, 66 % at tt and 63 % at ss_hot, hold with 6.97 and
-9.01 points to spare. The bypass path costs 3.4 points at tt and 4.4 at
+of section 8 of the plan, 66 % at tt and 63 % at ss_hot, hold with 6.96 and
+9.00 points to spare. The bypass path costs 3.4 points at tt and 4.4 at
 ff_hot against the core's release (76.40 % and 69.56 %), section 5 says
 where. The worst device of every corner is in the rail, the follower nMOS
-(VHIGH to VLOW) or the LOWV sink (VHIGH less two diodes to VSS). The 30
-mismatch samples at tt give an output of 6.257 to 6.261 V and a dead time of
-1.763 to 1.925 ns.
+(VHIGH to VLOW) or the LOWV sink. Section 10.3 gives the 30 mismatch
+samples of the short form that sign-off runs.
 
 The single bench runs code 01 from VHIGH 2.8 V with the window of the full
 bench.
@@ -307,11 +313,11 @@ bench.
    * - tt
      - 3.302
      - 3.053
-     - 1.883
+     - 1.875
    * - ss_cold
      - 3.330
-     - 3.171
-     - 1.908
+     - 3.155
+     - 1.906
    * - ss_hot
      - 3.300
      - 2.867
@@ -319,7 +325,7 @@ bench.
    * - ff_cold
      - 3.281
      - 3.136
-     - 1.874
+     - 1.875
    * - ff_hot
      - 3.261
      - 2.784
@@ -345,39 +351,39 @@ The startup bench starts every node at 0 V and ramps VIN in 100 ns.
      - 3.65
      - 6.299
      - 0.557
-     - 4.723
+     - 4.710
      - 1.921
    * - ss_cold
      - 4.35
      - 6.393
      - 0.761
-     - 5.065
-     - 1.920
+     - 5.069
+     - 1.917
    * - ss_hot
      - 3.45
      - 6.317
      - 0.506
-     - 5.095
+     - 4.606
      - 1.892
    * - ff_cold
      - 4.15
-     - 6.206
+     - 6.205
      - 0.673
      - 4.859
-     - 1.923
+     - 1.930
    * - ff_hot
      - 3.35
      - 6.163
      - 0.529
-     - 5.118
-     - 1.899
+     - 4.664
+     - 1.906
 
 The p-well forward bias misses its 0.3 V row at every corner. It is not a
 start-up effect alone: at tt it reads 0.41 to 0.49 V in every interval of
 the run from 1 to 8 us (``signoff sim`` of attempt B3), where a plate edge drops
 A or B faster than the 1 um bias device moves the well.
 
-The modes bench runs three times from a code 11 preset. The first table
+The long modes bench runs three times from a code 11 preset. The first table
 gives the settled levels and the drift, the second each run's stress and
 peak reverse current in the order run 1, run 2, run 3.
 
@@ -396,37 +402,37 @@ peak reverse current in the order run 1, run 2, run 3.
      - 6.301
      - 4.817
      - 3.299
-     - 1.754 to 1.757
-     - 5.292
-     - 4.30
+     - 1.756 to 1.764
+     - 5.291
+     - 4.31
    * - ss_cold
      - 6.396
      - 4.877
      - 3.315
-     - 1.749 to 1.753
-     - 4.950
-     - 8.00
+     - 1.752 to 1.779
+     - 4.948
+     - 8.10
    * - ss_hot
      - 6.316
-     - 4.822
+     - 4.821
      - 3.300
-     - 1.752 to 1.757
-     - 5.419
-     - 5.08
+     - 1.753 to 1.790
+     - 5.418
+     - 5.26
    * - ff_cold
      - 6.224
-     - 4.766
+     - 4.765
      - 3.275
-     - 1.758 to 1.762
-     - 4.842
-     - -2.02
+     - 1.759 to 1.762
+     - 4.843
+     - -2.03
    * - ff_hot
      - 6.177
      - 4.726
      - 3.263
-     - 1.758 to 1.760
-     - 5.281
-     - -1.85
+     - 1.759 to 1.760
+     - 5.280
+     - -1.88
 
 .. list-table::
    :header-rows: 1
@@ -439,23 +445,23 @@ peak reverse current in the order run 1, run 2, run 3.
    * - tt
      - 5.900, 4.992, 4.973
      - 2.302, 2.049, 2.028
-     - 1.226, 5.134, 3.365
+     - 1.226, 5.135, 3.366
    * - ss_cold
-     - 5.684, 5.275, 5.253
-     - 2.388, 2.095, 2.110
-     - 1.443, 5.481, 3.413
+     - 5.683, 5.275, 5.254
+     - 2.389, 2.096, 2.140
+     - 1.354, 5.483, 3.414
    * - ss_hot
-     - 5.878, 5.092, 5.092
-     - 2.555, 1.966, 2.440
-     - 1.202, 4.178, 2.971
+     - 5.880, 4.671, 4.671
+     - 2.556, 1.966, 2.387
+     - 1.161, 4.179, 2.973
    * - ff_cold
-     - 5.780, 5.107, 5.082
-     - 2.341, 2.073, 2.039
-     - 1.360, 5.654, 3.643
+     - 5.780, 5.107, 5.081
+     - 2.340, 2.073, 2.044
+     - 1.246, 5.655, 3.643
    * - ff_hot
-     - 6.016, 5.155, 5.155
-     - 2.187, 2.000, 2.013
-     - 1.366, 4.365, 3.201
+     - 6.021, 4.699, 4.698
+     - 2.187, 2.000, 2.010
+     - 1.366, 4.365, 3.200
 
 Every settled level and the drift hold. Run 1 holds the stress faults of P5
 in doc/design_review.rst, where stage 1 locks after the step from 11 to 01.
@@ -464,7 +470,10 @@ down, and read at most 5.28 V. The 01v8 figures of runs 2 and 3 come from
 the driver gates of a stage at its disable edge (P8). The climb from code 00
 misses 5.0 V at ff_cold and ss_cold. At a step to code 00 VIN takes back up
 to 5.65 mA averaged over one period (run 2, ff_cold). The charge of the
-100 pF from 6.3 V to 1.75 V is 455 pC.
+100 pF from 6.3 V to 1.75 V is 455 pC. Code 00 read 0.5 to 1 us after the
+step from 11 sits up to 37 mV above its level after the other steps (1.790 V
+at ss_hot), since the LOWV stack of section 2 follows a fast fall of VHIGH
+0.1 to 0.2 us later than before (P11 of doc/design_review.rst).
 
 The lowv bench ramps VHIGH from 1.5 to 7 V with the clock stopped.
 
@@ -479,38 +488,38 @@ The lowv bench ramps VHIGH from 1.5 to 7 V with the clock stopped.
      - floor_at_62_v
      - vlow_at_34_v
    * - tt
-     - 2.607
+     - 2.612
      - 1.559
      - 2.928
      - 4.019
      - 0.262
    * - ss_cold
-     - 2.959
+     - 2.932
      - 1.278
-     - 2.533
+     - 2.534
      - 3.843
-     - 0.039
+     - 0.038
    * - ss_hot
-     - 2.357
+     - 2.422
      - 1.906
      - 3.287
      - 4.258
      - 0.464
    * - ff_cold
-     - 2.759
+     - 2.732
      - 1.398
      - 2.757
      - 3.905
      - 0.077
    * - ff_hot
-     - 2.244
+     - 2.312
      - 2.103
      - 3.465
      - 4.377
      - 0.526
 
-The trip holds 2.2 to 3.0 V at every corner, with 44 mV of margin at the
-low end and 40 mV at the high end. VLOW at 6.2 V spreads from 1.28 to 2.10 V, and the closed gate of M4
+The trip holds 2.2 to 3.0 V at every corner, with 112 mV of margin at the
+low end and 68 mV at the high end. VLOW at 6.2 V spreads from 1.28 to 2.10 V, and the closed gate of M4
 sits at 2.33 to 2.80 V in code 11 (direct runs of attempt B2).
 
 5 Where the input power goes
@@ -797,18 +806,173 @@ the stage's.
 8 Run times
 ===========
 
-The sign-off run of this release took 33 min 21 s on eight cores, with 188
-core minutes of user time. Its spec check (50 items, every bench of pump3
-at five corners, the full bench at 30 mismatch samples and the plates bench)
-took 1469 s and its faults check 531 s. The drawn checks of the four cells
-took 11 s for drc and 3 s each for lvs and pex. Each bench's header gives
-its run time at tt with eight runs sharing eight cores: full and single
-about 175 s, startup about 270 s, modes about 610 s and lowv about 15 s.
+8.1 Benches
+-----------
+
+The table gives each bench's run at tt on one core, with its post command,
+as ``signoff sim signoff/pump3.toml BENCH --corner tt --samples 0 -j 1``
+pinned to one core. The runs shared the machine's eight cores with the
+two-core ``.ci/run`` of section 8.3 and with up to four other runs of one
+core each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Bench
+     - Simulated (us)
+     - User time (s)
+     - Seconds per us
+   * - full
+     - 2.0
+     - 85.6
+     - 42.8
+   * - single
+     - 2.0
+     - 91.0
+     - 45.5
+   * - startup
+     - 8.0
+     - 389.9
+     - 48.7
+   * - modes
+     - 17.3
+     - 753.7
+     - 43.6
+   * - lowv
+     - 44, clock stopped
+     - 20.4
+     - not counted
+
+The lowv bench ramps VHIGH with the clock stopped, so its 44 us cost little.
 The stage bench, which no row reads and sign-off therefore does not run,
-takes about 20 s of one core on the schematic and 34 s on the extracted
-netlist at tt. On two cores the sign-off run alone would take about 95
-minutes, past the 60 minutes of section 10 of the plan, and ``.ci/run`` was
-not timed on two cores (R8).
+took about 20 s of one core on the schematic and 34 s on the extracted
+netlist at tt in the stage's release.
+
+8.2 Budget
+----------
+
+The table counts the simulated microseconds of one sign-off run in the forms
+before this release and in the short forms of section 10, and the core
+minutes of the short forms at the rates of section 8.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Work
+     - Runs
+     - Before (us)
+     - Now (us)
+     - Now (core min)
+   * - full at five corners
+     - 5
+     - 20
+     - 10
+     - 7.1
+   * - 30 mismatch samples of full
+     - 30
+     - 120
+     - 60
+     - 42.8
+   * - single at five corners
+     - 5
+     - 20
+     - 10
+     - 7.6
+   * - startup at five corners
+     - 5
+     - 40
+     - 40
+     - 32.5
+   * - modes at five corners
+     - 5
+     - 102.5
+     - 86.5
+     - 62.8
+   * - faults, three on full and one on single, five corners each
+     - 20
+     - 80
+     - 40
+     - 29.0
+   * - lowv at five corners
+     - 5
+     - not counted
+     - not counted
+     - 1.7
+   * - Total
+     - 
+     - 382.5
+     - 246.5
+     - 183.5
+
+At the same rates the forms before this release come to about 280 core
+minutes of benches. The short forms cut that by a third, to 183.5 core
+minutes, which is 92 minutes on two cores for the benches alone, past the
+120 core minutes that sixty minutes on two cores allow for everything.
+
+8.3 CI on two cores
+-------------------
+
+``.ci/run`` ran on a clean clone of 6d4dcb5 with an empty HOME under
+``taskset -c 0,1`` on this eight-core machine. In its first quarter hour the
+runs of section 8.1 and of the attempts below used up to five of the other
+cores. The table gives the wall time of each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Wall time (s)
+   * - pip install and the rest, by difference
+     - 9
+   * - make views
+     - 3
+   * - pytest, 268 tests
+     - 308
+   * - make check
+     - 19
+   * - make sweep-signoff
+     - 21
+   * - signoff run, all checks
+     - 6513
+   * - of which drc, lvs, pex and lef
+     - 18, 21, 20 and 1
+   * - of which spec
+     - 5215
+   * - of which faults
+     - 1297
+   * - Whole .ci/run
+     - 6873 (114.6 min)
+
+``.ci/run`` ended with exit 0 and SIGNOFF OPEN after 114.6 minutes. The goal
+of sixty minutes on two cores is not reached, and R8 of
+doc/design_review.rst stays listed with this figure. The lock check read N/A
+there, since the clone had no shared lock folder beside it. The largest item
+is the full bench with its 30 mismatch samples and three faults, 71.3 core
+minutes. The table gives the three attempts at it, each run at tt with
+ngspice on one core, A2 and A3 beside the timed run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - No.
+     - Change
+     - Result
+   * - A1
+     - tmax 1 ns instead of 0.5 ns (section 10.4)
+     - 5 % less user time, 100.8 s against 106.6 s at tt on the netlist before the LOWV change. Efficiency 0.38 points higher and the least dead time 0.042 ns longer, two rows read on the passing side. Not kept.
+   * - A2
+     - No stress run under mismatch, where no row reads stress. The deck reads MC_MM_SWITCH through .csparam and writes a stand-in raw file instead.
+     - A sample takes 69.5 s of user time against 85.6 s, which would save about 8 core minutes over 30 samples. The stand-in raw file held the measured output as a vector, and the stress post refused it. Not kept, and not mended within this release.
+   * - A3
+     - .option reltol=2e-3 in place of the default
+     - 72.6 s against 85.6 s at tt, 15 % less. Efficiency 0.44 points higher, on the passing side, and the least dead time 0.13 ns shorter, past the 0.05 ns of section 10.3. Not kept.
+
+8.4 Disk
+--------
 
 The benches leave the device-internal nodes (#body, #dbody, #sbody) out of
 their raw files, since no measure reads them and they made up six sevenths of
@@ -1133,12 +1297,12 @@ at one corner.
      - 8.0
      - 8.0
    * - modes
-     - Five runs, each from the node levels of its first code settled at
-       tt: 11 to 01, 11 to 10 and 11 to 00 after 2 us in code 11, 10 to 00
-       after 1.5 us in code 10, and 01 to 00 to 11 after 1.5 us in code
-       01. A step down is followed for 0.3 us, or for 1 us where the run
-       reads code 00, and the climb for 2 us.
-     - 14.6
+     - Four runs. Run 1 is run 1 of the long form, 11 to 01 to 00 to 11.
+       Runs 2 and 3 step from 11 to 10 and from 11 to 00 after 2 us in
+       code 11, and run 4 from 10 to 00 after 1.5 us in code 10, each
+       from the node levels of its first code settled at tt. A step down
+       is followed for 0.3 us, or for 1 us where the run reads code 00.
+     - 17.3
      - 20.5
    * - lowv
      - VHIGH ramped from 1.5 to 7 V with the clock stopped, one form only.
@@ -1147,11 +1311,11 @@ at one corner.
 
 The stress presets are 0.2 V or more above the highest settled level of
 section 10.2, 6.396 V in code 11 and 3.315 V in code 01 at ss_cold, so the
-stress rows see a level that no corner settles at. Below it, the output run
-of full and single starts 0.05 V under its row. A copy that cannot hold the
-row cannot rise past it in 1.5 us, so rows 1 and 2 read low. The lowv bench
-steps 10 ns at most and costs about a fiftieth of a microsecond of the
-pump's own transients.
+stress rows see a level that no corner settles at. The output run of full
+and single starts 0.05 V under its row. A copy that cannot hold the
+row cannot rise past it in 1.5 us, so rows 1 and 2 read low. The climb from
+code 00 depends on the history of the stopped stages, so the modes bench
+keeps the long form's first run, which holds it (section 10.4).
 
 10.2 Settled levels
 -------------------
@@ -1196,3 +1360,286 @@ steps into it. The tests of tests/test_benches.py read the table.
      - 4.726
      - 3.263
      - 1.759
+
+10.3 Short forms against long forms
+-----------------------------------
+
+Each short form was compared once with its long form at tt and at the corner
+where its figure is worst, against criteria set with the forms. An output
+must read within 0.25 V of the long form and not above it, an efficiency
+within 2.5 points and not above, a dead time within 0.05 ns, and a stress
+within 0.1 V and not below. The long forms are those of ``make corners`` of
+this release. The short full and single figures come from the sign-off run
+of commit ca4f57a, and the short modes figures from ``signoff sim
+signoff/pump3.toml modes --samples 0`` of the four-run deck of this release.
+The table gives each comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 14 16
+
+   * - Figure
+     - Corner
+     - Long form
+     - Short form
+     - Short less long
+     - Criterion
+   * - full.vout_v
+     - tt
+     - 6.259
+     - 6.078
+     - -0.181
+     - within
+   * - full.vout_v
+     - ff_hot
+     - 6.115
+     - 5.960
+     - -0.154
+     - within
+   * - full.efficiency_pct
+     - tt
+     - 72.96
+     - 71.20
+     - -1.760
+     - within
+   * - full.efficiency_pct
+     - ff_hot
+     - 65.13
+     - 64.57
+     - -0.566
+     - within
+   * - full.dead_ns
+     - tt
+     - 1.874
+     - 1.813
+     - -0.061
+     - outside
+   * - full.dead_ns
+     - ff_cold
+     - 1.660
+     - 1.656
+     - -0.004
+     - within
+   * - full.vstress_v
+     - tt
+     - 4.704
+     - 4.852
+     - +0.148
+     - outside
+   * - full.vstress_v
+     - ss_cold
+     - 5.059
+     - 5.168
+     - +0.109
+     - outside
+   * - full.vstress_v
+     - ff_hot
+     - 4.638
+     - 5.110
+     - +0.472
+     - outside
+   * - full.vstress_lv_v
+     - tt
+     - 1.906
+     - 1.880
+     - -0.026
+     - outside
+   * - full.vstress_lv_v
+     - ss_cold
+     - 1.913
+     - 1.911
+     - -0.002
+     - outside
+   * - single.vout_v
+     - tt
+     - 3.302
+     - 3.298
+     - -0.004
+     - within
+   * - single.vout_v
+     - ff_hot
+     - 3.261
+     - 3.256
+     - -0.004
+     - within
+   * - single.vstress_v
+     - tt
+     - 3.053
+     - 3.129
+     - +0.076
+     - within
+   * - single.vstress_v
+     - ss_cold
+     - 3.155
+     - 3.262
+     - +0.107
+     - outside
+   * - single.vstress_lv_v
+     - tt
+     - 1.875
+     - 1.880
+     - +0.005
+     - within
+   * - single.vstress_lv_v
+     - ss_cold
+     - 1.906
+     - 1.908
+     - +0.002
+     - within
+   * - modes.vhigh_11_v
+     - tt
+     - 6.301
+     - 6.301
+     - +0.000
+     - within
+   * - modes.vhigh_11_v
+     - ff_hot
+     - 6.177
+     - 6.177
+     - +0.000
+     - within
+   * - modes.vhigh_10_v
+     - tt
+     - 4.817
+     - 4.815
+     - -0.002
+     - within
+   * - modes.vhigh_10_v
+     - ff_hot
+     - 4.726
+     - 4.737
+     - +0.011
+     - outside
+   * - modes.vhigh_00_v
+     - tt
+     - 1.7556
+     - 1.7564
+     - +0.001
+     - outside
+   * - modes.vhigh_00_v
+     - ss_cold
+     - 1.7522
+     - 1.7527
+     - +0.001
+     - outside
+   * - modes.vhigh_01_v, vhigh_up_v
+     - all five
+     - run 1
+     - run 1
+     - 0
+     - within
+   * - modes.drift_mv
+     - tt
+     - 4.31
+     - 4.31
+     - +0.00
+     - within
+   * - modes.drift_mv
+     - ff_hot
+     - -1.88
+     - -10.05
+     - -8.17
+     - within
+   * - modes.vstress_v
+     - tt
+     - 5.900
+     - 5.900
+     - +0.000
+     - within
+   * - modes.vstress_v
+     - ff_hot
+     - 6.021
+     - 6.021
+     - +0.000
+     - within
+   * - modes.vstress_lv_v
+     - tt
+     - 2.302
+     - 2.302
+     - +0.000
+     - within
+   * - modes.vstress_lv_v
+     - ss_hot
+     - 2.556
+     - 2.556
+     - +0.000
+     - within
+   * - modes step 11 to 10, vstress_v
+     - ss_cold
+     - 5.254
+     - 5.253
+     - -0.001
+     - outside
+   * - modes step 11 to 10, vstress_lv_v
+     - ss_hot
+     - 2.387
+     - 2.373
+     - -0.014
+     - outside
+   * - modes step 11 to 00, vstress_v
+     - ss_cold
+     - 5.275
+     - 5.275
+     - +0.000
+     - within
+
+Outputs and efficiencies read low, as they should. The short full form
+reads 6.078 V and 71.20 % at tt against 6.259 V and 72.96 %, and 0.15 V
+and 0.57 points low at ff_hot. Its 30 mismatch samples at tt read 6.076 to
+6.079 V and 1.735 to 1.931 ns. Twelve comparisons fall outside the
+criteria.
+
+- The stress runs read 0.11 to 0.47 V above the long forms, past the 0.1 V
+  of the criteria but on the safe side. Their preset of 6.65 V lies 0.47 V
+  above the level at which ff_hot settles, as section 10 of the plan sets
+  it for every corner alike.
+- The full bench's least dead time reads 0.061 ns under the long form at
+  tt, on the safe side. Twenty edges are read in each form, and the least
+  of them moves by a few hundredths of a nanosecond from run to run.
+- The full bench's 01v8 stress reads 0.026 V under the long form at tt and
+  0.002 V under it at ss_cold. In both forms it comes from the first edges
+  after the preset (0.027 us into the long run at tt, a stage 2 switch
+  driver), so the two differ by their presets and not by settling. This
+  is a miss of the criteria.
+- The modes bench's code 10 level reads 0.011 V above the long form at
+  ff_hot, and code 00 less than 0.001 V above at tt and ss_cold. Run 4
+  starts from code 10 settled at tt, 0.08 V above ff_hot's level, and
+  approaches it from above, where the long form approached from below.
+  These are misses of the criteria, each far from its row.
+- The step from 11 to 10 reads 0.001 V and 0.014 V under the long form's
+  run 3 at ss_cold and ss_hot. The bench's maxima, which the rows judge,
+  come from run 1 and equal the long form's at every corner.
+
+10.4 Forms not kept
+-------------------
+
+The table lists the forms that were tried and not kept, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Form
+     - Result
+     - Run
+   * - tmax 1 ns instead of 0.5 ns, full bench short form
+     - 5 % less user time (100.8 s against 106.6 s). Output 1.4 mV higher,
+       efficiency 0.38 points higher and the least dead time 0.042 ns
+       longer, two rows read on the passing side.
+     - Both forms at tt side by side with ngspice, netlist before the LOWV
+       change of section 2
+   * - Startup bench ending at 6 or 7 us instead of 8 us
+     - At 7 us startup_us reads 0.05 us earlier at ss_cold, ss_hot and
+       ff_cold, and the stress up to 0.014 V lower at every corner, since
+       the worst device sits at the end of the run. At 6 us the stress
+       reads up to 0.042 V lower and startup_us 0.1 to 0.2 us earlier.
+     - The long startup runs of ``make corners`` cut at each end time
+   * - Modes bench with the climb from code 00 taken from a code 01
+       preset (01 for 1.5 us, 00 for 1 us, then 11)
+     - The climb read 5.021 V at ss_cold against the long form's 4.948 V,
+       across the 5.0 V row. With the stopped stages preset at VHIGH it
+       read 5.310, 4.995 and 4.906 V at tt, ss_cold and ff_cold against
+       5.291, 4.948 and 4.843 V. Run 1 of the long form stays in the
+       short form instead.
+     - Sign-off run of commit ca4f57a, and the climb run alone at three
+       corners with ngspice

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * full.sp    code 11, VHIGH from 4.5 V, window 3 to 4 us
 * ------------------------------------------------------------------------------
-* One run takes about 175 s of one core on the schematic at tt, eight runs
-* sharing eight cores.
+* One run took about 175 s of one core on the schematic at tt in the bypass
+* path's release, eight runs sharing eight cores.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 

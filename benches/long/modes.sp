@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * modes.sp    three runs from a code 11 preset, 20.5 us in all
 * ------------------------------------------------------------------------------
-* One deck takes about 610 s of one core on the schematic at tt, eight runs
-* sharing eight cores.
+* One deck took about 610 s of one core on the schematic at tt in the bypass
+* path's release, eight runs sharing eight cores.
 *
 * run 1    11 held to 2.5 us, 01 to 6.5 us, 00 to 7.5 us, then 11 to 9.5 us
 * run 2    11 held to 2.5 us, then 00 to 3.5 us

@@ -65,7 +65,7 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3` or `
 | full | code 11 from VHIGH 5.45 V for 1.5 us, window 1.0 to 1.5 us, then 0.5 us from 6.65 V for stress | vout_v, efficiency_pct, dead_ns, ripple_mv, vstress_v, vstress_lv_v |
 | single | code 01 from VHIGH 3.05 V, otherwise as full, stress run from 3.55 V | vout_v, vstress_v, vstress_lv_v |
 | startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
-| modes | five runs, each from the settled level of its first code, steps 11 to 01, 11 to 10, 11 to 00, 10 to 00, 01 to 00 and 00 to 11 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
+| modes | four runs: the long form's run 1 (11 to 01 to 00 to 11), then 11 to 10, 11 to 00 and 10 to 00, each from the settled level of its first code | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
 | lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
 | plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
