@@ -390,7 +390,88 @@ that shows it.
      - None needed.
      - closed by the correction.
 
-5 Findings of the project's own runs
+5 Cases of the review of the third revision
+===========================================
+
+After the project's runs showed the step from 11 to 01 overstressing
+stage 1 (P5), sections 3.2, 3.4, 6.1, 6.3, 7, 10 and 11 of the plan were
+revised, and one reviewer read the revision with DC sweeps of the guard
+branch as first drawn, short transients of the project's netlist and test
+layouts. U1 to U3 and the minor points on the bypass path are built in this
+release. U4 belongs to the stage's next layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - U1
+     - serious
+     - A guard output taken from under the nMOS cascode sits at VCAS - Vtn,
+       2.08 V at tt and 2.79 V at ff 125 C on a 1.8 V gate, and reaches only
+       0.85 V at ss -40 C, so between VHIGH 2.9 and 5.06 V it cannot be read.
+     - The guard's current is read through an nfet_g5v0d10v5 mirror under
+       the VCAS cascode against a weak pull-up from VIN (section 3.2 of the
+       plan).
+     - vstress_lv_v of every bench, and a DC sweep of the guard at five
+       corners with its release level printed.
+     - U1_STATUS
+   * - U2
+     - serious
+     - A guard that releases about abs(Vtp) above its node leaves about 1 V
+       on the 100 pF, and VIN takes back 81 to 133 pC at peaks of 1.9 to
+       3.1 mA.
+     - The comparing pMOS's gate is a matched diode below the node, so the
+       release comes about 0.1 V above it and holds until the code changes.
+       Project rows hold the charge into VIN to 20 pC and its period mean
+       to 1 mA.
+     - Modes bench, rows reverse_pc and reverse_ma at five corners.
+     - U2_STATUS
+   * - U3
+     - serious
+     - Steps that wait for the load's discharge need about 17 us a corner,
+       and with the new fault the budget comes to about 240 core minutes.
+     - Each step is taken in two short runs from presets, the discharge
+       between them is not simulated, and R8 stays listed with its figure
+       (section 10 of the plan).
+     - ``.ci/run`` timed on two cores.
+     - U3_STATUS
+   * - U4
+     - serious
+     - The kit's rule capm.10 flags any edge of nwell, diff, tap, poly, li
+       or met1 inside capm, and neither deck that sign-off runs checks it.
+     - Nothing is placed under a capacitor, and rules.py carries capm.10
+       and cap2m.8 (sections 4, 6.2 and 7 of the plan).
+     - rules.py tests, ``segpump check`` on every cell.
+     - open. rules.py does not check the two rules yet, and the stage of
+       this release has not been checked against them. They come with the
+       stage's next layout, listed in ``signoff/pending`` as
+       ``segpumpkit:review:U4``.
+
+The reviewer's minor points on the bypass path are listed below with what
+this release did with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Point
+     - Status
+   * - VCAS sits 0.10 to 0.50 V under VIN for VHIGH 3.8 to 5.0 V at
+       ss -40 C in DC, since both selector pMOS are off there.
+     - VCAS_STATUS
+   * - The modes bench lacked the step from 10 to 01.
+     - added as runs 4 and 10 of the modes bench.
+   * - A node that sagged while its stage was stopped holds its switch open
+       at a step up until the stage has pumped it back.
+     - SAG_STATUS
+
+6 Findings of the project's own runs
 ====================================
 
 The schematic runs of the pump core showed three faults of the first drafts
@@ -542,7 +623,7 @@ The bypass path's runs showed the further findings below.
        code 00 read 0.5 to 1 us after the step is up to 37 mV higher
        (long modes bench, run 2).
 
-6 Not examined
+7 Not examined
 ==============
 
 The first design review did not examine latch-up through the deep n-well

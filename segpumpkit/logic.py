@@ -56,17 +56,23 @@ class Gate:
     wn:     float
     wp:     float
     l:      float = 0.15
+    thick:  bool = False      # g5v0d10v5 devices, whose middle node may be kicked past a rail
     kit:    str = KIT
 
     def __post_init__(self):
         check_kit(self.kit)
-        self.nmos = fingered(thin("n"), self.wn, self.l, self.kit)
-        self.pmos = fingered(thin("p"), self.wp, self.l, self.kit)
+        kind = "{}fet_g5v0d10v5" if self.thick else "{}fet_01v8"
+        self.nmos = fingered(kind.format("n"), self.wn, self.l, self.kit)
+        self.pmos = fingered(kind.format("p"), self.wp, self.l, self.kit)
+
+    @staticmethod
+    def middle(name):
+        return f"{name}_M"
 
 
 class Nand(Gate):
     def devices(self, name, a, b, y, vdd, vss):
-        middle = f"{name}_M"
+        middle = self.middle(name)
         return [self.nmos.spice(f"XMN{name}A", y, a, middle, vss),
                 self.nmos.spice(f"XMN{name}B", middle, b, vss, vss),
                 self.pmos.spice(f"XMP{name}A", y, a, vdd, vdd),
@@ -75,7 +81,7 @@ class Nand(Gate):
 
 class Nor(Gate):
     def devices(self, name, a, b, y, vdd, vss):
-        middle = f"{name}_M"
+        middle = self.middle(name)
         return [self.nmos.spice(f"XMN{name}A", y, a, vss, vss),
                 self.nmos.spice(f"XMN{name}B", y, b, vss, vss),
                 self.pmos.spice(f"XMP{name}A", middle, a, vdd, vdd),
@@ -93,6 +99,10 @@ class Driver:
     The pull-up conducts while its phase is high and the stage is enabled, the
     pull-down while the other phase is high or the stage is disabled. Both are
     off in the dead time, so the plate floats for charge sharing.
+
+    While the stage is disabled, keepers hold the middle node of the NAND a
+    threshold below VIN and that of the NOR at VSS, so that the disable edge
+    cannot kick either past a rail.
     """
 
     wn:         float = 12.0      # final pull-down
@@ -120,6 +130,11 @@ class Driver:
                              kit=self.kit)
         self.down_buffer = Inverter(down_last, 2 * down_last, kit=self.kit)
 
+        # middle-node keepers
+        self.up_keeper = fingered(thin("p"), 1.5, 0.15, self.kit)
+        self.up_follower = fingered(thin("n"), 1.5, 0.15, self.kit)
+        self.down_keeper = fingered(thin("n"), 1.0, 0.15, self.kit)
+
     @staticmethod
     def scaled(w):
         return max(0.42, round(w / 0.01) * 0.01)
@@ -128,10 +143,16 @@ class Driver:
         up = [f"{name}_U{index}" for index in range(3)]
         down = [f"{name}_D{index}" for index in range(2)]
         lines = self.up_gate.devices(f"{name}U0", phase, enable, up[0], vdd, vss)
+        # the follower keeps the held node a threshold below VIN, since from VIN
+        # itself the enable edge would lift it past the rail
+        kept = f"{name}U0_K"
+        lines += [self.up_keeper.spice(f"XMP{name}U0K", kept, enable, vdd, vdd),
+                  self.up_follower.spice(f"XMN{name}U0F", kept, vdd, Nand.middle(f"{name}U0"), vss)]
         lines += self.up_buffers[0].devices(f"{name}U1", up[0], up[1], vdd, vss)
         lines += self.up_buffers[1].devices(f"{name}U2", up[1], up[2], vdd, vss)
         # disable next to the supply, so a disabled stage's toggling phase never floats the middle node
         lines += self.down_gate.devices(f"{name}D0", disable, other, down[0], vdd, vss)
+        lines.append(self.down_keeper.spice(f"XMN{name}D0K", Nor.middle(f"{name}D0"), disable, vss, vss))
         lines += self.down_buffer.devices(f"{name}D1", down[0], down[1], vdd, vss)
         lines.append(self.pull_up.spice(f"XMP{name}", plate, up[2], vdd, vdd))
         lines.append(self.pull_down.spice(f"XMN{name}", plate, down[1], vss, vss))
@@ -219,8 +240,10 @@ class Decoder:
         check_kit(self.kit)
         if not isinstance(self.delay, int) or self.delay < 1:
             raise ValueError(f"delay: {self.delay} must be a whole number of at least 1")
-        self.gate = Nand(0.5, 0.5, kit=self.kit)
-        self.nor = Nor(0.5, 1.0, kit=self.kit)
+        # both bits can change at once, which kicked the middle node of a
+        # 01v8 NAND past 1.95 V on its upper device
+        self.gate = Nand(1.0, 1.0, l=0.5, thick=True, kit=self.kit)
+        self.nor = Nor(1.0, 2.0, l=0.5, thick=True, kit=self.kit)
         self.first = Inverter(0.5, 1.0, kit=self.kit)
         self.output = Inverter(1.0, 2.0, kit=self.kit)
         self.slow = Inverter(0.42, 0.42, l=2 * self.delay_l, lp=self.delay_l, kit=self.kit)

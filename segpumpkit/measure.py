@@ -731,12 +731,50 @@ def reverse_current(waveforms, source, start, stop, period):
     return float(averages[worst]), float(ends[worst])
 
 
+# A period counts as taking charge back above this floor, so that the
+# leakage of an open switch cannot join two steps into one run.
+CHARGE_FLOOR = 10e-15
+
+
+def reverse_charge(waveforms, source, start, stop, period):
+    """Largest charge back into a source over a run of periods that each take some back, with the run's ends."""
+    edges = period_edges(start, stop, period)
+    check_window(waveforms, start, stop)
+    charges = period_averages(waveforms.time, waveforms.current(source), edges) * np.diff(edges)
+
+    largest, first, last = 0.0, None, None
+    total, begin = 0.0, None
+    for index, charge in enumerate(charges):
+        if charge <= CHARGE_FLOOR:
+            total, begin = 0.0, None
+            continue
+        if begin is None:
+            begin = index
+        total += charge
+        if total > largest:
+            largest, first, last = total, begin, index
+
+    if first is None:
+        return 0.0, None, None
+    return float(largest), float(edges[first]), float(edges[last])
+
+
 def run_reverse(arguments):
     raw = in_folder(arguments.dir, arguments.raw, "--raw")
     source = arguments.source.lower()
-    amperes, time = reverse_current(read_raw(raw), source, arguments.start, arguments.stop, arguments.period)
-    print(f"reverse: largest one-period mean of i({source}) over the period ending at {microseconds(time)}")
-    print(f"reverse_ma = {amperes * 1e3:.4f}")
+    waveforms = read_raw(raw)
+    amperes, time = reverse_current(waveforms, source, arguments.start, arguments.stop, arguments.period)
+    coulombs, first, last = reverse_charge(waveforms, source, arguments.start, arguments.stop, arguments.period)
+    # a source that only delivers takes no current back, and reads 0
+    print(f"reverse: largest one-period mean of i({source}) is {amperes * 1e3:+.4f} mA, over the period "
+          f"ending at {microseconds(time)}")
+    print(f"reverse_ma = {max(amperes, 0.0) * 1e3:.4f}")
+    if first is None:
+        print(f"reverse: no period took charge back into i({source})")
+    else:
+        print(f"reverse: largest charge back into i({source}) over the periods "
+              f"from {microseconds(first)} to {microseconds(last)}")
+    print(f"reverse_pc = {coulombs * 1e12:.4f}")
     return 0
 
 
@@ -1068,7 +1106,7 @@ def parser():
     drift.add_argument("--before", type=number, nargs="+", required=True, metavar="TIME")
     drift.add_argument("--span", type=number, required=True)
 
-    reverse = kinds.add_parser("reverse", help="largest one-period current pushed back into a source")
+    reverse = kinds.add_parser("reverse", help="largest current and charge pushed back into a source")
     reverse.add_argument("--dir", default=environment("SIGNOFF_DIR"))
     reverse.add_argument("--raw", required=True)
     reverse.add_argument("--source", required=True)

@@ -76,7 +76,7 @@ class Pump:
     def spice(self):
         parts = [self.cfly.spice(), self.stage.spice(), self.clock.spice(), self.decoder.spice()]
         if self.bypass:
-            parts += [self.stage.bypass.shifter.spice(), self.rail.spice()]
+            parts += [part.spice() for part in self.stage.bypass.parts] + [self.rail.spice()]
         parts.append(self.top())
         return "\n".join(parts)
 

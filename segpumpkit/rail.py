@@ -32,6 +32,8 @@ class VlowRail:
     detect_wn:      float = 0.42     # LOWV inverter, weak nMOS
     detect_ln:      float = 8.0
     detect_wp:      float = 8.0
+    hold_w:         float = 8.0      # MOS capacitor on VCAS
+    hold_l:         float = 8.0
     name:           str = "rail"
     kit:            str = KIT
 
@@ -47,6 +49,7 @@ class VlowRail:
         self.detect_lower = fingered(HIGH_N, self.detect_lower_w, self.detect_l, self.kit)
         self.detect_n = fingered(HIGH_N, self.detect_wn, self.detect_ln, self.kit)
         self.detect_p = fingered(HIGH_P, self.detect_wp, 0.5, self.kit)
+        self.hold = fingered(HIGH_N, self.hold_w, self.hold_l, self.kit)
         self.buffers = [Inverter(0.5, 1.0, kit=self.kit), Inverter(1.0, 2.0, kit=self.kit)]
 
     @property
@@ -75,9 +78,12 @@ class VlowRail:
                   self.follower_p.spice("XMFP", "VSS", "GP", "VLOW", "VLOW")]
         lines += self.sink_device("BLEED", "VLOW")
 
-        # VCAS, the higher of VIN and GN
+        # VCAS, the higher of VIN and GN. Both selectors are off while GN is
+        # within a threshold of VIN, and the capacitor then keeps the cascode
+        # gates' coupling from dragging VCAS down.
         lines += [self.selector.spice("XMSA", "VCAS", "GN", "VIN", "VCAS"),
-                  self.selector.spice("XMSB", "VCAS", "VIN", "GN", "VCAS")]
+                  self.selector.spice("XMSB", "VCAS", "VIN", "GN", "VCAS"),
+                  self.hold.spice("XMSC", "VSS", "VCAS", "VSS", "VSS")]
 
         # LOWV detector. The lower diode is an nMOS on the substrate, whose body
         # effect widens its drop as VHIGH rises; with two pMOS diodes L2 reached

@@ -5,6 +5,7 @@
 from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
+from .guard import StepGuard
 from .island import RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks
 from .logic import Driver, Inverter, LevelShifter, Nor, fingered
 from .mim import MimArray
@@ -28,7 +29,6 @@ PAD_GAP      = 1.4      # top-plate pad to the bottom plate, capm.2b
 DROP         = 1.0      # met2 from a plate tab into the channel
 VIA_MARGIN   = 0.1
 WIDE_NETS    = {"VIN", "VSS"}
-SHIFTER_NETS = "BSH_"   # prefix of the shifter's inner nets
 ROW_GAP      = 1.5      # upper row's rings to the lower row's
 LINK_GAP     = 2.0      # last island to the first link between the channels
 LINK_PITCH   = 1.0
@@ -36,21 +36,29 @@ LINK_PITCH   = 1.0
 
 @dataclass
 class BypassSwitch:
-    """One of M1 to M4 with its n-well pair and level shifter."""
+    """One of M1 to M4 with its n-well pair, step-down guard and level shifter."""
 
     w:          float = 40.0
     well_w:     float = 1.0
     shifter:    LevelShifter = field(default_factory=LevelShifter)
+    guard:      StepGuard = field(default_factory=StepGuard)
     kit:        str = KIT
 
     def __post_init__(self):
         check_kit(self.kit)
+        if not isinstance(self.guard, StepGuard):
+            raise ValueError(f"guard: {self.guard!r} is not a StepGuard")
         self.switch = fingered("pfet_g5v0d10v5", self.w, SWITCH_L, self.kit)
         self.well = fingered("pfet_g5v0d10v5", self.well_w, SWITCH_L, self.kit)
 
+    @property
+    def parts(self):
+        return [self.guard, self.shifter]
+
     def devices(self, name, node, select):
-        gate, other, well = f"{name}G", f"{name}GB", f"{name}W"
-        return [f"X{name}SH {select} LOWV {gate} {other} VHIGH VLOW VCAS FLOOR VIN VSS {self.shifter.name}",
+        gate, other, well, go = f"{name}G", f"{name}GB", f"{name}W", f"{name}GO"
+        return [f"X{name}GD {node} {select} {go} VHIGH VLOW VCAS FLOOR VIN VSS {self.guard.name}",
+                f"X{name}SH {go} LOWV {gate} {other} VHIGH VLOW VCAS FLOOR VIN VSS {self.shifter.name}",
                 self.switch.spice(f"XM{name}", "VHIGH", gate, node, well),
                 self.well.spice(f"XM{name}W1", well, "VHIGH", node, well),
                 self.well.spice(f"XM{name}W2", well, node, "VHIGH", well)]
@@ -132,7 +140,7 @@ class PumpStage(Part):
     def schematic(self):
         parts = [self.cfly.spice()]
         if self.bypass is not None:
-            parts.append(self.bypass.shifter.spice())
+            parts += [part.spice() for part in self.bypass.parts]
         parts.append(self.spice())
         return "\n".join(parts)
 
@@ -141,24 +149,26 @@ class PumpStage(Part):
     # --------------------------------------------------------------------------
 
     def placed(self):
-        """Every MOS device of the netlist with its nets, the shifter's flattened."""
+        """Every MOS device of the netlist with its nets, the guard's and shifter's flattened."""
+        inner_parts = {part.name: part for part in self.bypass.parts} if self.bypass is not None else {}
         devices = []
         for line in self.spice().splitlines()[1:-1]:
             words = line.split()
             if words[0].startswith("XM"):
                 devices.append(parse_device(words))
-            elif self.bypass is not None and words[-1] == self.bypass.shifter.name:
-                shifter = self.bypass.shifter
-                nets = dict(zip(shifter.ports, words[1:-1]))
-                for inner in shifter.spice().splitlines()[1:-1]:
-                    parts = inner.split()
-                    if not parts[0].startswith("XM"):
-                        raise ValueError(f"shifter: line '{inner}' is not a MOS device")
-                    parts[0] = f"{words[0]}_{parts[0]}"
-                    parts[1:5] = [nets.get(net, SHIFTER_NETS + net) for net in parts[1:5]]
-                    devices.append(parse_device(parts))
+            elif words[-1] in inner_parts:
+                part = inner_parts[words[-1]]
+                nets = dict(zip(part.ports, words[1:-1]))
+                prefix = f"{words[0][1:]}_"
+                for inner in part.spice().splitlines()[1:-1]:
+                    pieces = inner.split()
+                    if not pieces[0].startswith("XM"):
+                        raise ValueError(f"{part.name}: line '{inner}' is not a MOS device")
+                    pieces[0] = f"{words[0]}_{pieces[0]}"
+                    pieces[1:5] = [nets.get(net, prefix + net) for net in pieces[1:5]]
+                    devices.append(parse_device(pieces))
             elif words[-1] != self.cfly.name:
-                raise ValueError(f"stage: line '{line}' is neither a device, a capacitor nor the shifter")
+                raise ValueError(f"stage: line '{line}' is neither a device, a capacitor nor a part of the bypass")
         return devices
 
     def halves(self):

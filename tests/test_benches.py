@@ -121,11 +121,33 @@ def test_no_inner_node_above_vhigh(deck):
         assert not above, f"run {number} presets {above} above VHIGH {run['vhigh']} V"
 
 
-def test_modes_runs_start_near_settled_level(settled):
-    # tt is the table's first row; run 1 keeps the long form's 6.2 V
+def codes(parameters):
+    start = f"{int(float(parameters['two0']))}{int(float(parameters['one0']))}"
+    return start, f"{int(float(parameters['two1']))}{int(float(parameters['one1']))}"
+
+
+def test_modes_steps_start_near_settled_level(settled):
+    # tt is the table's first row
+    stepped = 0
     for number, (nodes, parameters) in enumerate(runs(BENCHES / "modes.sp"), start=1):
-        code = f"{int(float(parameters['two0']))}{int(float(parameters['one0']))}"
-        assert abs(nodes["vhigh"] - settled[code][0]) <= 0.15, f"run {number} starts code {code} at {nodes['vhigh']} V"
+        start, end = codes(parameters)
+        if start != end:
+            stepped += 1
+            assert abs(nodes["vhigh"] - settled[start][0]) <= 0.15, \
+                f"run {number} starts code {start} at {nodes['vhigh']} V"
+    assert stepped == 7
+
+
+def test_modes_releases_start_above_every_settled_level(settled):
+    # a release run starts above its code's output at every corner, so that
+    # VHIGH falls through the guard's release level within the run
+    released = []
+    for number, (nodes, parameters) in enumerate(runs(BENCHES / "modes.sp"), start=1):
+        start, end = codes(parameters)
+        if start == end:
+            released.append(start)
+            assert nodes["vhigh"] > max(settled[start]), f"run {number} starts at {nodes['vhigh']} V"
+    assert sorted(released) == ["00", "00", "00", "01", "01", "10"]
 
 
 def test_settled_table_covers_five_corners(settled):

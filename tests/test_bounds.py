@@ -5,9 +5,13 @@
 import pytest
 
 from segpumpkit import DeepNwell, GuardRing, MimArray, Mosfet, SwitchPair
+from segpumpkit.guard import BOUNDS as GUARD_BOUNDS
+from segpumpkit.guard import StepGuard
+from segpumpkit.logic import LevelShifter
 from segpumpkit.mim import SIDE_MAX, unit_capacitance
 from segpumpkit.mos import FINGER_MIN
 from segpumpkit.rings import Rect
+from segpumpkit.stage import BypassSwitch
 
 
 def fails(field, build):
@@ -110,3 +114,34 @@ def test_deep_nwell_area_bound():
     DeepNwell(Rect(0, 0, 0.005, 0.005))
     fails("inner", lambda: DeepNwell(Rect(0, 0, 0, 1)))
     fails("inner", lambda: DeepNwell(Rect(0, 0, 1, -1)))
+
+
+# ------------------------------------------------------------------------------
+# StepGuard
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field", sorted(GUARD_BOUNDS))
+def test_guard_bounds(field):
+    low, high = GUARD_BOUNDS[field]
+    StepGuard(**{field: low})
+    StepGuard(**{field: high})
+    step = 1 if field == "ratio" else 0.01
+    fails(field, lambda: StepGuard(**{field: low - step}))
+    fails(field, lambda: StepGuard(**{field: high + step}))
+
+
+def test_guard_ratio_is_whole():
+    fails("ratio", lambda: StepGuard(ratio=16.5))
+    fails("ratio", lambda: StepGuard(ratio=True))
+
+
+def test_guard_refuses_text():
+    fails("compare_w", lambda: StepGuard(compare_w="2"))
+
+
+def test_guard_refuses_a_wrong_kit():
+    fails("kit", lambda: StepGuard(kit="nokit"))
+
+
+def test_bypass_switch_refuses_a_guard_of_another_kind():
+    fails("guard", lambda: BypassSwitch(guard=LevelShifter()))

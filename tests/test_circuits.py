@@ -302,3 +302,73 @@ def test_shifter_pulls_to_ground_when_bypassed(state, low, high, shifter_levels)
     levels = shifter_levels[f"bypassed_{state}"]
     assert levels[low] < 0.1
     assert abs(levels[high] - levels["vhigh"]) < 0.05
+
+
+# ------------------------------------------------------------------------------
+# Step-down guard
+# ------------------------------------------------------------------------------
+
+NODE    = 3.3      # V, the guarded node, about N1 in code 01
+HELD    = 0.3      # V above the node, which must hold the switch open
+RELEASE = 0.2      # V above the node, the most the release may lie
+
+
+def guard_lines(vhigh, select):
+    return ["xr vhigh vlow vcas floor lowv vin 0 rail",
+            "xg node sel go vhigh vlow vcas floor vin 0 guard",
+            f"vin   vin  0 {VIN}",
+            f"vnode node 0 {NODE}",
+            f"vsel  sel  0 {select}",
+            f"vhigh vhigh 0 {vhigh}"]
+
+
+@pytest.fixture(scope="module")
+def guard_release(tmp_path_factory):
+    control = [f"dc vhigh {NODE - 0.3:g} {NODE + 0.6:g} 0.002",
+               f"meas dc release find v(vhigh) when v(xg.out)={HALF} cross=1",
+               f"meas dc out_held find v(xg.out) at={NODE + HELD:g}",
+               f"meas dc hold_held find v(xg.hold) at={NODE + HELD:g}"]
+    return simulate(deck(guard_lines(NODE, VIN), control), tmp_path_factory.mktemp("release"), Pump())
+
+
+def test_guard_releases_just_above_its_node(guard_release):
+    assert NODE < guard_release["release"] <= NODE + RELEASE
+    assert guard_release["out_held"] < 0.1
+    assert guard_release["hold_held"] > VIN - 0.1
+
+
+@pytest.fixture(scope="module")
+def guard_latch(guard_release, tmp_path_factory):
+    # held at 0.3 V above, released on a fall to 0.3 V below, 50 mV of ripple around the
+    # release level, cleared by SEL falling, then held again when SEL returns
+    # with VHIGH 0.3 V above
+    release = guard_release["release"]
+    select = pwl(0, [(50, VIN), (2200, 0), (2500, VIN)])
+    ramp = (f"pwl(0 {NODE + HELD} 400n {NODE + HELD} 1150n {NODE - HELD} 1200n {release:.4f} "
+            f"2300n {release:.4f} 2400n {NODE + HELD})")
+    lines = guard_lines("0", 0)[:4] + [f"vsel  sel  0 {select}",
+                                        f"vramp vhigh ripple {ramp}",
+                                        "vripple ripple 0 sin(0 0.05 10meg 1.2u)"]
+    control = ["tran 0.1n 3u 0 1n",
+               "meas tran held max v(go) from=100n to=400n",
+               "meas tran released find v(go) at=1190n",
+               "meas tran rippled min v(go) from=1200n to=2200n",
+               "meas tran hold_in_ripple min v(xg.out) from=1200n to=2200n",
+               "meas tran cleared find v(go) at=2300n",
+               "meas tran held_again max v(go) from=2550n to=3000n"]
+    return simulate(deck(lines, control), tmp_path_factory.mktemp("guard"), Pump())
+
+
+def test_guard_holds_the_switch_open_above_its_node(guard_latch):
+    assert guard_latch["held"] < 0.1
+
+
+def test_guard_release_is_held_through_ripple(guard_latch):
+    assert guard_latch["released"] > VIN - 0.1
+    assert guard_latch["hold_in_ripple"] < HALF
+    assert guard_latch["rippled"] > VIN - 0.1
+
+
+def test_guard_release_is_cleared_by_a_code_change(guard_latch):
+    assert guard_latch["cleared"] < 0.1
+    assert guard_latch["held_again"] < 0.1

@@ -669,7 +669,7 @@ def test_reverse_of_discharge(tmp_path, capsys):
     status, figures, out, err = measured(discharge_run(tmp_path, [1.5]), capsys)
     assert status == 0, err
     assert figures["reverse_ma"] == pytest.approx(first_period_ma(1.5), rel=0.1)
-    assert re.search(r"reverse: largest one-period mean of i\(vin\) over the period ending at 0\.55\d\d us", out)
+    assert re.search(r"reverse: largest one-period mean of i\(vin\) is \+0\.14\d\d mA, over the period ending at 0\.55\d\d us", out)
 
 
 @pytest.mark.parametrize("excesses, ending", [([1.5, 1.0], "0.55"), ([1.0, 1.5], "2.55")])
@@ -685,11 +685,12 @@ def delivering_run(folder):
     return ["reverse", "--dir", folder, "--raw", "supply.raw", "--source", "vin", *SETTLED]
 
 
-def test_reverse_of_delivering_source_is_negative(tmp_path, capsys):
+def test_reverse_of_delivering_source_reads_zero(tmp_path, capsys):
     # vin delivers a steady 100 uA
     status, figures, out, err = measured(delivering_run(tmp_path), capsys)
     assert status == 0, err
-    assert figures["reverse_ma"] == pytest.approx(-0.1, rel=0.005)
+    assert figures["reverse_ma"] == 0
+    assert re.search(r"largest one-period mean of i\(vin\) is -0\.(0999|1000|1001) mA", out)
 
 
 def test_reverse_averages_over_a_period(tmp_path, capsys):
@@ -707,7 +708,8 @@ def test_reverse_averages_over_a_period(tmp_path, capsys):
     status, figures, out, err = measured(["reverse", "--dir", tmp_path, "--raw", "spike.raw", "--source", "vin",
                                           "--start", "0", "--stop", "0.5u", "--period", "50n"], capsys)
     assert status == 0, err
-    assert figures["reverse_ma"] == pytest.approx(-0.058, abs=1e-9)
+    assert figures["reverse_ma"] == 0
+    assert "largest one-period mean of i(vin) is -0.0580 mA" in out
 
 
 @pytest.mark.parametrize("change, says", [
@@ -720,6 +722,80 @@ def test_reverse_cannot_run(change, says, tmp_path, capsys):
     option, *values = change
     place = arguments.index(option)
     arguments[place + 1:place + 2] = values
+    failed(arguments, capsys, says)
+
+
+def discharge_pc(excess):
+    # C dV over the whole discharge, 100 pF * excess * (1 - exp(-1 us / 1 us))
+    return 1e12 * 100e-12 * excess * (1 - np.exp(-1))
+
+
+def test_reverse_charge_of_discharge(tmp_path, capsys):
+    # 1.5 V excess, 100 pF x 1.5 V x (1 - exp(-1)) = 94.82 pC
+    status, figures, out, err = measured(discharge_run(tmp_path, [1.5]), capsys)
+    assert status == 0, err
+    assert figures["reverse_pc"] == pytest.approx(discharge_pc(1.5), rel=0.1)
+
+
+@pytest.mark.parametrize("excesses, periods", [
+    ([1.5, 1.0], "from 0.5000 us to 1.5000 us"),
+    ([1.0, 1.5], "from 2.5000 us to 3.5000 us"),
+])
+def test_reverse_charge_takes_larger_discharge(excesses, periods, tmp_path, capsys):
+    status, figures, out, err = measured(discharge_run(tmp_path, excesses), capsys)
+    assert status == 0, err
+    assert figures["reverse_pc"] == pytest.approx(discharge_pc(1.5), rel=0.1)
+    assert f"reverse: largest charge back into i(vin) over the periods {periods}" in out
+
+
+def test_reverse_charge_of_delivering_source_is_zero(tmp_path, capsys):
+    # vin delivers a steady 100 uA
+    status, figures, out, err = measured(delivering_run(tmp_path), capsys)
+    assert status == 0, err
+    assert "reverse: no period took charge back into i(vin)" in out
+    assert "\nreverse_pc = 0.0000\n" in out
+
+
+def charge_runs_raw(folder):
+    """Triangles of current between zeros at the 50 ns period edges. Each takes back
+    25 fC per uA of its peak, so the periods read -10, 15, -5, 10, 20, -10, -10
+    and -10 pC."""
+    time = np.arange(17) * 25e-9
+    amperes = np.zeros(17)
+    amperes[1::2] = np.array([-400, 600, -200, 400, 800, -400, -400, -400]) * 1e-6
+    write_ascii_raw(folder / "runs.raw", {"time": time, "v(vin)": np.full(17, 1.8), "i(vin)": amperes})
+    return ["reverse", "--dir", folder, "--raw", "runs.raw", "--source", "vin", "--start", "0", "--stop", "0.4u",
+            "--period", "50n"]
+
+
+def test_reverse_charge_takes_larger_run(tmp_path, capsys):
+    # runs of 15 pC and 30 pC parted by 5 pC delivered, where one run across
+    # the gap would read 40 pC and the total taken back is 45 pC
+    status, figures, out, err = measured(charge_runs_raw(tmp_path), capsys)
+    assert status == 0, err
+    assert figures["reverse_pc"] == pytest.approx(30.0, abs=1e-9)
+    assert "reverse: largest charge back into i(vin) over the periods from 0.1500 us to 0.2000 us" in out
+
+
+def test_reverse_charge_just_past_limit(tmp_path, capsys):
+    # 100 pF x 0.325 V x (1 - exp(-1)) = 20.54 pC against the 20 pC limit
+    status, figures, out, err = measured(discharge_run(tmp_path, [0.325]), capsys)
+    assert status == 0, err
+    assert figures["reverse_pc"] == pytest.approx(discharge_pc(0.325), rel=0.1)
+    assert figures["reverse_pc"] > 20
+
+
+@pytest.mark.parametrize("damage, says", [
+    (None,                                                         r"cannot read raw file .*missing\.raw"),
+    (lambda text: text.replace("1.800000000000000e+00", "1.8v", 1), "a value is not a real number"),
+], ids=["missing", "garbled"])
+def test_reverse_charge_bad_raw_fails(damage, says, tmp_path, capsys):
+    arguments = charge_runs_raw(tmp_path)
+    if damage is None:
+        arguments[arguments.index("--raw") + 1] = "missing.raw"
+    else:
+        raw = tmp_path / "runs.raw"
+        raw.write_text(damage(raw.read_text()))
     failed(arguments, capsys, says)
 
 

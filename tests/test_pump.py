@@ -111,10 +111,11 @@ def test_pump_bounds():
     fails("kit", lambda: Pump(bypass=False, kit="nokit"))
 
 
-def test_bypass_stage_holds_its_switch_and_shifter():
+def test_bypass_stage_holds_its_switch_guard_and_shifter():
     text = PumpStage(bypass=BypassSwitch()).spice()
     assert text.startswith(".subckt stage NIN NOUT P1 P2 EN SEL LOWV VHIGH VLOW VCAS FLOOR VIN VSS\n")
-    assert "XBSH SEL LOWV BG BGB VHIGH VLOW VCAS FLOOR VIN VSS shifter\n" in text
+    assert "XBGD NOUT SEL BGO VHIGH VLOW VCAS FLOOR VIN VSS guard\n" in text
+    assert "XBSH BGO LOWV BG BGB VHIGH VLOW VCAS FLOOR VIN VSS shifter\n" in text
     assert "XMB VHIGH BG NOUT BW " in text
     assert "XC1 A PA cfly" in text and "XC2 B PB cfly" in text
 
@@ -152,7 +153,8 @@ def test_pump_chains_its_stages():
 def test_pump_chains_its_stages_through_the_bypass_switches():
     lines = Pump().top().splitlines()
     assert "XRAIL VHIGH VLOW VCAS FLOOR LOWV VIN VSS rail" in lines
-    assert "XB1SH S1 LOWV B1G B1GB VHIGH VLOW VCAS FLOOR VIN VSS shifter" in lines
+    assert "XB1GD VIN S1 B1GO VHIGH VLOW VCAS FLOOR VIN VSS guard" in lines
+    assert "XB1SH B1GO LOWV B1G B1GB VHIGH VLOW VCAS FLOOR VIN VSS shifter" in lines
     assert [line for line in lines if line.startswith("XMB1 ")][0].startswith("XMB1 VHIGH B1G VIN B1W ")
     stages = [line for line in lines if line.startswith("XS")]
     assert stages == ["XS1 VIN N1 PH1 PH2 EN1 S2 LOWV VHIGH VLOW VCAS FLOOR VIN VSS stage",

@@ -155,14 +155,14 @@ def test_stage_passes_the_guard_ring_check(stage_views):
     stage, folder, area = stage_views
     findings, counts = rules.check(str(folder / "stage.gds"))
     assert findings == []
-    assert counts == {"devices": 29, "deep n-wells": 1}
+    assert counts == {"devices": 61, "deep n-wells": 1}
 
 
 def test_stage_schematic_holds_its_subcircuits(stage_views):
     stage, folder, area = stage_views
     text = (folder / "stage.spice").read_text()
     assert [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")] == \
-        ["cfly", "shifter", "stage"]
+        ["cfly", "guard", "shifter", "stage"]
 
 
 def test_stage_without_bypass_draws(tmp_path):

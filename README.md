@@ -8,7 +8,7 @@
 
 SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. The pump stage is the exception: its layout takes its devices and their nets from the lines of its own netlist (doc/cells.rst, section 4.2). Every device is drawn by the library itself with klayout.db.
 
-This release holds the primitives, four signed-off cells with the laid-out pump stage among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their level shifters. The block runs on the full, single, startup, modes and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own bench. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
+This release holds the primitives, four signed-off cells with the laid-out pump stage among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their step-down guards and level shifters. The block runs on the full, single, startup, modes, guard and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own bench. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
 
 ## 2 Cells
 
@@ -58,14 +58,15 @@ The project needs the machine's tools below. None of them is installed by pip. p
 
 `signoff run signoff/pump3.toml` judges the project. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the project is then not signed off. The specification rows and corners are the locked `signoff/pump3.limits.toml`, which the configuration includes unchanged.
 
-The benches are plain ngspice decks under benches/ that instantiate `pump3` or `stage`. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below. The plates bench is that command alone, on the extracted netlist of `stage`. Sign-off runs the short forms of section 10 of the plan, which fit the CI budget. Their long forms lie in benches/long/ and run from `signoff/corners.toml` (`make corners`), and doc/sizing.rst, section 10, compares the two.
+The benches are plain ngspice decks under benches/ that instantiate `pump3` or `stage`, and the guard bench a shell script that writes one around the pump3 netlist. Each bench's post command is `python3 -m segpumpkit.measure`, which reads the run's raw file and netlist and prints the figures named below. The plates bench is that command alone, on the extracted netlist of `stage`. Sign-off runs the short forms of section 10 of the plan, which fit the CI budget. Their long forms lie in benches/long/ and run from `signoff/corners.toml` (`make corners`), and doc/sizing.rst, section 10, compares the two.
 
 | Bench | Run | Figures |
 |---|---|---|
 | full | code 11 from VHIGH 5.45 V for 1.5 us, window 1.0 to 1.5 us, then 0.5 us from 6.65 V for stress | vout_v, efficiency_pct, dead_ns, ripple_mv, vstress_v, vstress_lv_v |
 | single | code 01 from VHIGH 3.05 V, otherwise as full, stress run from 3.55 V | vout_v, vstress_v, vstress_lv_v |
 | startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
-| modes | four runs: the long form's run 1 (11 to 01 to 00 to 11), then 11 to 10, 11 to 00 and 10 to 00, each from the settled level of its first code | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_ma, vstress_v, vstress_lv_v |
+| modes | thirteen runs: the steps 11 to 01, 11 to 10, 11 to 00, 10 to 01, 10 to 00 and 01 to 00, each from its old code's settled level and again from just above the guard's release level, then 00 to 11 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_pc, reverse_ma, vstress_v, vstress_lv_v |
+| guard | one step-down guard and the VLOW rail in DC, its node at the level of VIN, N1, N2 and N3 in turn (a shell script around ngspice, since a DC sweep of the whole block falls back on gmin stepping) | release_mv, idle_na, held_ua (no row) |
 | lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
 | plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
