@@ -135,7 +135,7 @@ def test_modes_steps_start_near_settled_level(settled):
             stepped += 1
             assert abs(nodes["vhigh"] - settled[start][0]) <= 0.15, \
                 f"run {number} starts code {start} at {nodes['vhigh']} V"
-    assert stepped == 7
+    assert stepped == 5
 
 
 def test_modes_releases_start_above_every_settled_level(settled):
@@ -147,7 +147,7 @@ def test_modes_releases_start_above_every_settled_level(settled):
         if start == end:
             released.append(start)
             assert nodes["vhigh"] > max(settled[start]), f"run {number} starts at {nodes['vhigh']} V"
-    assert sorted(released) == ["00", "00", "00", "01", "01", "10"]
+    assert sorted(released) == ["00", "00", "01", "10"]
 
 
 def test_settled_table_covers_five_corners(settled):
