@@ -20,10 +20,10 @@
 * corners (doc/sizing.rst, section 10.4). In runs 2 to 9 the wait is not
 * simulated. The first run of a step starts from its old code's node levels
 * settled at tt, so the last 0.5 us before the step holds the drift check of
-* design review S5. The second starts from the node levels that the long
-* form gives at tt 0.2 us before the release: the running stages at their
-* unloaded levels, the stopped ones as they sagged. Its new guard starts
-* held.
+* design review S5. The second starts from the node levels read at tt
+* 0.2 us before the release in a run of the whole step (doc/sizing.rst,
+* section 10.1): the running stages at their unloaded levels, the stopped
+* ones as they sagged. Its new guard starts held.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 

@@ -155,8 +155,8 @@ The sign-off run gave these figures.
 draws it with ``segpump stage --cfly-pf 10``. It holds the two flying
 capacitors, the latch switches with their well bias devices, the two plate
 drivers with the enable inverter and the charge-sharing switch, and the
-bypass switch with its n-well pair and level shifter. doc/sizing.rst,
-section 2, gives the sizes.
+bypass switch with its n-well pair, step-down guard and level shifter.
+doc/sizing.rst, sections 2 and 11, gives the sizes.
 
 4.1 Ports
 ---------
@@ -177,11 +177,12 @@ cell, and a port used by both device rows is labelled on both tracks.
    * - EN
      - Stage enable, high to pump
    * - SEL
-     - Select of the bypass switch from NOUT to VHIGH, high to close
+     - Select of the bypass switch from NOUT to VHIGH, high to close once
+       the guard has released
    * - LOWV
      - High while VHIGH is low, the shifter's second pull-down path
    * - VHIGH, VLOW, VCAS, FLOOR
-     - Pump output and the three rails of the level shifter
+     - Pump output and the three rails of the level shifter and the guard
    * - VIN, VSS
      - Supply and ground
 
@@ -205,8 +206,8 @@ ring takes a riser from its top left corner.
 The upper row holds the latch nMOS and pMOS islands and, for each plate
 driver, an nMOS and a pMOS island of its own, so that the nets inside a
 driver stay short. Its risers go up into the upper channel under the
-capacitors. The lower row holds the shifter and the bypass switch, is drawn
-mirrored, and its risers go down into a channel of its own. VIN, VSS and
+capacitors. The lower row holds the guard, the shifter and the bypass
+switch, is drawn mirrored, and its risers go down into a channel of its own. VIN, VSS and
 NOUT, the nets of both rows, join the two channels by met2 links past the
 right end of the rows. In each channel every net has a met3 track, nets that
 do not overlap share one, and a net rising from below takes a lower track
@@ -214,7 +215,8 @@ than one coming down at the same column. PA and PB take the top tracks of
 the upper channel, 2 um from the others, next to their drops.
 
 The layout takes its devices and their nets from the lines of the stage's
-own netlist, with the shifter's devices flattened under its instance name.
+own netlist, with the guard's and the shifter's devices flattened under
+their instance names.
 This differs from the plan's section 4, where the layout and the netlist are
 written by separate code paths. The lvs check therefore judges the drawing
 and the routing against the netlist, but a wrong connection in the netlist
@@ -223,9 +225,10 @@ would be drawn as written.
 4.3 Figures
 -----------
 
-The table gives the figures of the sign-off run of this release, with
-alpha and beta from the ``plates`` bench on the extracted netlist
-(``python3 -m segpumpkit.measure plates``).
+The table gives the figures of the sign-off run on commit 5ad6f5b of this
+release, with alpha and beta from the ``plates`` bench on the extracted
+netlist (``python3 -m segpumpkit.measure plates``). The wiring capacitance
+was not read again in this release.
 
 .. list-table::
    :header-rows: 1
@@ -235,25 +238,25 @@ alpha and beta from the ``plates`` bench on the extracted netlist
      - Value
      - Source
    * - Devices
-     - 91
+     - 129
      - lvs check, after parallel fingers merge
    * - Cell size
-     - 168.59 x 137.68 um
+     - 279.40 x 142.48 um
      - lef check
    * - Area
-     - 23211 um2
+     - 39809 um2
      - ``stage.area_um2``
    * - Wiring capacitance
-     - 1979.6 fF
+     - 1979.6 fF, before the guard
      - ``stage.wiring_fF``
    * - alpha, bottom plate to the substrate
-     - 0.00836
+     - 0.00843
      - row stage_alpha, target 0.01 of the plan's section 3.3
    * - alpha_all, bottom plate to every other net
-     - 0.01013
+     - 0.01031
      - printed, no row
    * - beta, top plate to every other net
-     - 0.00623
+     - 0.00626
      - row stage_beta, target 0.02
 
 The flying capacitance of each pair is the four MIM units, 4 x 2.49995 pF,
@@ -261,7 +264,7 @@ with the 440 fF of wiring capacitance that Magic puts between the two
 plates, since that part is in parallel and pumps charge. Alpha counts the
 bottom plate's capacitance to VSS, the net of the substrate taps. alpha_all
 also counts the bottom plate's coupling to VIN, to the other bottom plate
-and to driver nets, and reads 0.01013, just above the plan's 0.01. It stays
+and to driver nets, and reads 0.01031, just above the plan's 0.01. It stays
 in ``signoff/pending`` as a project row. The array alone gives 78.3 fF of the
 bottom plate's capacitance to the substrate, 0.0075 of the flying
 capacitance.

@@ -13,12 +13,15 @@ This table holds the findings of the three design reviews against the plan
 for ``pump3``, each with the fix or rule it leads to and the bench that
 shows it, and the findings of the project's own runs. The status column says
 what is built and what the benches read. The block exists as a netlist with
-its bypass path and runs on the schematic full, single, startup, modes and
-lowv benches. One stage is laid out and signed off as the cell ``stage``,
+its bypass path and step-down guards and runs on the schematic full,
+single, startup, modes, guard and lowv benches. One stage is laid out and signed off as the cell ``stage``,
 and the rest of the pump is not laid out yet.
 
-Figures in the status column come from the long bench forms at five
-corners in ``make corners`` of this release, on the schematic. The mismatch
+Figures in the status column of the bypass path's rows come from the spec
+check of ``signoff run signoff/pump3.toml`` on commit 5ad6f5b, whose modes
+bench takes every step with the step-down guards, and the others from the
+long bench forms at five corners in ``make corners`` of the release before,
+on the schematic. The mismatch
 samples and the planted faults come from the sign-off run of this release,
 ``signoff run signoff/pump3.toml``, whose spec check ran the short forms of
 section 10 of the plan. doc/sizing.rst gives the figures in full, the two
@@ -67,10 +70,11 @@ and the plan now carries every fix.
        reverse current, and the datasheet gives the charge VIN must take
        back.
      - Modes bench at tt and ff_cold, vstress_v and reverse_ma.
-     - partly held. M2's closed gate follows VLOW + abs(Vtp), and in the modes
-       bench VIN takes back 1.20 to 1.44 mA averaged over one period at
-       the step from 11 to 01. That step overstresses stage 1 instead
-       (P5, 5.68 to 6.02 V). Listed in ``signoff/pending`` as
+     - partly held. M2's closed gate follows VLOW + abs(Vtp), and its guard
+       keeps it open until VHIGH has come down to N1. At the step from 11
+       to 01 VIN takes back 0.378 pC at most, and stage 1 stays within
+       row 5. VHIGH dips up to 0.149 V under code 01's settled level before
+       M2 closes (U2). Listed in ``signoff/pending`` as
        ``segpumpkit:review:R2``.
    * - R3
      - serious
@@ -196,9 +200,10 @@ and the plan now carries every fix.
      - partly held. The cascodes take VCAS, the higher of VIN and the stack
        tap GN (2.53 to 3.47 V at VHIGH 6.2 V). At ff_cold the full and
        startup benches read 4.849 V and 4.859 V at most, in the rail,
-       so every shifter device keeps more than 0.3 V. The modes bench
-       names the stage 1 latch at 5.780 V there (P5). Listed in
-       ``signoff/pending`` as ``segpumpkit:review:R10``.
+       so every shifter device keeps more than 0.3 V. The modes bench reads
+       5.270 V at ss_cold in M2's shifter pMOS cascode at the step from 11
+       to 01, 0.23 V of margin. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R10``.
 
 3 Cases of the second review
 ============================
@@ -282,8 +287,9 @@ and the bench that will show it.
      - Every bench, with the 01v8 stress figure against 1.95 V.
      - partly held. The shifter pull-downs are nfet_g5v0d10v5, and every
        bench's vstress_lv_v has its row. Full, single and startup hold
-       (1.930 V at most). The modes bench reads 1.966 to 2.556 V (P5,
-       P8). Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
+       (1.931 V at most). The modes bench reads 2.002 to 2.094 V, at the
+       step from 00 to 11 (P12) and at ss_cold in the decoder (P13).
+       Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
    * - S5
      - serious
      - The modes bench leaves code 11 after 1 us, when VHIGH has reached only
@@ -338,8 +344,8 @@ that shows it.
        capacitor (section 3.4 of the plan).
      - Startup bench vhigh_end_v, modes bench vhigh_up_v after the step
        from 00 to 11.
-     - partly held. The startup bench ends at 6.163 to 6.393 V. The climb from
-       code 00 reads 4.843 V at ff_cold and 4.948 V at ss_cold against
+     - partly held. The startup bench ends at 6.162 to 6.391 V. The climb from
+       code 00 reads 4.787 V at ff_cold and 4.919 V at ss_cold against
        5.0 V, a matter of pump strength (doc/sizing.rst, section 7)
        rather than of a latch left unwritten. Listed in
        ``signoff/pending`` as ``segpumpkit:review:T1``.
@@ -365,7 +371,7 @@ that shows it.
        the plan).
      - Lowv bench, project row lowv_trip_v at five corners.
      - partly held. The lowv bench trips at 2.312 to 2.932 V over five
-       corners (P11). Leaving code 00 at ss_cold climbs to 4.948 V in 2 us,
+       corners (P11). Leaving code 00 at ss_cold climbs to 4.919 V in 2 us,
        under the 5.0 V row. Listed in ``signoff/pending`` as
        ``segpumpkit:review:T3``.
    * - T4
@@ -378,10 +384,9 @@ that shows it.
      - Modes bench vstress_lv_v at five corners.
      - partly held. A disabled stage holds its plates at VSS, and no plate of
        a disabled stage is named in the modes bench. The bench's
-       vstress_lv_v still reads 1.966 to 2.556 V, from stage 1 on the
-       step from 11 to 01 (P5) and from a driver gate at its disable
-       edge (P8). Listed in ``signoff/pending`` as
-       ``segpumpkit:review:T4``.
+       vstress_lv_v still reads 2.002 to 2.094 V, from the plate driver of
+       a stage enabled again at the step from 00 to 11 (P12). Listed in
+       ``signoff/pending`` as ``segpumpkit:review:T4``.
    * - T5
      - minor
      - The plan gave the largest fall of a latch node below VHIGH as
@@ -420,7 +425,10 @@ release. U4 belongs to the stage's next layout.
        plan).
      - vstress_lv_v of every bench, and a DC sweep of the guard at five
        corners with its release level printed.
-     - U1_STATUS
+     - held on the schematic. The latch reads OUT, which the mirror pulls
+       to VSS against a pull-up from VIN, and every guard device is a
+       g5v0d10v5 device. The guard bench releases 54.6 to 135.6 mV above
+       VIN, N1, N2 and N3 at five corners (doc/sizing.rst, section 11.2).
    * - U2
      - serious
      - A guard that releases about abs(Vtp) above its node leaves about 1 V
@@ -431,7 +439,11 @@ release. U4 belongs to the stage's next layout.
        Project rows hold the charge into VIN to 20 pC and its period mean
        to 1 mA.
      - Modes bench, rows reverse_pc and reverse_ma at five corners.
-     - U2_STATUS
+     - held on the schematic. VIN takes back 0.378 pC at most and
+       0.0154 mA over one period at most, over nine runs of the modes bench
+       at five corners. A switch closes 0.1 to 0.4 V under its node, so
+       VHIGH dips up to 0.149 V under the new code's settled level, listed
+       in ``signoff/pending`` as ``segpumpkit:project:step_dip``.
    * - U3
      - serious
      - Steps that wait for the load's discharge need about 17 us a corner,
@@ -440,7 +452,14 @@ release. U4 belongs to the stage's next layout.
        between them is not simulated, and R8 stays listed with its figure
        (section 10 of the plan).
      - ``.ci/run`` timed on two cores.
-     - U3_STATUS
+     - partly held. Every step but 11 to 01 and 01 to 00 is taken in two
+       short runs. Those two stay in run 1 with both waits, since the climb
+       from 00 needs the stopped stages' history. The modes bench takes
+       23.1 us a corner, and its one-core cost per microsecond doubled with
+       the guards. The count comes to about 475 core minutes, and
+       ``.ci/run`` was not timed on two cores in this release
+       (doc/sizing.rst, section 8.2). Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R8`` and ``segpumpkit:project:two_core_ci``.
    * - U4
      - serious
      - The kit's rule capm.10 flags any edge of nwell, diff, tap, poly, li
@@ -464,12 +483,18 @@ this release did with each.
      - Status
    * - VCAS sits 0.10 to 0.50 V under VIN for VHIGH 3.8 to 5.0 V at
        ss -40 C in DC, since both selector pMOS are off there.
-     - VCAS_STATUS
+     - partly mended. A MOS capacitor of about 0.2 pF on VCAS keeps the
+       cascodes' coupling from dragging it while VHIGH falls through that
+       range, which had taken VCAS to 1.17 V at tt in a guard's run. The DC
+       case after a long stay was not run, listed in ``signoff/pending`` as
+       ``segpumpkit:project:vcas_dc``.
    * - The modes bench lacked the step from 10 to 01.
      - added as runs 4 and 10 of the modes bench.
    * - A node that sagged while its stage was stopped holds its switch open
        at a step up until the stage has pumped it back.
-     - SAG_STATUS
+     - built as the plan says. Run 1 of the modes bench climbs from code 00
+       to 4.787 to 5.407 V in 2 us over five corners, under the 5.0 V row at
+       ss_cold and ff_cold (T1).
 
 6 Findings of the project's own runs
 ====================================
@@ -550,9 +575,10 @@ The bypass path's runs showed the further findings below.
        Section 3.4 of the plan takes the charge back through the stage
        switches, which the latch stage does not do once N1 is more than
        one Vin above its pumped level.
-     - open. ``pump3:spec:stress_modes`` and
-       ``pump3:spec:stress_lv_modes`` stand in ``signoff/pending`` with
-       their figures.
+     - fixed on the schematic by the step-down guards of section 3.2 of
+       the plan (U1 to U3). The modes bench reads 4.67 to 5.27 V over five
+       corners, and the step from 11 to 01 in run 1 at most 5.270 V at
+       ss_cold, in M2's shifter.
    * - P6
      - minor
      - A full lowest-of-three selector for the p-well (devices from the
@@ -577,10 +603,15 @@ The bypass path's runs showed the further findings below.
        below VSS, and the NAND's upper nMOS reads 1.97 to 2.11 V in runs 2
        and 3 of the modes bench, past the 1.95 V row. The junction areas of
        B2 did not remove it.
-     - None tried yet. The same kick on the pull-down NOR was removed by
-       putting the static input next to the supply (B2), which the NAND
-       cannot copy, since its phase input toggles while EN is static.
-     - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P8``.
+     - While the stage is off, a pMOS keeper gated by EN in series with an
+       nMOS follower on VIN holds the NAND's middle node a threshold below
+       VIN, and an nMOS gated by the disable holds the NOR's middle node at
+       VSS, which the same bench showed kicked as well. Keepers gated by
+       the disable alone came one inverter delay late (doc/sizing.rst,
+       section 11.6).
+     - fixed on the schematic. The one-stage bench reads 1.856 to 1.882 V
+       at five corners, as with no EN step at all, and no driver NAND or
+       NOR is named in the modes bench.
 
    * - P9
      - serious
@@ -622,6 +653,25 @@ The bypass path's runs showed the further findings below.
        step from 11 to 00 LOWV rises 0.1 to 0.2 us later than before, and
        code 00 read 0.5 to 1 us after the step is up to 37 mV higher
        (long modes bench, run 2).
+
+   * - P12
+     - serious
+     - Step from code 00 to 11 in run 1 of the modes bench. About 2 ns
+       after the bit edge, the final pfet_01v8 of a plate driver in a
+       stage that is just enabled reads 2.002 to 2.094 V from gate to
+       drain over five corners, past the 1.95 V row. The mechanism was not
+       traced in this release.
+     - None tried in this release.
+     - open. ``pump3:spec:stress_lv_modes`` and ``segpumpkit:review:P12``
+       stand in ``signoff/pending``.
+   * - P13
+     - minor
+     - Step from code 11 to 00 at ss -40 C. With the decoder's gates made
+       g5v0d10v5 devices for the kick on its NAND (doc/sizing.rst,
+       section 11.6), the 01v8 output inverter of EN1 reads 1.988 V from
+       gate to source, against 2.018 V on the NAND before.
+     - None tried in this release.
+     - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P13``.
 
 7 Not examined
 ==============
