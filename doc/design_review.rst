@@ -164,12 +164,14 @@ and the plan now carries every fix.
        to 0.5 ns and records its run time, and the modes bench spends 1 us
        in each code.
      - Timed ``.ci/run`` on two cores.
-     - not met. The short forms cut a sign-off run from 382.5 to 246.5
-       simulated microseconds, about 184 core minutes of benches. Timed on
-       two cores, ``.ci/run`` took 114.6 minutes, its spec check 87 and
-       its faults check 22 (doc/sizing.rst, section 8). Three attempts at
-       the full bench, the largest item, were not kept. Listed in
-       ``signoff/pending`` as ``segpumpkit:review:R8``.
+     - not met. In the release before, the short forms cut a sign-off run
+       to 246.5 simulated microseconds, and ``.ci/run`` took 114.6 minutes
+       on two cores. The modes bench with the step-down guards, the steps
+       from 10 and the fault step_guard_removed bring it to 391 simulated
+       microseconds and about 475 core minutes, and the guards double the
+       cost of each of the modes bench's microseconds (doc/sizing.rst,
+       section 8). ``.ci/run`` was not timed on two cores in this release.
+       Listed in ``signoff/pending`` as ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two

@@ -14,14 +14,16 @@ figures. The block is ``Pump(stages=3, bypass=True)``: three latch stages
 with their plate drivers and charge-sharing switches, the non-overlapping
 clock generator, the decoder with stage enables and break-before-make
 bypass selects, the VLOW rail with its LOWV detector, and the bypass
-switches M1 to M4 with their level shifters. One stage is laid out and
-signed off as the cell ``stage`` (section 9). The block as a whole is not
-laid out, and every figure of sections 3 to 8 is a schematic figure.
+switches M1 to M4 with their step-down guards and level shifters. One stage
+is laid out and signed off as the cell ``stage`` (section 9). The block as
+a whole is not laid out, and every figure of sections 3 to 8 and 11 is a
+schematic figure.
 
 The figures of the long bench forms in section 4 come from ``make corners``
-of this release, and those of the short forms that sign-off runs, with the
-mismatch samples, from the sign-off run of this release, ``signoff run
-signoff/pump3.toml`` (section 10). Section 5 keeps the breakdown of the
+of the release before, and those of the short forms that sign-off runs, with
+the mismatch samples, from the sign-off run of the release before,
+``signoff run signoff/pump3.toml`` (section 10). Section 11 gives the
+step-down guards of this release, with the spec check of its sign-off run. Section 5 keeps the breakdown of the
 core's and the bypass path's releases. The lowv bench figures come from
 ``signoff sim signoff/pump3.toml lowv --samples 0`` with the sizes of
 section 2. The attempts of
