@@ -166,10 +166,11 @@ and the plan now carries every fix.
      - Timed ``.ci/run`` on two cores.
      - not met. In the release before, the short forms cut a sign-off run
        to 246.5 simulated microseconds, and ``.ci/run`` took 114.6 minutes
-       on two cores. The modes bench with the step-down guards, the steps
-       from 10 and the fault step_guard_removed bring it to 391 simulated
-       microseconds and about 475 core minutes, and the guards double the
-       cost of each of the modes bench's microseconds (doc/sizing.rst,
+       on two cores. The modes bench with the step-down guards and the
+       steps from 10 bring it to 275.5 simulated microseconds and about 298
+       core minutes, and the fault step_guard_removed, which now runs only
+       with ``signoff run --release``, to 391 and 475. The guards double
+       the cost of each of the modes bench's microseconds (doc/sizing.rst,
        section 8). ``.ci/run`` was not timed on two cores in this release.
        Listed in ``signoff/pending`` as ``segpumpkit:review:R8``.
    * - R9

@@ -915,7 +915,7 @@ minutes of the short forms at the rates of section 8.1.
      - 80
      - 40
      - 29.0
-   * - fault step_guard_removed, modes at five corners
+   * - fault step_guard_removed, modes at five corners, with --release only
      - 5
      - none
      - 115.5
@@ -936,9 +936,11 @@ release before took 246.5 simulated microseconds and 183.5 core minutes.
 This release adds the two steps from 10, the release runs and the fault
 that runs the whole modes bench again, and the guards double the cost of
 each microsecond of the modes bench. The benches now come to about 475 core
-minutes, four times the 120 that sixty minutes on two cores allow. R8 stays
-listed. ``.ci/run`` was not timed on two cores in this release. Section 8.3
-gives the release before.
+minutes, four times the 120 that sixty minutes on two cores allow. The
+fault step_guard_removed runs only with ``signoff run --release``, since on
+eight cores it took ``.ci/run`` past its time, so a CI run simulates 275.5
+us, about 298 core minutes. R8 stays listed. ``.ci/run`` was not timed on
+two cores in this release. Section 8.3 gives the release before.
 
 8.3 CI on two cores
 -------------------
