@@ -7,7 +7,7 @@ import os
 import sys
 
 from . import rules
-from .mim import SIDE_MAX, MimArray, unit_capacitance
+from .mim import SIDE_MAX, MimArray, smallest_stacked_side, stacked_capacitance, unit_capacitance
 from .mos import SwitchPair
 from .pump import Pump
 from .stage import BypassSwitch, PumpStage
@@ -24,6 +24,7 @@ def parser():
     mim.add_argument("--unit-pf", type=float, required=True)
     mim.add_argument("--count", type=int, required=True)
     mim.add_argument("--name", default="cfly")
+    mim.add_argument("--stack", action="store_true", help="cap_mim_m3_2 over each cap_mim_m3_1 unit")
     mim.add_argument("--out", default=None)
     mim.add_argument("--kit", default=KIT)
 
@@ -41,38 +42,47 @@ def parser():
     pump.add_argument("--stages", type=int, required=True)
     pump.add_argument("--cfly-pf", type=float, required=True)
     pump.add_argument("--no-bypass", dest="bypass", action="store_false")
+    pump.add_argument("--stack", action="store_true", help="stacked MIM units in the flying capacitors")
     pump.add_argument("--out", default=None)
     pump.add_argument("--kit", default=KIT)
 
     stage = commands.add_parser("stage", help="one pump stage with its drivers, bypass switch and shifter")
     stage.add_argument("--cfly-pf", type=float, required=True)
     stage.add_argument("--no-bypass", dest="bypass", action="store_false")
+    stage.add_argument("--stack", action="store_true", help="stacked MIM units in the flying capacitors")
     stage.add_argument("--out", default=None)
     stage.add_argument("--kit", default=KIT)
 
-    check = commands.add_parser("check", help="the library's guard-ring rule check on a GDS file")
+    check = commands.add_parser("check", help="the library's rule check on a GDS file: guard rings, capm.10, cap2m.8")
     check.add_argument("gds")
     return top
 
 
-def flying_capacitor(total_pf, kit):
-    smallest = unit_capacitance(rule("capm.1")) * CFLY_UNITS
-    largest = unit_capacitance(SIDE_MAX) * CFLY_UNITS
+def flying_capacitor(total_pf, kit, stack=False):
+    if stack:
+        smallest = stacked_capacitance(smallest_stacked_side()) * CFLY_UNITS
+        largest = stacked_capacitance(SIDE_MAX) * CFLY_UNITS
+    else:
+        smallest = unit_capacitance(rule("capm.1")) * CFLY_UNITS
+        largest = unit_capacitance(SIDE_MAX) * CFLY_UNITS
     if not smallest <= total_pf <= largest:
         raise ValueError(f"cfly_pf: {total_pf} pF is outside {smallest:.4f} to {largest:.2f} pF, "
                          f"what {CFLY_UNITS} MIM units hold")
-    return MimArray(unit_pf=total_pf / CFLY_UNITS, count=CFLY_UNITS, kit=kit)
+    return MimArray(unit_pf=total_pf / CFLY_UNITS, count=CFLY_UNITS, name="cfly_stacked" if stack else "cfly",
+                    stack=stack, kit=kit)
 
 
 def build(arguments):
     if arguments.command == "pump":
-        return Pump(stages=arguments.stages, cfly=flying_capacitor(arguments.cfly_pf, arguments.kit),
+        return Pump(stages=arguments.stages, cfly=flying_capacitor(arguments.cfly_pf, arguments.kit, arguments.stack),
                     bypass=arguments.bypass, kit=arguments.kit)
     if arguments.command == "stage":
         switch = BypassSwitch(kit=arguments.kit) if arguments.bypass else None
-        return PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit), bypass=switch, kit=arguments.kit)
+        return PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit, arguments.stack), bypass=switch,
+                         kit=arguments.kit)
     if arguments.command == "mim-array":
-        return MimArray(unit_pf=arguments.unit_pf, count=arguments.count, name=arguments.name, kit=arguments.kit)
+        return MimArray(unit_pf=arguments.unit_pf, count=arguments.count, name=arguments.name, stack=arguments.stack,
+                        kit=arguments.kit)
     return SwitchPair(kind=arguments.kind, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                       ring=arguments.ring, name=arguments.name, kit=arguments.kit)
 
@@ -88,7 +98,8 @@ def run_check(path):
     if findings:
         return 1
     print(f"{path}: {counts['devices']} g5v0d10v5 device regions and {counts['deep n-wells']} deep n-wells, "
-          f"each inside its guard ring")
+          f"each inside its guard ring; {counts['capm']} capm and {counts['capm2']} capm2 shapes checked, "
+          f"clear of capm.10 and cap2m.8")
     return 0
 
 

@@ -68,6 +68,7 @@ CUTS = {
     "via":   ("via.1a", "via.2"),
     "via2":  ("via2.1a", "via2.2"),
     "via3":  ("via3.1", "via3.2"),
+    "via4":  ("via4.1", "via4.2"),
 }
 
 

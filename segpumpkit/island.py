@@ -22,6 +22,7 @@ TRACK_SPACE  = 0.4
 SPAN_SPACE   = 0.6      # two nets on one track
 TRACK_MIN    = 1.0      # shortest track, for met3 area
 QUIET_SPACE  = 2.0      # around the tracks of the plates' nets
+FACING       = "^"      # marks a facing row's own track of a net in a shared channel
 LI_MARGIN    = 0.05     # gate li past its contacts, for li.6 on one contact
 
 ISLAND_KINDS = {"psub", "pwell", "nwell"}
@@ -109,6 +110,7 @@ class Riser:
     y:      float          # end away from the channel
     width:  float = RISER
     above:  bool = False   # comes down into the channel
+    link:   bool = False   # joined from met4, so no met2 crosses the channel
 
 
 @dataclass
@@ -216,15 +218,15 @@ def spans(risers):
         found[riser.net] = (min(low, x1), max(high, x2))
     for net, (low, high) in found.items():
         if high - low < TRACK_MIN:
-            middle = (low + high) / 2
+            middle = snap((low + high) / 2)
             found[net] = (middle - TRACK_MIN / 2, middle + TRACK_MIN / 2)
     return found
 
 
 def constraints(risers):
     """Pairs (lower, upper): a net rising from below must take a track under one coming down at its column."""
-    below = [riser for riser in risers if not riser.above]
-    above = [riser for riser in risers if riser.above]
+    below = [riser for riser in risers if not riser.above and not riser.link]
+    above = [riser for riser in risers if riser.above and not riser.link]
     pairs = set()
     for low in below:
         for high in above:
@@ -271,8 +273,8 @@ def draw_tracks(canvas, tracks, risers, ports=()):
     for track in tracks:
         for net, (x1, x2) in track.spans.items():
             canvas.box("met3", x1 - margin, track.y - track.height / 2, x2 + margin, track.y + track.height / 2)
-            if net in ports:
-                canvas.pin(net, "met3", x1 - margin, track.y - track.height / 2, x1 - margin + 0.5,
+            if net.split(FACING)[0] in ports:
+                canvas.pin(net.split(FACING)[0], "met3", x1 - margin, track.y - track.height / 2, x1 - margin + 0.5,
                            track.y + track.height / 2)
     for riser in risers:
         track = where[riser.net]

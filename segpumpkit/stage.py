@@ -6,12 +6,12 @@ from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
 from .guard import StepGuard
-from .island import RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks
+from .island import FACING, RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks
 from .logic import Driver, Inverter, LevelShifter, Nor, fingered
 from .mim import MimArray
 from .mos import Mosfet
 from .rings import Rect
-from .tech import KIT, check_kit, snap
+from .tech import KIT, check_kit, rule, snap
 from .views import Part
 
 SWITCH_L = 0.5
@@ -26,12 +26,15 @@ CHANNEL_GAP  = 1.0      # island tops to the first track, last track to the plat
 TAB          = 1.5      # plate tab width
 TAB_LENGTH   = 2.5
 PAD_GAP      = 1.4      # top-plate pad to the bottom plate, capm.2b
+TAB_APART    = 3.5      # between two plate tabs, their met3 with room to spare
 DROP         = 1.0      # met2 from a plate tab into the channel
 VIA_MARGIN   = 0.1
 WIDE_NETS    = {"VIN", "VSS"}
-ROW_GAP      = 1.5      # upper row's rings to the lower row's
-LINK_GAP     = 2.0      # last island to the first link between the channels
-LINK_PITCH   = 1.0
+LINK_WIDTH   = 0.4      # met4 column joining a net's tracks in several channels
+LINK_PITCH   = 0.8
+CHANNEL_SPACE = 1.0     # between the channels of two pairs of rows
+FLOOR_WIDTH  = 125.0    # rows of islands, the least area of a sweep of widths (doc/sizing.rst)
+FLOOR_MAX    = 1000.0
 
 
 @dataclass
@@ -73,6 +76,7 @@ class PumpStage(Part):
     share_w:    float = 5.0       # bottom-plate charge-sharing switch
     driver:     Driver = field(default_factory=Driver)
     bypass:     BypassSwitch = None
+    floor_width: float = FLOOR_WIDTH
     name:       str = "stage"
     kit:        str = KIT
 
@@ -82,6 +86,8 @@ class PumpStage(Part):
             raise ValueError(f"cfly: {self.cfly!r} is not a MimArray")
         if self.bypass is not None and not isinstance(self.bypass, BypassSwitch):
             raise ValueError(f"bypass: {self.bypass!r} is not a BypassSwitch")
+        if not 0 <= self.floor_width <= FLOOR_MAX:
+            raise ValueError(f"floor_width: {self.floor_width} um is outside 0 to {FLOOR_MAX} um")
         self.latch_n = fingered("nfet_g5v0d10v5", self.switch_n, SWITCH_L, self.kit)
         self.latch_p = fingered("pfet_g5v0d10v5", self.switch_p, SWITCH_L, self.kit)
         self.bias_n = fingered("nfet_g5v0d10v5", self.bias_w, SWITCH_L, self.kit)
@@ -199,61 +205,128 @@ class PumpStage(Part):
             found[key].add(placed)
         return list(found.values())
 
-    def rows(self):
-        """Latch switches and plate drivers under the capacitors, the bypass path in the row beneath."""
+    def floor(self, width):
+        """Islands packed first fit into rows no wider than width, an island too wide split by its devices.
+
+        The latch leads the first row. The plate drivers' nMOS islands lead the
+        second row and their pMOS islands the third, which faces it across a
+        shared channel, so that the nets inside a driver cross it short.
+        """
         halves = self.halves()
-        upper, lower = [], []
+        seeds = [[], [], []]
+        rest = []
         for island in self.islands():
-            near = island.kind == "pwell" or island.body == "NW" or island.devices[0].name in halves
-            (upper if near else lower).append(island)
-        return upper, lower
+            if island.kind == "pwell" or island.body == "NW":
+                seeds[0].append(island)
+            elif island.devices[0].name in halves:
+                seeds[1 if island.kind == "psub" else 2].append(island)
+            else:
+                rest.append(island)
+        rows, ends = [], []
+        for seed in seeds:
+            if not seed:
+                continue
+            rows.append([])
+            ends.append(0.0)
+            for island in seed:
+                size = extent(island).width
+                start = ends[-1] + max(rows[-1][-1].gap, island.gap) if rows[-1] else 0.0
+                rows[-1].append(island)
+                ends[-1] = start + size
+        for piece in rest:
+            for island in split(piece, width):
+                size = extent(island).width
+                for index, row in enumerate(rows):
+                    start = ends[index] + max(row[-1].gap, island.gap)
+                    if start + size <= width + 1e-9:
+                        row.append(island)
+                        ends[index] = start + size
+                        break
+                else:
+                    rows.append([island])
+                    ends.append(size)
+        return rows
 
     def draw(self, canvas):
-        upper, lower = self.rows()
-        up_risers, up_outers = place_row(canvas, upper)
-
-        # the lower row mirrored beneath, with its own channel under it
-        low_risers, low_outers, base = [], [], 0.0
-        if lower:
-            scratch = place_row(Canvas("scratch"), lower)[1]
-            base = snap(min(outer.y1 for outer in up_outers) - ROW_GAP - max(outer.y2 for outer in scratch))
-            canvas.flipped, canvas.origin = True, (0.0, base)
-            low_risers, low_outers = place_row(canvas, lower)
-            canvas.flipped, canvas.origin = False, (0.0, 0.0)
-
-        # capacitors over the upper channel, their drops placed clear of the risers
         plate = self.cfly.plate()
+        caps_width = 2 * plate.width + CAP_GAP
+        rows = self.floor(max(caps_width, self.floor_width))
+
+        # every row once in its own frame, even rows facing up and odd rows down
+        frames = []
+        for row in rows:
+            risers, outers = place_row(Canvas("scratch"), row)
+            frames.append({"risers": risers, "outers": outers, "top": max(outer.y2 for outer in outers),
+                           "bottom": min(outer.y1 for outer in outers)})
+
+        # capacitors over the first channel, their drops placed clear of the risers
         first = Rect(0.0, 0.0, plate.width, plate.height)
         second = Rect(first.x2 + CAP_GAP, 0.0, first.x2 + CAP_GAP + plate.width, plate.height)
         side = self.cfly.side
-        drops = []
+        wanted = []
         for area, top, bottom_net in ((first, "A", "PA"), (second, "B", "PB")):
             left = area.x1 - plate.x1
-            drops.append(Riser(top, free_column(left + side / 2, up_risers, left + TAB, left + side - TAB), 0.0,
-                               DROP, above=True))
-            drops.append(Riser(bottom_net, free_column(left + 1.5 * side, up_risers, area.x1 + TAB,
-                                                       area.x2 - TAB), 0.0, DROP, above=True))
+            wanted.append((top, left + side / 2, left + TAB, left + side - TAB))
+            wanted.append((bottom_net, min(left + 1.5 * side, area.x2 - TAB), area.x1 + TAB, area.x2 - TAB))
+        try:
+            drops = plate_drops(wanted, frames[0]["risers"])
+        except ValueError:
+            # no free column under a narrow plate, so the first row steps round the drops
+            frames[0]["keep"] = [snap(x) for net, x, low, high in wanted]
+            risers, outers = place_row(Canvas("scratch"), rows[0], frames[0]["keep"])
+            frames[0].update(risers=risers, outers=outers)
+            drops = plate_drops(wanted, risers)
+        frames[0]["risers"] = frames[0]["risers"] + drops
 
-        # nets of both rows join past their right ends
-        shared = sorted({riser.net for riser in up_risers} & {riser.net for riser in low_risers})
-        end = max(outer.x2 for outer in up_outers + low_outers + [second]) + LINK_GAP
-        up_links = [Riser(net, snap(end + index * LINK_PITCH), 0.0) for index, net in enumerate(shared)]
-        low_links = [Riser(net, snap(end + index * LINK_PITCH), 0.0) for index, net in enumerate(shared)]
+        # channels: the first under the capacitors, then one between each pair of facing rows
+        for index, frame in enumerate(frames):
+            frame["flipped"] = index % 2 == 1
+        channels = [{"rows": [0], "home": 0}]
+        for index in range(1, len(frames), 2):
+            channels.append({"rows": [index, index + 1] if index + 1 < len(frames) else [index],
+                             "home": index + 1 if index + 1 < len(frames) else index})
 
-        low_tracks = []
-        if lower:
-            low_tracks = assign_tracks(low_risers + low_links, WIDE_NETS,
-                                       max(outer.y2 for outer in low_outers) + CHANNEL_GAP)
-        up_tracks = assign_tracks(up_risers + drops + up_links, WIDE_NETS,
-                                  max(outer.y2 for outer in up_outers) + CHANNEL_GAP, last=("PA", "PB"))
-        low_y = {net: base - track.y for track in low_tracks for net in track.spans}
-        up_y = {net: track.y for track in up_tracks for net in track.spans}
-        for up, low in zip(up_links, low_links):
-            up.y = low_y[up.net]
-            low.y = base - up_y[low.net]
+        # a facing row's nets take tracks of their own, so that no two nets wait on each other
+        for channel in channels:
+            home = frames[channel["home"]]
+            channel["risers"] = list(home["risers"])
+            for row in channel["rows"]:
+                if row != channel["home"]:
+                    channel["risers"] += [Riser(riser.net + FACING, riser.x, 0.0, riser.width, above=True)
+                                          for riser in frames[row]["risers"]]
+        names = [{riser.net for riser in channel["risers"]} for channel in channels]
+        counts = {}
+        for found in names:
+            for name in found:
+                counts[name.split(FACING)[0]] = counts.get(name.split(FACING)[0], 0) + 1
+        shared = sorted(net for net, count in counts.items() if count > 1)
+        link_x = link_columns(shared, frames)
+        for channel, found in zip(channels, names):
+            links = [Riser(name, link_x[name.split(FACING)[0]], 0.0, link=True) for name in sorted(found)
+                     if name.split(FACING)[0] in link_x]
+            wide = WIDE_NETS | {net + FACING for net in WIDE_NETS}
+            bottom = frames[channel["home"]]["top"] + CHANNEL_GAP
+            channel["tracks"] = assign_tracks(channel["risers"] + links, wide, bottom,
+                                              last=("PA", "PB") if channel["home"] == 0 else ())
+            channel["top"] = max(track.y + track.height / 2 for track in channel["tracks"])
 
-        channel_top = max(track.y + track.height / 2 for track in up_tracks)
-        plate_y = snap(channel_top + CHANNEL_GAP + TAB_LENGTH + PAD_GAP)
+        # frames from the top down, each row's outer rings a ring gap from the row above
+        frames[0]["y"] = 0.0
+        for index in range(1, len(frames)):
+            above, frame = frames[index - 1], frames[index]
+            gap = max(island.gap for island in rows[index - 1] + rows[index])
+            if frame["flipped"]:
+                frame["y"] = snap(above["y"] + above["bottom"] - gap + frame["bottom"])
+            else:
+                channel = next(channel for channel in channels if channel["home"] == index)
+                frame["y"] = snap(above["y"] - above["top"] - CHANNEL_GAP - channel["top"])
+        for channel in channels:
+            home = frames[channel["home"]]
+            sign = -1 if home["flipped"] else 1
+            channel["real"] = {net: (home["y"] + sign * track.y, track.height)
+                               for track in channel["tracks"] for net in track.spans}
+
+        plate_y = snap(channels[0]["top"] + CHANNEL_GAP + TAB_LENGTH + PAD_GAP)
         for area, (top_drop, bottom_drop) in zip((first, second), zip(drops[0::2], drops[1::2])):
             saved = canvas.origin
             canvas.origin = (saved[0] + area.x1 - plate.x1, saved[1] + plate_y - plate.y1)
@@ -261,11 +334,31 @@ class PumpStage(Part):
             canvas.origin = saved
             top_drop.y = self.top_plate_tab(canvas, top_drop.x, plate_y)
             bottom_drop.y = self.bottom_plate_tab(canvas, bottom_drop.x, plate_y)
-        draw_tracks(canvas, up_tracks, up_risers + drops + up_links, self.ports)
-        if lower:
-            canvas.flipped, canvas.origin = True, (0.0, base)
-            draw_tracks(canvas, low_tracks, low_risers + low_links, self.ports)
-            canvas.flipped, canvas.origin = False, (0.0, 0.0)
+
+        for row, frame in zip(rows, frames):
+            canvas.flipped, canvas.origin = frame["flipped"], (0.0, frame["y"])
+            place_row(canvas, row, frame.get("keep", ()))
+        for channel in channels:
+            home = frames[channel["home"]]
+            risers = list(home["risers"])
+            for row in channel["rows"]:
+                if row != channel["home"]:
+                    # a facing row's risers come down into the channel, in the home row's frame
+                    risers += [Riser(riser.net + FACING, riser.x, frames[row]["y"] - riser.y - home["y"],
+                                     riser.width, above=True) for riser in frames[row]["risers"]]
+            canvas.flipped, canvas.origin = home["flipped"], (0.0, home["y"])
+            draw_tracks(canvas, channel["tracks"], risers, self.ports)
+        canvas.flipped, canvas.origin = False, (0.0, 0.0)
+
+        # link columns, one via3 on each of the net's tracks
+        for net, x in link_x.items():
+            spots = [channel["real"][name] for channel in channels for name in (net, net + FACING)
+                     if name in channel["real"]]
+            canvas.box("met4", x - LINK_WIDTH / 2, min(y - height / 2 for y, height in spots), x + LINK_WIDTH / 2,
+                       max(y + height / 2 for y, height in spots))
+            for y, height in spots:
+                cuts(canvas, "via3", x - rule("via3.1") / 2, y - height / 2 + rule("via3.4"), x + rule("via3.1") / 2,
+                     y + height / 2 - rule("via3.4"))
 
     def top_plate_tab(self, canvas, x, plate_y):
         """met4 from a bottom-row unit past the plate, down to a via stack; returns the drop's top."""
@@ -290,15 +383,67 @@ class PumpStage(Part):
         return high
 
 
-def place_row(canvas, islands):
-    """Islands left to right on y = 0; returns their risers and outer rings."""
+def place_row(canvas, islands, keep=()):
+    """Islands left to right on y = 0, clear of the columns in keep; returns their risers and outer rings."""
     risers, outers, x, gap = [], [], 0.0, 0.0
+    clear = DROP / 2 + RISER / 2 + 0.3
     for island in islands:
-        found, outer = island.place(canvas, x + (max(gap, island.gap) if gap else 0.0))
+        left = x + (max(gap, island.gap) if gap else 0.0)
+        width = extent(island).width
+        for column in sorted(keep):
+            if left - clear < column < left + width + clear:
+                left = snap(column + clear + 0.05)
+        found, outer = island.place(canvas, left)
         risers += found
         outers.append(outer)
         x, gap = outer.x2, island.gap
     return risers, outers
+
+
+def plate_drops(wanted, risers):
+    drops = []
+    for net, x, low, high in wanted:
+        column = free_column(x, risers, low, high, taken=[drop.x for drop in drops])
+        drops.append(Riser(net, column, 0.0, DROP, above=True))
+    return drops
+
+
+def link_columns(shared, frames):
+    """A met4 column for each shared net, in the middle of its risers and clear of the others."""
+    taken, found = [], {}
+    for net in shared:
+        xs = [riser.x for frame in frames for riser in frame["risers"] if riser.net == net]
+        preferred = snap((min(xs) + max(xs)) / 2)
+        for index in range(2000):
+            x = snap(preferred + (index + 1) // 2 * 0.05 * (1 if index % 2 else -1))
+            if all(abs(x - other) >= LINK_PITCH - 1e-9 for other in taken):
+                break
+        else:
+            raise ValueError(f"no column for the link of {net}")
+        taken.append(x)
+        found[net] = x
+    return found
+
+
+def extent(island):
+    return island.draw(Canvas("scratch"))[1]
+
+
+def split(island, width):
+    """The island itself, or pieces of it by its devices, each no wider than width."""
+    if extent(island).width <= width:
+        return [island]
+    for count in range(2, len(island.devices) + 1):
+        size = -(-len(island.devices) // count)
+        pieces = []
+        for start in range(0, len(island.devices), size):
+            piece = Island(island.kind, island.body, well=island.well)
+            for placed in island.devices[start:start + size]:
+                piece.add(placed)
+            pieces.append(piece)
+        if all(extent(piece).width <= width for piece in pieces):
+            return pieces
+    raise ValueError(f"island {island.body}: a single device is wider than the floor's {width:.2f} um")
 
 
 def parse_device(words):
@@ -309,11 +454,12 @@ def parse_device(words):
     return Placed(name, mosfet, drain, gate, source, body)
 
 
-def free_column(preferred, risers, low, high, step=0.05):
-    """Nearest x to preferred, within low to high, that no rising riser crowds."""
+def free_column(preferred, risers, low, high, taken=(), step=0.05):
+    """Nearest x to preferred, within low to high, that no rising riser or other plate tab crowds."""
     clear = DROP / 2 + RISER / 2 + 0.3
     for index in range(int((high - low) / step) + 1):
         for x in (preferred + index * step, preferred - index * step):
-            if low <= x <= high and all(abs(riser.x - x) >= clear - 1e-9 for riser in risers):
+            if (low <= x <= high and all(abs(riser.x - x) >= clear - 1e-9 for riser in risers)
+                    and all(abs(other - x) >= TAB_APART - 1e-9 for other in taken)):
                 return snap(x)
     raise ValueError(f"no free column for a plate drop between {low:.2f} and {high:.2f} um")

@@ -42,8 +42,11 @@ LAYERS = {
     "met3":     (70, 20),
     "via3":     (70, 44),
     "met4":     (71, 20),
+    "via4":     (71, 44),
+    "met5":     (72, 20),
     "hvi":      (75, 20),
     "capm":     (89, 44),
+    "capm2":    (97, 44),
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
     "npc":      (95, 20),
@@ -58,6 +61,7 @@ LABELS = {
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
+    "met5": (72, 5),
 }
 PINS = {
     "li":   (67, 16),
@@ -65,9 +69,10 @@ PINS = {
     "met2": (69, 16),
     "met3": (70, 16),
     "met4": (71, 16),
+    "met5": (72, 16),
 }
 
-LEF_LAYER = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+LEF_LAYER = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +162,21 @@ RULES = {
     "capm.4":        0.14,
     "capm.5":        0.14,
     "capm.11":       1.34,    # Magic's figure, stricter than the KLayout deck's 0.5
+    "via4.1":        0.8,
+    "via4.2":        0.8,
+    "via4.4":        0.19,
+    "m5.1":          1.6,
+    "m5.2":          1.6,
+    "m5.3":          0.31,
+    "m5.4":          4.0,     # um2
+    "cap2m.1":       1.0,
+    "cap2m.2a":      0.84,
+    "cap2m.2b":      1.2,
+    "cap2m.3":       0.14,    # met4 around cap2m
+    "cap2m.4":       0.2,     # cap2m around via4
+    "cap2m.5":       0.2,
+    "cap2m.8":       0.14,    # via3 to cap2m, Magic's 0.08 on the via3 contact with via3.4
+    "cap2m.11":      1.34,    # Magic's figure, as capm.11
 }
 
 
@@ -196,7 +216,8 @@ DEVICES = {
     "pfet_01v8":      DeviceKind("sky130_fd_pr__pfet_01v8",      "p", False, 0.42, 0.15),
 }
 
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MODEL  = "sky130_fd_pr__cap_mim_m3_1"
+MIM2_MODEL = "sky130_fd_pr__cap_mim_m3_2"
 
 
 def device(kind):

@@ -907,6 +907,15 @@ def test_plates_count_substrate_nets_only(cases, capsys):
     assert figures["alpha_all"] == pytest.approx(8.1 / 810, rel=1e-4)
 
 
+def test_plates_count_both_devices_of_a_stacked_unit(cases, capsys):
+    # 2 fF/um2: 10 x 10 um2 below, 10 x 5 um2 above and 10 fF of wiring, 310 fF in all
+    status, figures, out, err = plates(cases, "plates_stacked.spice", ["TOP:BOT"], capsys)
+    assert status == 0, err
+    assert figures["alpha"] == pytest.approx(3 / 310, abs=5e-6)
+    assert figures["beta"] == pytest.approx(0.6 / 310, abs=5e-6)
+    assert "in 2 MIM devices" in out
+
+
 # A:PA has the larger alpha and beta, B:PB the larger alpha_all, so each order
 # puts one worst ratio on the first pair and another on the second
 @pytest.mark.parametrize("pairs", [["A:PA", "B:PB"], ["B:PB", "A:PA"]], ids=["a first", "b first"])
@@ -964,6 +973,175 @@ def test_plates_as_signoff_command(cases):
     assert result.returncode == 0, result.stderr
     assert re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE) == [
         ("alpha", "0.01000"), ("alpha_all", "0.01200"), ("beta", "0.02000")]
+
+
+# ------------------------------------------------------------------------------
+# Switching power
+# ------------------------------------------------------------------------------
+
+# hand figures at 20 MHz: na swings 1.8 V, nb 0.9 V in the opposite sense, so
+# 2.7 V across Cw1, which goes to na and nb as 1.8 to 0.9
+#   Cw0 na-0    10 fF  20 MHz x 10 fF x 1.8^2 = 0.648 uW, on na
+#   Cw1 na-nb    5 fF  20 MHz x 5 fF x 2.7^2  = 0.729 uW, 0.486 on na and 0.243 on nb
+#   Cw2 nb-vss  20 fF  20 MHz x 20 fF x 0.9^2 = 0.324 uW, on nb
+#   Cw3 nb-nb    7 fF  no voltage across it
+TWO_NETS = {
+    "cap_one_ff":     15.0,
+    "power_one_uw":   0.648 + 0.486,
+    "cap_two_ff":     25.0,
+    "power_two_uw":   0.243 + 0.324,
+    "cap_rails_ff":   30.0,
+    "power_rails_uw": 0.0,
+    "cap_total_ff":   35.0,
+    "power_total_uw": 1.701,
+}
+
+CLASSES = ["one:na", "two:NB", "rails:vss,gnd"]
+
+
+def switching_raw(path, period, drop=()):
+    """Six periods: na rises to 1.8 V at a tenth of the period and falls at six
+    tenths, nb falls from 0.9 V as na rises, MID rides 1.8 V above na."""
+    corners = np.array([0, 0.1, 0.12, 0.6, 0.62])
+    time = np.concatenate([period * (index + corners) for index in range(6)] + [[6 * period]])
+    level = np.interp(time % period, period * np.array([*corners, 1]), [0, 0, 1, 1, 0, 0])
+    vectors = {
+        "time":        time,
+        "v(na)":       1.8 * level,
+        "v(nb)":       0.9 * (1 - level),
+        "v(vss)":      np.zeros_like(time),
+        "v(xdut.mid)": 1.8 + 1.8 * level,
+    }
+    write_ascii_raw(path, {name: values for name, values in vectors.items() if name not in drop})
+    return path
+
+
+def power(netlist, raw, classes=CLASSES, period="50n", extra=()):
+    seconds = measure.spice_number(period)
+    return ["power", "--netlist", netlist, "--raw", raw, "--period", period, "--start", f"{seconds:g}",
+            "--stop", f"{5 * seconds:g}", *extra, "--classes", *classes]
+
+
+@pytest.mark.parametrize("netlist, period, scale", [
+    ("power_two_nets.spice",         "50n",  1.0),
+    ("power_two_nets_doubled.spice", "50n",  2.0),
+    ("power_two_nets.spice",         "100n", 0.5),
+], ids=["hand", "double capacitance", "half frequency"])
+def test_power_matches_hand_figures(netlist, period, scale, cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", measure.spice_number(period))
+    status, figures, out, err = measured(power(cases / netlist, raw, period=period), capsys)
+    assert status == 0, err
+    capacitance = 2.0 if "doubled" in netlist else 1.0
+    expected = {name: value * (scale if name.startswith("power") else capacitance)
+                for name, value in TWO_NETS.items()}
+    expected["cap_flying_pf"] = 0.0
+    assert figures.keys() == expected.keys()
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3, abs=1e-9), name
+    if scale != 1.0:
+        assert figures["power_total_uw"] != pytest.approx(TWO_NETS["power_total_uw"], rel=1e-3)
+    assert f"power: class rails, 2 nets, {expected['cap_rails_ff']:.4f} fF, 0.0000 uW" in out
+
+
+@pytest.mark.parametrize("classes", [["one:na", "two:nb"], ["two:nb", "one:na"]], ids=["na first", "nb first"])
+def test_power_split_is_the_same_in_both_orders(classes, cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9)
+    status, figures, out, err = measured(power(cases / "power_two_nets.spice", raw, classes), capsys)
+    assert status == 0, err
+    assert figures["power_one_uw"] == pytest.approx(1.134, rel=1e-3)
+    assert figures["power_two_uw"] == pytest.approx(0.567, rel=1e-3)
+    assert figures["cap_rest_ff"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["power_rest_uw"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_power_counts_capacitor_within_class_once(cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9)
+    status, figures, out, err = measured(power(cases / "power_two_nets.spice", raw, ["both:na,nb"]), capsys)
+    assert status == 0, err
+    assert figures["cap_both_ff"] == pytest.approx(35.0, rel=1e-3)
+    assert figures["power_both_uw"] == pytest.approx(1.701, rel=1e-3)
+
+
+def test_power_of_cell_in_its_bench(cases, tmp_path, capsys):
+    # MID swings 1.8 V with na, so 2.7 V across Cw1 and 1.8 V across Cw2
+    #   Cw1 mid-nb    5 fF  0.729 uW, 0.486 on MID and 0.243 on nb
+    #   Cw2 mid-vss  20 fF  20 MHz x 20 fF x 1.8^2 = 1.296 uW, on MID
+    #   X0 and Cw3   flying 2 fF/um2 x 10.15 um x 10.15 um + 1 fF = 207.045 fF
+    # the bench's 1 pF on na would add 64.8 uW
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9)
+    status, figures, out, err = measured(power(cases / "power_cell.spice", raw, ["plate:na", "inner:xdut.mid"],
+                                               extra=["--deck", cases / "power_bench.sp"]), capsys)
+    assert status == 0, err
+    assert figures == pytest.approx({
+        "cap_plate_ff":   10.0,
+        "power_plate_uw": 0.648,
+        "cap_inner_ff":   25.0,
+        "power_inner_uw": 0.486 + 1.296,
+        "cap_rest_ff":    35.0,
+        "power_rest_uw":  0.243,
+        "cap_total_ff":   35.0,
+        "power_total_uw": 2.673,
+        "cap_flying_pf":  0.207045,
+    }, rel=1e-3)
+    assert "power: flying 0.2070 pF in 1 MIM devices, counted apart" in out
+
+
+@pytest.mark.parametrize("netlist, classes, says", [
+    ("power_two_nets.spice",  ["one:na", "two:nb,na"],  "net na is named in class one and again in class two"),
+    ("power_two_nets.spice",  ["one:na,na"],            "net na is named in class one and again in class one"),
+    ("power_two_nets.spice",  ["one:na", "one:nb"],     "class one is named twice"),
+    ("power_two_nets.spice",  ["rest:na"],              "class rest holds the nets that no class names"),
+    ("power_two_nets.spice",  ["one:na", "two:nc"],     "no net nc"),
+    ("power_garbled.spice",   ["one:na"],               "capacitor cw1 'cw1 na nb 5..f' has no value in farads"),
+    ("power_missing.spice",   ["one:na"],               "cannot read .*power_missing.spice"),
+    ("power_schematic.spice", ["one:na"],               "no wiring capacitor"),
+    ("power_cell.spice",      ["one:na"],               "no wiring capacitor"),
+], ids=["net in two classes", "net twice in a class", "class twice", "rest named", "net missing",
+        "garbled netlist", "missing netlist", "schematic", "cell without its bench"])
+def test_power_cannot_run(netlist, classes, says, cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9)
+    failed(power(cases / netlist, raw, classes), capsys, says)
+
+
+@pytest.mark.parametrize("text", ["two:", "two", ":na", "two:na,,nb"])
+def test_power_class_that_cannot_be_read_fails(text, cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9)
+    with pytest.raises(SystemExit) as stop:
+        measure.main([str(argument) for argument in power(cases / "power_two_nets.spice", raw, [text])])
+    assert stop.value.code == 2
+    assert f"measure power: error: argument --classes: '{text}' is not NAME:NET,NET" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("drop, classes, says", [
+    (["v(nb)"],  CLASSES,    r"no vector v\(nb\), a net of class two"),
+    (["v(vss)"], ["one:na"], r"no vector v\(vss\), a net of class rest"),
+], ids=["class net", "net of the rest"])
+def test_power_net_missing_from_raw_fails(drop, classes, says, cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9, drop)
+    failed(power(cases / "power_two_nets.spice", raw, classes), capsys, says)
+
+
+@pytest.mark.parametrize("window, says", [
+    (["--start", "100n", "--stop", "100n"], "is empty"),
+    (["--start", "100n", "--stop", "125n"], "not a whole number"),
+    (["--start", "100n", "--stop", "400n"], "lies outside the run"),
+], ids=["empty", "part of a period", "past the run"])
+def test_power_window_cannot_run(window, says, cases, tmp_path, capsys):
+    raw = switching_raw(tmp_path / "switching.raw", 50e-9)
+    arguments = ["power", "--netlist", cases / "power_two_nets.spice", "--raw", raw, "--period", "50n", *window,
+                 "--classes", *CLASSES]
+    failed(arguments, capsys, says)
+
+
+@pytest.mark.parametrize("content, says", [
+    (None,                                "cannot read raw file"),
+    (b"Title: x\nno header at all\n" * 4, "not an ngspice raw file"),
+], ids=["missing", "garbled"])
+def test_power_bad_raw_fails(content, says, cases, tmp_path, capsys):
+    path = tmp_path / "bad.raw"
+    if content is not None:
+        path.write_bytes(content)
+    failed(power(cases / "power_two_nets.spice", path), capsys, says)
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from segpumpkit import rules
 from segpumpkit.island import TRACK, TRACK_SPACE, Island, Placed, Riser, assign_tracks
 from segpumpkit.logic import fingered
 from segpumpkit.mim import MimArray
-from segpumpkit.stage import BypassSwitch, PumpStage, free_column
+from segpumpkit.stage import LINK_PITCH, TAB_APART, BypassSwitch, PumpStage, extent, free_column, link_columns, split
 from segpumpkit.tech import LABELS
 
 from test_pump import fails, segpump
@@ -122,12 +122,16 @@ def test_plate_drop_avoids_risers():
 # Stage
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def stage_views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stage")
-    stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4), bypass=BypassSwitch())
+def drawn(tmp_path_factory, cfly):
+    folder = tmp_path_factory.mktemp(cfly.name)
+    stage = PumpStage(cfly=cfly, bypass=BypassSwitch())
     area = stage.write(folder)
     return stage, folder, area
+
+
+@pytest.fixture(scope="module")
+def stage_views(tmp_path_factory):
+    return drawn(tmp_path_factory, MimArray(unit_pf=2.5, count=4))
 
 
 def test_stage_area_is_hand_product(stage_views):
@@ -155,7 +159,7 @@ def test_stage_passes_the_guard_ring_check(stage_views):
     stage, folder, area = stage_views
     findings, counts = rules.check(str(folder / "stage.gds"))
     assert findings == []
-    assert counts == {"devices": 61, "deep n-wells": 1}
+    assert counts == {"devices": 61, "deep n-wells": 1, "capm": 8, "capm2": 0}
 
 
 def test_stage_schematic_holds_its_subcircuits(stage_views):
@@ -188,3 +192,96 @@ def test_flipped_canvas_mirrors_about_its_origin():
     canvas.box("met1", 0.0, 1.0, 2.0, 3.0)
     box = next(iter(canvas.cell.shapes(canvas.layer("met1")).each())).dbox
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx((1.0, 7.0, 3.0, 9.0))
+
+
+def test_plate_drops_keep_apart():
+    assert free_column(10.0, [], 0.0, 20.0, taken=[9.0]) == pytest.approx(12.5)
+    assert free_column(10.0, [], 0.0, 20.0, taken=[11.0]) == pytest.approx(10.0 - (TAB_APART - 1.0))
+    with pytest.raises(ValueError, match="no free column"):
+        free_column(10.0, [], 8.0, 12.0, taken=[10.0])
+
+
+# ------------------------------------------------------------------------------
+# Floor
+# ------------------------------------------------------------------------------
+
+def test_floor_rows_hold_their_width():
+    stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4, stack=True), bypass=BypassSwitch())
+    rows = stage.floor(125.0)
+    assert len(rows) == 4
+    assert {(island.kind, island.body) for island in rows[0][:2]} == {("pwell", "PW"), ("nwell", "NW")}
+
+    # each driver's nMOS over its pMOS, across the shared channel
+    assert [(island.kind, island.devices[0].name[:5]) for island in rows[1][:2]] == [("psub", "XMNE"),
+                                                                                     ("psub", "XMNDB")]
+    assert [(island.kind, island.devices[0].name[:5]) for island in rows[2][:2]] == [("nwell", "XMPE"),
+                                                                                     ("nwell", "XMPDB")]
+    for row in rows:
+        widths = [extent(island).width for island in row]
+        gaps = [max(left.gap, right.gap) for left, right in zip(row, row[1:])]
+        assert sum(widths) + sum(gaps) <= 125.0 + 1e-6
+    assert sum(len(island.devices) for row in rows for island in row) == len(stage.placed())
+
+
+def test_wide_island_splits_by_its_devices():
+    island = Island("psub", "VSS")
+    for index in range(12):
+        island.add(device("nfet_g5v0d10v5", "VSS", name=f"XM{index}"))
+    width = extent(island).width
+    assert split(island, width) == [island]
+    pieces = split(island, width * 0.6)
+    assert len(pieces) == 2 and [len(piece.devices) for piece in pieces] == [6, 6]
+    assert all(extent(piece).width <= width * 0.6 for piece in pieces)
+    with pytest.raises(ValueError, match="single device is wider"):
+        split(island, 1.0)
+
+
+@pytest.mark.parametrize("order", [["X", "Y"], ["Y", "X"]])
+def test_link_columns_keep_their_pitch(order):
+    frames = [{"risers": [Riser(net, 10.0, 0.0) for net in order]} for _ in range(2)]
+    found = link_columns(order, frames)
+    assert found[order[0]] == pytest.approx(10.0)
+    assert abs(found["X"] - found["Y"]) >= LINK_PITCH - 1e-9
+
+
+def test_floor_width_bounds():
+    PumpStage(floor_width=0.0)
+    PumpStage(floor_width=1000.0)
+    fails("floor_width", lambda: PumpStage(floor_width=-0.01))
+    fails("floor_width", lambda: PumpStage(floor_width=1000.01))
+
+
+@pytest.fixture(scope="module")
+def stacked_views(tmp_path_factory):
+    return drawn(tmp_path_factory, MimArray(unit_pf=2.5, count=4, stack=True, name="cfly_stacked"))
+
+
+def test_stacked_stage_area_is_hand_product(stacked_views):
+    stage, folder, area = stacked_views
+    found, box = labels(folder / "stage.gds")
+    assert area == pytest.approx(box.width() * box.height(), rel=1e-9)
+    assert set(found) == set(stage.ports)
+
+    # the rows no wider than the two capacitors with their gap, or the floor
+    plate = stage.cfly.plate()
+    assert 2 * plate.width + 6.0 <= box.width() <= 125.0
+    assert box.height() > plate.height
+
+
+def test_stacked_stage_passes_the_library_rules(stacked_views):
+    stage, folder, area = stacked_views
+    findings, counts = rules.check(str(folder / "stage.gds"))
+    assert findings == []
+    assert counts == {"devices": 61, "deep n-wells": 1, "capm": 8, "capm2": 8}
+
+
+# a draw of parameters at review failed with no free column for a plate drop
+@pytest.mark.parametrize("stack", [False, True], ids=["plain", "stacked"])
+def test_review_parameter_set_draws(stack, tmp_path):
+    stage = PumpStage(cfly=MimArray(unit_pf=1.91, count=1, stack=stack), switch_n=21.3, switch_p=7.8, bias_w=2.0,
+                      share_w=5.1, bypass=None)
+    stage.write(tmp_path)
+    found, box = labels(tmp_path / "stage.gds")
+    assert set(found) == set(stage.ports)
+    findings, counts = rules.check(str(tmp_path / "stage.gds"))
+    assert findings == []
