@@ -11,10 +11,10 @@ segpumpkit primitive cells
 
 This sheet gives the four cells that ``signoff/pump3.toml`` signs off so
 far, ``cfly``, ``nswitch``, ``pswitch`` and the pump stage ``stage``, and the
-size sweep of ``signoff/sweep.toml``. Each figure names the run that made it. The runs
-were made on this release with ``signoff run signoff/pump3.toml`` (drc, lvs,
-pex, lef, rebuilt and faults passing, spec open on the pending list) and
-``make sweep-signoff``.
+size sweep of ``signoff/sweep.toml``. Each figure names the run that made it.
+The runs were made on this release with ``signoff run signoff/pump3.toml
+--only drc,lvs,pex,lef,rebuilt``, ``signoff sim`` of the ``plates`` and
+``stage`` benches, and ``make sweep-signoff``.
 
 2 Flying capacitor cfly
 =======================
@@ -78,6 +78,65 @@ from met3, so this part is already inside the MIM device's own
 capacitance. Simulations of the extracted netlist therefore see a flying
 capacitor about 4.4 % larger than drawn. As the plan defines alpha and
 beta, neither counts capacitance between TOP and BOT.
+
+2.1 Stacked units
+-----------------
+
+``MimArray(stack=True)`` and ``segpump mim-array ... --stack`` draw each unit
+as a cap_mim_m3_2 over a cap_mim_m3_1, in parallel. The met3 plate and a met5
+sheet over the array carry the bottom-plate net, and the shared met4 carries
+the top-plate net. The lower unit's top plate takes its via3 in one row along
+the unit's bottom edge, and the capm2 of the upper unit starts 0.54 um above
+that edge, so that no via3 lies within 0.14 um of capm2 (cap2m.8). The upper
+unit's top plate takes a via4 field. The met5 sheet comes down to the met3
+plate through a met4 strip 1.15 um above the top row of units, which keeps
+1.39 um from capm2 (Magic's 1.34 um of cap2m.11). The SPICE view names both
+devices, and the plain array stays the default.
+
+The unit side is found by bisection so that the two devices together hold
+the unit's capacitance. A unit under 1.98 um of capm side leaves no room for
+one via4 in capm2 and is refused with the field, the value and the bound.
+The table gives the array that the stage uses, 4 units of 2.5 pF, signed off
+as the sweep cell ``mim_stacked``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - capm side, lower unit
+     - 25.165 um
+     - ``MimArray(unit_pf=2.5, count=4, stack=True)``
+   * - capm2, upper unit
+     - 24.685 x 24.385 um
+     - the same
+   * - Capacitance, nominal
+     - 10.0014 pF
+     - hand figure, 4 x 2 fF/um2 x (25.315^2 + 24.835 x 24.535) um2
+   * - Capacitance, extracted
+     - 10.0068 pF
+     - ngspice at 1 MHz on the extracted netlist, less its 414.6 fF of wiring
+       between the plates (``tests/test_mim_stack.py``)
+   * - BOT to the substrate
+     - 56.1 fF
+     - extracted netlist, 0.54 % of the flying capacitance
+   * - TOP to the substrate
+     - 5.4 fF
+     - extracted netlist, 0.05 %
+   * - Cell size
+     - 53.13 x 56.68 um
+     - lef check of ``make sweep-signoff``
+   * - Area
+     - 3011.4 um2
+     - ``mim_stacked.area_um2``, 56 % of the plain array's 5359.7 um2
+
+The test reads the extracted capacitance within 0.2 % of the hand figure,
+so a missing upper device or a doubled unit fails it. The met3 plate lies
+under the whole array, and the met5 sheet over it shields the top plate,
+so the bottom plate's share to the substrate falls from 0.78 % to 0.54 %
+and the top plate's from 0.10 % to 0.05 %.
 
 3 Switch pairs nswitch and pswitch
 ==================================
@@ -152,8 +211,8 @@ The sign-off run gave these figures.
 ============
 
 ``stage`` is one latch stage of ``pump3`` as ``PumpStage(bypass=BypassSwitch())``
-draws it with ``segpump stage --cfly-pf 10``. It holds the two flying
-capacitors, the latch switches with their well bias devices, the two plate
+draws it with ``segpump stage --cfly-pf 10 --stack``. It holds the two
+flying capacitors, the latch switches with their well bias devices, the two plate
 drivers with the enable inverter and the charge-sharing switch, and the
 bypass switch with its n-well pair, step-down guard and level shifter.
 doc/sizing.rst, sections 2 and 11, gives the sizes.
@@ -162,7 +221,7 @@ doc/sizing.rst, sections 2 and 11, gives the sizes.
 ---------
 
 The table gives the ports. Each is labelled on its met3 track in the top
-cell, and a port used by both device rows is labelled on both tracks.
+cell, and a port with tracks in several channels is labelled on each.
 
 .. list-table::
    :header-rows: 1
@@ -189,10 +248,14 @@ cell, and a port used by both device rows is labelled on both tracks.
 4.2 Layout
 ----------
 
-The two ``cfly`` arrays sit side by side on top, 6 um apart. Each top plate
-leaves its array on a met4 tab from a bottom-row unit, 1.4 um clear of the
-bottom plate (capm.2b), and each bottom plate on a met3 tab. Met2 drops take
-both down into the upper channel.
+The two flying capacitors sit side by side on top, 6 um apart, each a
+stacked array of four 2.5 pF units (section 2.1, subcircuit
+``cfly_stacked``). Each top plate leaves its array on a met4 tab from a
+bottom-row unit, 1.4 um clear of the bottom plate (capm.2b), and each bottom
+plate on a met3 tab. Met2 drops take both down into the first channel.
+Nothing is drawn under a capacitor, and the library's check finds no edge of
+nwell, diff, tap, poly, li or met1 inside capm (capm.10) and no via3 near
+capm2 (cap2m.8).
 
 Devices sit in islands. An island is a row of devices of one polarity, one
 oxide and one body, closed by the rings that the primitives draw: a p-tap
@@ -203,16 +266,31 @@ its source bus on met1 under the diffusion, its drains on a met2 bus and its
 gate bar on met1 above, and takes one met2 riser for each terminal. Each
 ring takes a riser from its top left corner.
 
-The upper row holds the latch nMOS and pMOS islands and, for each plate
-driver, an nMOS and a pMOS island of its own, so that the nets inside a
-driver stay short. Its risers go up into the upper channel under the
-capacitors. The lower row holds the guard, the shifter and the bypass
-switch, is drawn mirrored, and its risers go down into a channel of its own. VIN, VSS and
-NOUT, the nets of both rows, join the two channels by met2 links past the
-right end of the rows. In each channel every net has a met3 track, nets that
-do not overlap share one, and a net rising from below takes a lower track
-than one coming down at the same column. PA and PB take the top tracks of
-the upper channel, 2 um from the others, next to their drops.
+The islands fill rows of at most 125 um. The latch nMOS and pMOS islands
+lead the first row, the two plate drivers' nMOS islands the second and
+their pMOS islands the third, each under its nMOS island. The bypass path
+then fills the rows first fit, and an island wider than a row is split by
+its devices. The rows run in pairs back to back. The first row faces up
+into the channel under the capacitors, and each later channel serves the
+row above it and the row below it. A row's risers end on met3 tracks of
+its channel, nets that do not overlap share a track, and a net rising from
+below takes a lower track than one coming down at the same column. The
+facing row's nets take tracks of their own in a shared channel, so that no
+two nets wait on each other, and the nets inside each driver cross the
+shared channel between its two islands. PA and PB take the top tracks of the first
+channel, 2 um from the others, next to their drops. A net with tracks in
+more than one place joins them on a 0.4 um met4 column over the rows, set
+in the middle of its risers and 0.8 um from the next column. Facing rows
+keep the ring gap of their islands, 3 um beside a deep n-well and 1.5 um
+elsewhere.
+
+When the first row leaves no free column under a narrow plate for a drop,
+the row is drawn again with its islands stepping round the drops' columns.
+The stage therefore draws every parameter set that its dataclass accepts.
+The review's set of one 1.91 pF unit with no bypass switch passes drc, lvs,
+pex, lef and the library's check, plain and stacked, in ``signoff run
+--only drc,lvs,pex,lef`` of its own views. The pytest case draws it and runs
+the library's check.
 
 The layout takes its devices and their nets from the lines of the stage's
 own netlist, with the guard's and the shifter's devices flattened under
@@ -225,10 +303,10 @@ would be drawn as written.
 4.3 Figures
 -----------
 
-The table gives the figures of the sign-off run on commit 5ad6f5b of this
-release, with alpha and beta from the ``plates`` bench on the extracted
-netlist (``python3 -m segpumpkit.measure plates``). The wiring capacitance
-was not read again in this release.
+The table gives the figures of ``signoff run signoff/pump3.toml --only
+drc,lvs,pex,lef,rebuilt`` on this release, with alpha, alpha_all and beta
+from ``signoff sim signoff/pump3.toml plates`` on the extracted netlist
+(``python3 -m segpumpkit.measure plates``).
 
 .. list-table::
    :header-rows: 1
@@ -238,36 +316,36 @@ was not read again in this release.
      - Value
      - Source
    * - Devices
-     - 129
-     - lvs check, after parallel fingers merge
+     - 118
+     - lvs check, after parallel devices merge
    * - Cell size
-     - 279.40 x 142.48 um
+     - 122.665 x 148.43 um
      - lef check
    * - Area
-     - 39809 um2
-     - ``stage.area_um2``
+     - 18207 um2
+     - ``stage.area_um2``, row stage_area, target 14000 um2 of the plan's
+       section 7, missed
    * - Wiring capacitance
-     - 1979.6 fF, before the guard
+     - 2320.6 fF
      - ``stage.wiring_fF``
    * - alpha, bottom plate to the substrate
-     - 0.00843
-     - row stage_alpha, target 0.01 of the plan's section 3.3
+     - 0.00601
+     - row stage_alpha, target 0.01
    * - alpha_all, bottom plate to every other net
-     - 0.01031
-     - printed, no row
+     - 0.00878
+     - row stage_alpha_all, target 0.012
    * - beta, top plate to every other net
-     - 0.00626
+     - 0.00511
      - row stage_beta, target 0.02
 
-The flying capacitance of each pair is the four MIM units, 4 x 2.49995 pF,
-with the 440 fF of wiring capacitance that Magic puts between the two
-plates, since that part is in parallel and pumps charge. Alpha counts the
-bottom plate's capacitance to VSS, the net of the substrate taps. alpha_all
-also counts the bottom plate's coupling to VIN, to the other bottom plate
-and to driver nets, and reads 0.01031, just above the plan's 0.01. It stays
-in ``signoff/pending`` as a project row. The array alone gives 78.3 fF of the
-bottom plate's capacitance to the substrate, 0.0075 of the flying
-capacitance.
+The flying capacitance of each pair, 10.416 pF, is the eight MIM devices
+with the wiring capacitance that Magic puts between the two plates, since
+that part is in parallel and pumps charge. Alpha counts the bottom plate's
+capacitance to VSS, the net of the substrate taps, 62.6 fF on A's pair.
+alpha_all also counts the bottom plate's coupling to VIN, to the other
+bottom plate and to driver nets, 91.5 fF. doc/sizing.rst, section 9, gives
+the stage bench on the extracted netlist, the attempts at the area and
+where the extracted stage loses its power.
 
 5 Size sweep
 ============
@@ -301,6 +379,10 @@ release.
      - nfet_01v8, W 8 um in 4 fingers, L 0.15 um, dnw
    * - p_thin
      - pfet_01v8, W 8 um in 2 fingers, L 0.15 um, ntap
+   * - n_stage
+     - nfet_g5v0d10v5, W 10 um in 2 fingers, L 0.5 um, dnw: the stage's latch
+       nMOS as ``fingered`` draws it (its latch pMOS, 40 um in 8 fingers, is
+       ``pswitch``)
    * - mim_smallest
      - one unit of 0.003 pF, a capm side of 1.075 um, near the 1 um of
        capm.1
@@ -310,3 +392,9 @@ release.
      - two units of 5.0 pF, near the library's largest capm side of 50 um
    * - mim_six
      - six units of 2.5 pF in a 3 x 2 array
+   * - mim_stacked
+     - four stacked units of 2.5 pF in a 2 x 2 array, the stage's flying
+       capacitor (section 2.1)
+   * - mim_stacked_small
+     - two stacked units of 0.0143 pF, a capm side of 2.035 um, near the
+       1.98 um under which no via4 fits in capm2

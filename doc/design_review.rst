@@ -122,9 +122,10 @@ and the plan now carries every fix.
      - ``signoff sim signoff/pump3.toml full --schematic`` at tt and ss_hot,
        then the extracted efficiency row at all five corners.
      - met on the schematic with the bypass path in place, 72.97 % at tt and
-       72.01 % at ss_hot. The laid-out stage reads alpha 0.00836 and beta 0.00623
-       on its extracted netlist, within the targets, but the extracted stage
-       takes 32.3 uW more than its schematic at tt (P9). The extracted row
+       72.01 % at ss_hot. The redrawn stage reads alpha 0.00601, alpha_all
+       0.00878 and beta 0.00511 on its extracted netlist, within the
+       targets, but the extracted stage takes 28.3 uW more than its
+       schematic at tt (P9). The extracted row
        waits for the pump's layout. Listed in ``signoff/pending`` as
        ``segpumpkit:review:R5``.
    * - R6
@@ -183,8 +184,11 @@ and the plan now carries every fix.
        node of its stage.
      - missed. The startup bench reads 0.506 to 0.761 V of forward bias over
        five corners, most at ss_cold in stage 1, and about 0.4 to 0.5 V
-       recurs at plate edges after start-up. Three attempts (B5 to B7
-       of doc/sizing.rst) did not bring it under 0.3 V. Listed in
+       recurs at plate edges after start-up. Four attempts (B5 to B7 and
+       B14 of doc/sizing.rst) did not bring it under 0.3 V. B14, wider
+       cross-gated bias devices with clamps to NIN, read 0.343 to 0.446 V
+       at three corners with every miss in the first 0.13 us, and raised
+       the 01v8 row to 1.984 V at ff_hot, so it was not kept. Listed in
        ``signoff/pending`` as ``segpumpkit:review:R9``.
    * - R10
      - serious
@@ -405,8 +409,8 @@ After the project's runs showed the step from 11 to 01 overstressing
 stage 1 (P5), sections 3.2, 3.4, 6.1, 6.3, 7, 10 and 11 of the plan were
 revised, and one reviewer read the revision with DC sweeps of the guard
 branch as first drawn, short transients of the project's netlist and test
-layouts. U1 to U3 and the minor points on the bypass path are built in this
-release. U4 belongs to the stage's next layout.
+layouts. U1 to U3 and the minor points on the bypass path were built in the
+release of the guards, and U4 with the stage's redraw in the release after.
 
 .. list-table::
    :header-rows: 1
@@ -470,10 +474,11 @@ release. U4 belongs to the stage's next layout.
      - Nothing is placed under a capacitor, and rules.py carries capm.10
        and cap2m.8 (sections 4, 6.2 and 7 of the plan).
      - rules.py tests, ``segpump check`` on every cell.
-     - open. rules.py does not check the two rules yet, and the stage of
-       this release has not been checked against them. They come with the
-       stage's next layout, listed in ``signoff/pending`` as
-       ``segpumpkit:review:U4``.
+     - fixed. rules.py checks capm.10 as the kit's own deck writes it and
+       cap2m.8 at 0.14 um, with planted cases in ``tests/test_rules.py``.
+       ``make check`` runs them on every cell and sweep cell, and every
+       one is clean, the redrawn stage with its stacked arrays too
+       (doc/cells.rst, sections 2.1 and 4.2).
 
 The reviewer's minor points on the bypass path are listed below with what
 this release did with each.
@@ -625,16 +630,27 @@ The bypass path's runs showed the further findings below.
        B. Three such stages would put the full bench at about 59.8 % at
        ff_hot, under row 3's 60 %.
      - A pair of islands for each plate driver cut the loss from 44 to
-       32 uW at tt (doc/sizing.rst, section 9.4). The denser stage that P10
-       asks for shortens the same nets.
-     - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P9``.
+       32 uW at tt (doc/sizing.rst, section 9.4). The redraw of the next
+       release puts each driver's nMOS island over its pMOS island across
+       a shared channel, and its loss is 28.3 uW at tt. Section 9.5 of
+       doc/sizing.rst breaks the loss down by net class, and the nets
+       inside the drivers take 20.0 uW of it.
+     - open. The extracted stage reads 4.57 to 6.15 points under its
+       schematic against the plan's 3 points. Listed in
+       ``signoff/pending`` as ``segpumpkit:review:P9``.
    * - P10
      - serious
      - The stage as drawn is 23211 um2. Three of them with the rest of the
        plan's section 7 come to about 72150 um2, 36 % over row 6.
      - Two rows under the flying capacitors cut the stage from 30000 um2.
-       A stage of at most 16790 um2 meets row 6 with the rest as planned.
-     - open. Listed in ``signoff/pending`` under ``pump3:spec:area``.
+       The guard then grew it to 39809 um2. The redraw of the next release
+       with stacked arrays, rows packed to about the arrays' width and
+       channels shared by facing rows brought it to 18207 um2
+       (doc/sizing.rst, sections 9.3 and 9.4).
+     - open. Three stages with the rest of the plan come to about 57100
+       um2 before top-level routing and about 66100 um2 with the plan's
+       margin, against row 6's 60000 um2. Listed in ``signoff/pending``
+       under ``pump3:spec:area`` and ``pump3:spec:stage_area``.
    * - P11
      - serious
      - The stress run of the short full bench starts VHIGH at 6.65 V, 0.2 V

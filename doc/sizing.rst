@@ -23,8 +23,11 @@ The figures of the long bench forms in section 4 come from ``make corners``
 of the release before, and those of the short forms that sign-off runs, with
 the mismatch samples, from the sign-off run of the release before,
 ``signoff run signoff/pump3.toml`` (section 10). Section 11 gives the
-step-down guards of this release, with the spec check of its sign-off run. Section 5 keeps the breakdown of the
-core's and the bypass path's releases. The lowv bench figures come from
+step-down guards of the release before, with the spec check of its sign-off
+run. This release draws the flying capacitors as stacked units of the same
+capacitance, within 0.02 %, and redraws the stage (section 9). Section 5
+keeps the breakdown of the core's and the bypass path's releases at tt, and
+adds ff_hot from this release. The lowv bench figures come from
 ``signoff sim signoff/pump3.toml lowv --samples 0`` with the sizes of
 section 2. The attempts of
 section 7 were run outside sign-off, with ngspice on the kit's model files
@@ -56,8 +59,8 @@ written as fingers of at most 5 um.
      - nfet_g5v0d10v5, pfet_g5v0d10v5
      - 1 / 0.5
    * - Flying capacitors C1, C2
-     - cap_mim_m3_1, four units each
-     - 35.205 / 35.205 a unit, 10 pF
+     - cap_mim_m3_2 over cap_mim_m3_1, four stacked units each
+     - 25.165 / 25.165 under 24.685 / 24.385 a unit, 10.0014 pF
    * - Plate driver pull-up, final
      - pfet_01v8
      - 24
@@ -587,6 +590,56 @@ counts as lost output. The rest of the loss, 99.0 uW with those 25 uW, is
 the drop of the output below (n + 1) Vin through the output resistance and
 M4.
 
+The same breakdown at ff_hot, ``make breakdown CORNER=ff TEMP=125 RC=low``,
+set against tt, shows where row 3 loses its margin. The MIM capacitors
+follow the kit's cap corner, so ff_hot takes the low capacitors with the ff
+devices. The table gives each source at both corners from the runs of this
+release on the netlist with stacked arrays. The block reads 6.257 V and
+72.77 % at tt, and 6.113 V and 64.59 % at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Source
+     - tt (uW)
+     - ff_hot (uW)
+     - Change (uW)
+   * - Charge path into stage 1 and M1
+     - 200.78
+     - 202.37
+     - 1.59
+   * - Stage 1 plate drivers and logic
+     - 231.51
+     - 257.77
+     - 26.26
+   * - Stage 2 plate drivers and logic
+     - 228.92
+     - 254.86
+     - 25.94
+   * - Stage 3 plate drivers and logic
+     - 225.61
+     - 251.03
+     - 25.42
+   * - Clock generator
+     - 21.30
+     - 32.93
+     - 11.63
+   * - Decoder, rail and M1's shifter
+     - 0.00
+     - 2.22
+     - 2.22
+   * - Total
+     - 908.15
+     - 1001.22
+     - 93.07
+
+The plate drivers take 77.6 uW of the 93.1 uW more that ff_hot draws, and
+the clock generator 11.6 uW. The charge path barely changes, and the output
+falls by 14.1 uW for 0.144 V less. What inside the drivers takes the extra
+power, crossing current at the faster edges or leakage at 125 C, was not
+split further.
+
 6 Attempts
 ==========
 
@@ -727,6 +780,28 @@ were run, and each row names where it ran.
      - Trips 2.312 to 2.932 V, 0.112 V above the low end and 0.068 V
        under the high end. The stress run of the full bench at ff_hot
        reads 5.110 V on the LOWV sink.
+   * - B14
+     - p-well to A and to B gated by the other node (XMBN1 and XMBN2) at
+       8 um in two fingers, and p-well to A and to B gated by NIN at 1 um
+       (XMBN5 and XMBN6), as R9's fresh attempt with the stage's redraw.
+       ``signoff sim`` of the startup bench on the schematic of a copy of
+       the tree before the stacked arrays, at tt, ss_cold and ff_hot.
+     - Forward bias 0.383, 0.446 and 0.343 V against 0.557, 0.760 and
+       0.527 V before. The start-up ends at 6.146 to 6.380 V, as before,
+       but the 01v8 row reads 1.984 V at ff_hot on stage 1's xmndb. Every
+       miss falls in the first 0.13 us, at the first plate edges while VIN
+       still ramps, before A and B lie a threshold apart. Not kept, and
+       ss_hot, ff_cold and the full bench were not run.
+
+Short runs of ngspice outside sign-off, 0.2 to 1.5 us from the start,
+tried further clamps after B14. Wider devices gated by the other node
+remove the bias of the later edges but not of the first edge in stages 2
+and 3, 0.42 and 0.39 V at ss -40 C with 16 um. Clamps gated by NIN or by VIN
+hold the well halfway between A and B once both lie under NIN, as in B7.
+Clamps gated by the plates bring the first edge to about 0.2 V, add 0.5 V
+at the next edge, and put about 6.3 V across a gate in stage 3. R9 stays
+open, and the remaining bias is the stage's first edges during the VIN
+ramp.
 
 Three further runs tried the 11 to 01 step alone at ss 125 C, from the
 code 11 preset with the step at 0.3 us (1.3 us runs). As built the worst
@@ -1016,11 +1091,12 @@ checks printed the same items and figures as the run before the change.
 9 Stage layout
 ==============
 
-``segpump stage --cfly-pf 10`` draws one stage with its drivers, bypass
-switch and shifter, and ``signoff/pump3.toml`` signs it off as the cell
-``stage``. doc/cells.rst, section 4, describes the drawing. The figures of
-this section come from the sign-off run of this release, from ``signoff
-sim`` of the stage bench or from the runs that a figure names.
+``segpump stage --cfly-pf 10 --stack`` draws one stage with its drivers,
+bypass switch, guard and shifter, and ``signoff/pump3.toml`` signs it off as
+the cell ``stage``. doc/cells.rst, section 4, describes the drawing. The
+figures of this section come from ``signoff run signoff/pump3.toml --only
+drc,lvs,pex,lef,rebuilt``, from ``signoff sim`` of the ``plates`` and
+``stage`` benches on this release, or from the runs that a figure names.
 
 9.1 Stage bench
 ---------------
@@ -1052,61 +1128,59 @@ rail sources.
      - Input, extracted (uW)
    * - tt
      - 3.3180
-     - 3.3136
-     - 85.26
-     - 78.63
-     - 389.18
-     - 421.43
+     - 3.3134
+     - 85.05
+     - 79.18
+     - 390.12
+     - 418.45
    * - ss_cold
-     - 3.3472
-     - 3.3425
-     - 86.68
-     - 79.87
-     - 386.16
-     - 418.48
+     - 3.3477
+     - 3.3426
+     - 86.51
+     - 80.36
+     - 386.98
+     - 415.96
    * - ss_hot
-     - 3.3257
-     - 3.3179
-     - 84.35
-     - 77.84
-     - 394.26
-     - 426.25
+     - 3.3261
+     - 3.3185
+     - 84.18
+     - 78.48
+     - 395.11
+     - 422.83
    * - ff_cold
-     - 3.2914
-     - 3.2901
-     - 85.06
-     - 78.53
-     - 386.97
-     - 418.99
+     - 3.2908
+     - 3.2885
+     - 84.77
+     - 78.82
+     - 388.19
+     - 417.22
    * - ff_hot
-     - 3.2772
-     - 3.2719
-     - 79.12
-     - 73.77
-     - 414.18
-     - 443.50
+     - 3.2765
+     - 3.2718
+     - 78.76
+     - 74.19
+     - 416.03
+     - 441.03
 
 The hand figure of ``sizing.output_voltage(1, 1.8, 100e-6, 20e6, 20e-12)``
 is 3.35 V, and the schematic at tt reads 32 mV below it. The extracted
-stage reads 1.3 to 7.8 mV lower than its schematic. Its efficiency is 5.4
-to 6.8 points lower, since its input grows by 29.3 to 32.3 uW. That input
-goes into wiring capacitance that swings with the clock: about 210 fF on
-the two bottom plates, about 20 fF on each of the ten gate nets inside the
-two drivers, and about 120 fF on A and B (the capacitors of the netlist
-that ``signoff extract`` writes, summed for each net). With three such
-stages the full bench of the sign-off run would take 904.2 + 96.8 uW at tt
-and 993.5 + 88.0 uW at ff_hot for the same output, about 65.9 % and
-59.8 %. The second is under row 3's 60 %, before the clock
-generator, the decoder and the top-level wiring are extracted.
-doc/design_review.rst holds this as P9.
+stage reads 2.3 to 7.6 mV lower than its schematic. Its efficiency is 4.57
+to 6.15 points lower, against the plan's 3 points, since its input grows by
+25.0 to 29.0 uW. That input goes into wiring capacitance that swings with
+the clock, and section 9.5 breaks it down. With three such stages the full
+bench's long form would take 904.2 + 85.0 uW at tt and 993.5 + 75.0 uW at
+ff_hot for the same output, about 66.7 % and 60.6 %. The second leaves 0.6
+points over row 3's 60 %, before the clock generator, the decoder and the
+top-level wiring are extracted. doc/design_review.rst holds this as P9, and
+``signoff/pending`` as ``segpumpkit:review:P9``.
 
 9.2 Plate parasitics
 --------------------
 
 The ``plates`` bench runs ``python3 -m segpumpkit.measure plates`` on the
 extracted netlist of ``stage``. The table gives what it read for each pair
-of plates. The flying capacitance counts the four MIM units and the wiring
-capacitance between the two plates.
+of plates. The flying capacitance counts the eight MIM devices of the
+stacked units and the wiring capacitance between the two plates.
 
 .. list-table::
    :header-rows: 1
@@ -1119,40 +1193,40 @@ capacitance between the two plates.
      - Bottom plate, substrate (fF)
      - alpha / alpha_all / beta
    * - A, PA
-     - 10.4399
-     - 57.05
-     - 105.71
-     - 87.23
-     - 0.00836 / 0.01013 / 0.00546
+     - 10.4166
+     - 52.82
+     - 91.48
+     - 62.62
+     - 0.00601 / 0.00878 / 0.00507
    * - B, PB
-     - 10.4399
-     - 65.02
-     - 101.57
-     - 84.58
-     - 0.00810 / 0.00973 / 0.00623
+     - 10.4164
+     - 53.27
+     - 90.96
+     - 62.39
+     - 0.00599 / 0.00873 / 0.00511
 
-The rows ``stage_alpha`` and ``stage_beta`` hold alpha and beta to the
-plan's 0.01 and 0.02. alpha_all, which also counts the bottom plate's
-coupling to VIN, to the other bottom plate and to driver nets, is 0.01013
-and stays listed. On the extracted ``cfly`` alone the command reads alpha
-0.00750, which is 78.303 fF over 4 x 2.49995 + 0.43983 pF by hand.
+The rows ``stage_alpha``, ``stage_alpha_all`` and ``stage_beta`` hold them to
+the plan's 0.01, 0.012 and 0.02, and all three are met. The stacked arrays
+and the shorter plate nets took alpha from 0.00843 to 0.00601 and alpha_all
+from 0.01031 to 0.00878 against the plain arrays of the release before. The
+met5 sheet over each array takes the bottom plate over the top plate, and
+the top plate's share fell from 0.00626 to 0.00511. On ``mim_stacked`` alone the command's inputs
+give 56.1 fF of the bottom plate to the substrate, 0.0054 of the flying
+capacitance (doc/cells.rst, section 2.1).
 
-``make beta-drop`` checks beta against the output. It runs the stage bench
-at tt in ngspice on the extracted netlist, and again on a copy without the
-capacitors that beta counts (``--without-top``), and compares the drop with
-``sizing.output_voltage`` at the beta of both plates together. In the run
-of this release the copy read 3.32542 V and the extracted netlist
-3.31358 V, a drop of 11.84 mV. sizing.py gives 10.46 mV for beta 0.00585
-and 20.88 pF, so the two agree within 13 %. Half or twice that beta would
-give 5.2 or 20.9 mV. The drop runs somewhat above the formula because the
-12.9 fF between A and B swing in opposite senses and count twice.
+``make beta-drop`` checks beta against the output. It was not run again on
+the stacked stage. In the release before, the copy without the capacitors
+that beta counts read 11.84 mV above the extracted netlist, and sizing.py
+gave 10.46 mV for that beta.
 
 9.3 Area
 --------
 
-The stage measures 168.59 x 137.68 um, 23211 um2 from its GDS bounding box
+The stage measures 122.665 x 148.43 um, 18207 um2 from its GDS bounding box
 (``stage.area_um2``, checked against the hand product of the box in
-``tests/test_stage_layout.py``). The table splits its height into bands.
+``tests/test_stage_layout.py``). The row ``stage_area`` holds it to the plan's
+14000 um2 and is missed by 30 %. The table splits its height into bands
+over the full width.
 
 .. list-table::
    :header-rows: 1
@@ -1161,30 +1235,45 @@ The stage measures 168.59 x 137.68 um, 23211 um2 from its GDS bounding box
    * - Band
      - Height (um)
      - Area (um2)
-   * - Flying capacitors, 2 x 73.21 um arrays 6 um apart
-     - 73.21
-     - 12342
-   * - Plate tabs and drops to the upper channel
+   * - Flying capacitors, two stacked arrays 53.63 um wide, 6 um apart
+     - 56.68
+     - 6953
+   * - Plate tabs and drops to the first channel
      - 4.90
-     - 826
-   * - Upper channel, 15 tracks with 1 um above and below
-     - 17.40
-     - 2933
-   * - Upper row, latch switches and plate drivers
+     - 601
+   * - First channel, 9 tracks, with 1 um below
+     - 11.00
+     - 1349
+   * - Row 1, latch switches and the guard's pMOS on VIN
      - 12.87
-     - 2170
-   * - Row gap, set by the deep n-well's rings
-     - 6.37
-     - 1074
-   * - Lower row, shifter and bypass switch
+     - 1579
+   * - Ring gap beside the deep n-well
+     - 3.00
+     - 368
+   * - Row 2, the plate drivers' nMOS, the guard's and shifter's pMOS
+     - 9.16
+     - 1124
+   * - Shared channel, 19 tracks, with 1 um on each side
+     - 20.00
+     - 2453
+   * - Row 3, the plate drivers' pMOS, the shifter's cascodes and the
+       bypass switch
      - 10.33
-     - 1742
-   * - Lower channel, 13 tracks
-     - 12.60
-     - 2124
+     - 1267
+   * - Ring gap
+     - 1.50
+     - 184
+   * - Row 4, the guard's and shifter's nMOS on the substrate
+     - 7.99
+     - 980
+   * - Last channel, 12 tracks, with 1 um above
+     - 11.00
+     - 1349
+
+The channels take 5152 um2 and the four rows with their gaps 5502 um2.
 
 The plan's section 7 budget is recomputed below with three stages as drawn.
-The parts not laid out keep the plan's figures with its 20 % for routing.
+The parts not laid out keep the plan's figures.
 
 .. list-table::
    :header-rows: 1
@@ -1194,33 +1283,30 @@ The parts not laid out keep the plan's figures with its 20 % for routing.
      - Plan (um2)
      - Now (um2)
      - Source
-   * - Three stages: six flying capacitors, switches, drivers, M2 to M4
-       with their shifters, routing
-     - 45980
-     - 69633
+   * - Three stages with their flying capacitors, drivers, M2 to M4 with
+       their guards and shifters
+     - 42000
+     - 54621
      - 3 x ``stage.area_um2``
-   * - M1 with its shifter
+   * - M1 with its shifter, a figure from before the guard
      - 720
      - 720
      - plan
-   * - Clock generator and decoder, with the drivers in the plan
+   * - Clock generator and decoder
      - 1800
      - 1800
      - plan
-   * - Total
-     - 48500
-     - 72153
+   * - Total before top-level routing
+     - 44520
+     - 57141
      -
 
-The plan's figures here carry its 20 % for routing. Its 45980 um2 for three
-stages holds the MIM units, the stage switches and three quarters of the
-bypass switches and shifters, while it counts the plate drivers with the
-clock generator. Row 6 allows 52900 um2, so the drawn stage puts the pump
-about 36 % over it. A stage of at most 16790 um2 would meet row 6 with the
-rest as planned. The two flying capacitors take 10720 um2 of that, which
-leaves about 6070 um2 for the devices and routing, against 12491 um2 now.
-Row 6 is judged on ``pump3`` when the block is laid out, and stays in
-``signoff/pending`` with this figure.
+The plan leaves about 15 % of row 6's 60000 um2 for top-level routing and
+for drawing that grows during sign-off, about 9000 um2. The forecast of
+``pump3`` is therefore about 57100 um2 before its routing and about 66100
+um2 with that margin, 10 % over row 6. A stage of at most 14000 um2 meets the plan's
+50000 um2 as first drawn. Row 6 is judged on ``pump3`` when the block is
+laid out, and stays in ``signoff/pending`` with this forecast.
 
 9.4 Layout attempts
 -------------------
@@ -1292,6 +1378,173 @@ The islands of each driver raised the stage bench's efficiency at tt from
 76.4 to 78.5 %, since the nets inside a driver no longer run the 60 um
 between one island of all nMOS and one of all pMOS. Moving the plate tracks
 lowered alpha_all by 0.001, and the second row cut the area by 23 %.
+
+The attempts below drew the stage of this release toward the plan's
+14000 um2, with the guard in it. L1, L3, L4 and L5 ran ``signoff run --only
+drc,lvs,pex,lef`` on their own views, and L3 to L5 ``segpump check``, and
+passed. L2 was drawn and measured only. alpha, alpha_all and beta come from the ``plates`` command on the extracted
+netlist, and the efficiency from ``signoff sim`` of the stage bench at tt,
+where the table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 12 12 12
+
+   * - No.
+     - Drawing
+     - Area (um2)
+     - alpha / alpha_all
+     - beta
+     - Stage bench at tt (%)
+   * - L0
+     - Two rows with the guard, plain arrays, the release before
+     - 39809
+     - 0.00843 / 0.01031
+     - 0.00626
+     - not run
+   * - L1
+     - Stacked arrays, the two rows as before
+     - 35190
+     - not read
+     - not read
+     - not run
+   * - L2
+     - Stacked arrays, islands packed first fit into rows of a floor
+       width, rows in pairs back to back, each row with its own channel,
+       the nets of several channels joined on met2 columns past the right
+       end. Best of floor widths 113 to 230 um at 125 um, four rows.
+     - 29215
+     - not read
+     - not read
+     - not run
+   * - L3
+     - As L2, with the joining columns on met4 over the rows, each in the
+       middle of its net's risers. Floor widths 113.5 to 230 um, best at
+       118 um.
+     - 19835
+     - 0.00663 / 0.00922
+     - 0.00561
+     - 78.35
+   * - L4
+     - As L3, with one channel between each pair of facing rows, the
+       facing row's nets on tracks of their own, and the ring gap between
+       back-to-back rows set by their islands. Floor widths 113.5 to 160
+       um, best at 118 um.
+     - 18289
+     - 0.00641 / 0.00911
+     - 0.00561
+     - 77.97
+   * - L5
+     - As L4, with the plate drivers' nMOS islands leading the second row
+       and their pMOS islands the third, facing them across the shared
+       channel, and the joining columns taking no part in the order of
+       the tracks (kept). Floor widths 113.5 to 140 um, best at 125 um.
+     - 18207
+     - 0.00601 / 0.00878
+     - 0.00511
+     - 79.18
+
+The schematic reads 85.05 % at tt. L4 lost 0.38 points against L3, since
+the shared channel is longer for the nets that cross it. L5 won 1.21 points
+back against L4, since the nets inside each driver now cross the shared
+channel between its nMOS and pMOS islands. Floors of 113.5, 120, 128 and
+140 um gave 18371, 18823, 18854 and 20996 um2 for L5. Tracks 0.3 um apart
+instead of 0.4 um took L3 from 19835 to 19260 um2 and were not kept.
+
+The stage stays 30 % over the plan's 14000 um2 after five attempts. The
+channels now take a third of the cell and the flying capacitors another
+third. Closing the gap needs the devices of a driver placed along the
+nets that join them, rather than by polarity in islands, and channels
+shared by both sides of every row. That is not a drawing parameter of this
+library, and it is left for the next layout with this figure listed in
+``signoff/pending`` as ``pump3:spec:stage_area``.
+
+9.5 Where the extracted stage loses its power
+----------------------------------------------
+
+``make power`` runs the stage bench at tt in ngspice on the extracted stage
+and on its schematic, reads each run's input with ``measure efficiency`` and
+breaks the extracted run down with ``python3 -m segpumpkit.measure power``.
+For each wiring capacitor the command takes the peak-to-peak swing of the
+voltage across it in each clock period, and counts f C dV^2 with the mean of
+dV^2 over the window, 3 to 4 us. A capacitor between two classes splits its
+power in proportion to each net's own swing, so a capacitor from a switching
+net to a quiet rail falls to the switching net. The MIM devices and the
+wiring across the two plates of one are flying capacitance and count apart.
+``tests/test_measure.py`` compares the command with a hand figure on a
+two-net netlist.
+
+In the run of this release the extracted stage takes 418.45 uW and the
+schematic 390.12 uW, 28.33 uW more. The table gives the command's figure for
+each class. The last column comes from seven further runs of the extracted
+bench at tt, each on a copy of the netlist without the wiring capacitors
+that touch one class's nets, made outside ``make power``. The rails of those
+runs also count NIN and VHIGH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Class
+     - Capacitance (fF)
+     - f C dV^2 (uW)
+     - Share (%)
+     - Input saved without its capacitors (uW)
+   * - Bottom plates PA, PB
+     - 179.26
+     - 12.84
+     - 25.7
+     - 6.36
+   * - Top plates A, B
+     - 93.40
+     - 9.34
+     - 18.7
+     - 2.67
+   * - Nets inside the two plate drivers, 16
+     - 213.70
+     - 17.16
+     - 34.3
+     - 20.06
+   * - Phase inputs P1, P2 and the charge-sharing gate SHARE, S_M
+     - 96.78
+     - 10.21
+     - 20.4
+     - -3.72, and 4.33 for P1 and P2 alone
+   * - Rails VIN, VSS, NOUT, VLOW, VCAS, FLOOR
+     - 1083.08
+     - 0.01
+     - 0.0
+     - 12.94
+   * - The rest, 36 nets
+     - 749.62
+     - 0.42
+     - 0.8
+     - not run
+   * - All wiring
+     - 1485.51
+     - 49.99
+     - 100
+     - 29.17
+
+Without any wiring capacitor the extracted netlist takes 389.28 uW, within
+0.84 uW of the schematic, so the wiring accounts for the whole difference.
+The command's sum, 49.99 uW, is 1.76 times the measured 28.33 uW. It counts
+every swing as if a source at the swing's own level paid for it, while the
+charge-sharing switch returns part of each plate swing and the bench's
+ideal phase sources pay nothing for their load. Only the drivers' class
+comes close to what removing its capacitors saves. The nets inside the
+plate drivers are the largest part, 20.0 uW of the 28.3 uW. Removing the
+rails' capacitors also removes those from the rails to the switching nets,
+which is why the rails save 12.9 uW though they do not swing. The bottom
+plates cost 6.4 uW and the top plates 2.7 uW. Without the capacitance on
+SHARE and S_M the input rises by 3.7 uW. On the drawing of the release before,
+the sharing switch then overlapped a conducting driver for 0.19 to 0.34 ns a
+period, against 0.09 to 0.18 ns with it, which would explain the rise.
+
+The drivers' nets are therefore where the next layout pays. L5 put each
+driver's nMOS island over its pMOS island across the shared channel and won
+1.21 points, but each net still runs a track of the shared channel, about
+13 fF a net. The plan's 3 points need about 14 uW of the 28.3 uW back.
 
 10 Bench forms
 ==============

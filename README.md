@@ -19,9 +19,11 @@ The table lists the cells that sign-off judges now, each built by the command be
 | cfly | 10 pF flying capacitor, 2 x 2 units of 2.5 pF cap_mim_m3_1 on one met3 bottom plate, met4 top straps | `segpump mim-array --unit-pf 2.5 --count 4 --out build/cfly` |
 | nswitch | Cross-coupled nfet_g5v0d10v5 pair, 20 um each in 4 fingers, L 0.5 um, isolated p-well in a deep n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw` |
 | pswitch | Cross-coupled pfet_g5v0d10v5 pair, 40 um each in 8 fingers, L 0.5 um, n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap` |
-| stage | One pump stage: two 10 pF flying capacitors, latch switches with their well bias, plate drivers with charge sharing, bypass switch with its n-well pair and level shifter | `segpump stage --cfly-pf 10 --out build/stage` |
+| stage | One pump stage: two 10 pF flying capacitors of stacked units, latch switches with their well bias, plate drivers with charge sharing, bypass switch with its n-well pair, step-down guard and level shifter | `segpump stage --cfly-pf 10 --stack --out build/stage` |
 
-The pump is built by `segpump pump --stages 3 --cfly-pf 10 --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4), bypass=True).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH. The core without the bypass path stays available with `--no-bypass` or `bypass=False`, in which VHIGH is N3 and one to three stages may be asked for. With the bypass path the control-bit table needs three stages, and other counts are refused. doc/sizing.rst gives the sizes and figures.
+`segpump mim-array ... --stack` draws each unit as a cap_mim_m3_2 over a cap_mim_m3_1 in parallel, in about 56 % of the plain array's area, and the sweep signs it off as `mim_stacked` (doc/cells.rst, section 2.1). The plain array stays the default.
+
+The pump is built by `segpump pump --stages 3 --cfly-pf 10 --stack --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4, stack=True, name="cfly_stacked"), bypass=True).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH. The core without the bypass path stays available with `--no-bypass` or `bypass=False`, in which VHIGH is N3 and one to three stages may be asked for. With the bypass path the control-bit table needs three stages, and other counts are refused. doc/sizing.rst gives the sizes and figures.
 
 The ports of each cell are labelled on metal in its top cell.
 
@@ -41,7 +43,7 @@ python3 -m pip install -e ".[test]" && make views
 python3 -m pytest -q
 ```
 
-`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own guard-ring rule check on every cell of both sets. `make breakdown` runs the block at tt in code 11 with each part on a supply of its own and prints where the input power goes. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `make corners` runs the long forms of the full, single, startup and modes benches at five corners, and `make mc` the long full bench at 300 mismatch samples, both with `signoff sim` and for the datasheet's settled figures. `.ci/run` does all of this but the studies, `make corners` and `make mc` on a clean clone, then runs sign-off and prints the wall time of each step.
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own rule check, `segpump check`, on every cell of both sets: the guard rings, capm.10 as the kit's KLayout deck writes it (nwell, diff, tap, poly, li and met1 each clear of a capm shape or covering it whole, so that no edge of theirs lies inside it) and cap2m.8 (no via3 cut under cap2m or within 0.14 um of it), two rules that neither deck of sign-off runs. `make breakdown` runs the block in code 11 with each part on a supply of its own and prints where the input power goes, at tt or at a corner given as `CORNER=ff TEMP=125 RC=low` (ff_hot, whose capacitors follow the cap corner). `make power` runs the stage bench at tt on the extracted stage and on its schematic and breaks the extracted stage's wiring power down by net class with `python3 -m segpumpkit.measure power`. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `make corners` runs the long forms of the full, single, startup and modes benches at five corners, and `make mc` the long full bench at 300 mismatch samples, both with `signoff sim` and for the datasheet's settled figures. `.ci/run` does all of this but the studies, `make corners` and `make mc` on a clean clone, then runs sign-off and prints the wall time of each step.
 
 ## 4 Tools
 
@@ -65,13 +67,13 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3` or `
 | full | code 11 from VHIGH 5.45 V for 1.5 us, window 1.0 to 1.5 us, then 0.5 us from 6.65 V for stress | vout_v, efficiency_pct, dead_ns, ripple_mv, vstress_v, vstress_lv_v |
 | single | code 01 from VHIGH 3.05 V, otherwise as full, stress run from 3.55 V | vout_v, vstress_v, vstress_lv_v |
 | startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
-| modes | thirteen runs: the steps 11 to 01, 11 to 10, 11 to 00, 10 to 01, 10 to 00 and 01 to 00, each from its old code's settled level and again from just above the guard's release level, then 00 to 11 | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_pc, reverse_ma, vstress_v, vstress_lv_v |
+| modes | nine runs: 11 to 01 to 00 to 11 with both waits, then the steps 11 to 10, 11 to 00, 10 to 01 and 10 to 00 each from its old code's settled level, and again from just above the guard's release level into the new code | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_pc, reverse_ma, vstress_v, vstress_lv_v |
 | guard | one step-down guard and the VLOW rail in DC, its node at the level of VIN, N1, N2 and N3 in turn (a shell script around ngspice, since a DC sweep of the whole block falls back on gmin stepping) | release_mv, idle_na, held_ua (no row) |
 | lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
 | plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
 
-The rows stage_alpha and stage_beta hold the stage's alpha and beta to the plan's 0.01 and 0.02. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
+The rows stage_alpha, stage_alpha_all and stage_beta hold the stage's alpha, alpha_all and beta to the plan's 0.01, 0.012 and 0.02, and stage_area its bounding box to the plan's 14000 um2. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
 
 `make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. `make sweep-signoff` runs drc, lvs, pex and lef on the size sweep of `signoff/sweep.toml`, whose verdict is PARTIAL because the sweep has no specification rows. None of these targets adds a check of its own.
 
