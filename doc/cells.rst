@@ -286,11 +286,41 @@ elsewhere.
 
 When the first row leaves no free column under a narrow plate for a drop,
 the row is drawn again with its islands stepping round the drops' columns.
-The stage therefore draws every parameter set that its dataclass accepts.
-The review's set of one 1.91 pF unit with no bypass switch passes drc, lvs,
-pex, lef and the library's check, plain and stacked, in ``signoff run
---only drc,lvs,pex,lef`` of its own views. The pytest case draws it and runs
-the library's check.
+A device wider than the floor widens every row to its own width.
+``PumpStage`` refuses a flying capacitor whose unit is too narrow for the two
+plate tabs at their columns, a side under 9 um in a one-column array and
+under 3.5 um otherwise, with the field, the value and the bound. The table
+gives the parameter sets that ran ``signoff run --only drc,lvs,pex,lef`` on
+their own views and ``segpump check``, and passed both. No other set was
+drawn through sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameters
+     - Area (um2)
+     - Pytest case
+   * - The review's set, one 1.91 pF unit, switch_n 21.3, switch_p 7.8,
+       bias_w 2.0, share_w 5.1, no bypass switch, plain array
+     - 6750
+     - draws, library check
+   * - The same set with a stacked unit
+     - 9414
+     - draws, library check
+   * - One plain unit of 9.0 um side, with the bypass switch
+     - 15550
+     - refusal at 8.99 um
+   * - Two plain units of 3.5 um side, with the bypass switch
+     - 14442
+     - refusal at 3.49 um
+   * - The stage's own arrays with a latch pMOS of 400 um
+     - 27893
+     - not run
+   * - The stage's own arrays with a latch pMOS of 1000 um, wider than the
+       floor
+     - 52827
+     - draws
 
 The layout takes its devices and their nets from the lines of the stage's
 own netlist, with the guard's and the shifter's devices flattened under

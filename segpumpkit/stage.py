@@ -8,7 +8,7 @@ from .draw import Canvas, cuts
 from .guard import StepGuard
 from .island import FACING, RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks
 from .logic import Driver, Inverter, LevelShifter, Nor, fingered
-from .mim import MimArray
+from .mim import PLATE_MARGIN, MimArray
 from .mos import Mosfet
 from .rings import Rect
 from .tech import KIT, check_kit, rule, snap
@@ -88,6 +88,12 @@ class PumpStage(Part):
             raise ValueError(f"bypass: {self.bypass!r} is not a BypassSwitch")
         if not 0 <= self.floor_width <= FLOOR_MAX:
             raise ValueError(f"floor_width: {self.floor_width} um is outside 0 to {FLOOR_MAX} um")
+
+        # each plate takes two tabs, TAB_APART apart at their preferred columns
+        least = 2 * (TAB_APART + TAB - PLATE_MARGIN) if self.cfly.columns == 1 else TAB_APART
+        if self.cfly.side < least:
+            raise ValueError(f"cfly: unit side {self.cfly.side} um is under the {least} um that the plate tabs "
+                             f"of a {self.cfly.columns}-column array need")
         self.latch_n = fingered("nfet_g5v0d10v5", self.switch_n, SWITCH_L, self.kit)
         self.latch_p = fingered("pfet_g5v0d10v5", self.switch_p, SWITCH_L, self.kit)
         self.bias_n = fingered("nfet_g5v0d10v5", self.bias_w, SWITCH_L, self.kit)
@@ -205,6 +211,16 @@ class PumpStage(Part):
             found[key].add(placed)
         return list(found.values())
 
+    def widest_device(self):
+        """Width of the widest device in an island of its own, the least a row can hold."""
+        widths = []
+        for island in self.islands():
+            for placed in island.devices:
+                alone = Island(island.kind, island.body, well=island.well)
+                alone.add(placed)
+                widths.append(extent(alone).width)
+        return max(widths)
+
     def floor(self, width):
         """Islands packed first fit into rows no wider than width, an island too wide split by its devices.
 
@@ -250,7 +266,7 @@ class PumpStage(Part):
     def draw(self, canvas):
         plate = self.cfly.plate()
         caps_width = 2 * plate.width + CAP_GAP
-        rows = self.floor(max(caps_width, self.floor_width))
+        rows = self.floor(max(caps_width, self.floor_width, self.widest_device()))
 
         # every row once in its own frame, even rows facing up and odd rows down
         frames = []

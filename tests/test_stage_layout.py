@@ -8,7 +8,7 @@ import pytest
 from segpumpkit import rules
 from segpumpkit.island import TRACK, TRACK_SPACE, Island, Placed, Riser, assign_tracks
 from segpumpkit.logic import fingered
-from segpumpkit.mim import MimArray
+from segpumpkit.mim import MimArray, unit_capacitance
 from segpumpkit.stage import LINK_PITCH, TAB_APART, BypassSwitch, PumpStage, extent, free_column, link_columns, split
 from segpumpkit.tech import LABELS
 
@@ -285,3 +285,18 @@ def test_review_parameter_set_draws(stack, tmp_path):
     assert set(found) == set(stage.ports)
     findings, counts = rules.check(str(tmp_path / "stage.gds"))
     assert findings == []
+
+
+@pytest.mark.parametrize("count, side", [(1, 9.0), (2, 3.5)], ids=["one column", "two columns"])
+def test_plate_too_narrow_for_its_tabs_is_refused(count, side):
+    PumpStage(cfly=MimArray(unit_pf=unit_capacitance(side) * 1.0001, count=count))
+    fails("cfly", lambda: PumpStage(cfly=MimArray(unit_pf=unit_capacitance(side - 0.01), count=count)))
+
+
+def test_device_wider_than_the_floor_widens_it(tmp_path):
+    stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4, stack=True), switch_p=1000.0, bypass=BypassSwitch())
+    assert stage.widest_device() > 125.0
+    stage.write(tmp_path)
+    found, box = labels(tmp_path / "stage.gds")
+    assert box.width() >= stage.widest_device()
+    assert set(found) == set(stage.ports)
