@@ -72,7 +72,7 @@ and the plan now carries every fix.
      - Modes bench at tt and ff_cold, vstress_v and reverse_ma.
      - partly held. M2's closed gate follows VLOW + abs(Vtp), and its guard
        keeps it open until VHIGH has come down to N1. At the step from 11
-       to 01 VIN takes back 0.378 pC at most, and stage 1 stays within
+       to 01 VIN takes back 0.309 pC at most, and stage 1 stays within
        row 5. VHIGH dips up to 0.149 V under code 01's settled level before
        M2 closes (U2). Listed in ``signoff/pending`` as
        ``segpumpkit:review:R2``.
@@ -351,8 +351,8 @@ that shows it.
        capacitor (section 3.4 of the plan).
      - Startup bench vhigh_end_v, modes bench vhigh_up_v after the step
        from 00 to 11.
-     - partly held. The startup bench ends at 6.162 to 6.391 V. The climb from
-       code 00 reads 4.787 V at ff_cold and 4.919 V at ss_cold against
+     - partly held. The startup bench ends at 6.160 to 6.393 V. The climb from
+       code 00 reads 4.780 V at ff_cold and 4.927 V at ss_cold against
        5.0 V, a matter of pump strength (doc/sizing.rst, section 7)
        rather than of a latch left unwritten. Listed in
        ``signoff/pending`` as ``segpumpkit:review:T1``.
@@ -378,7 +378,7 @@ that shows it.
        the plan).
      - Lowv bench, project row lowv_trip_v at five corners.
      - partly held. The lowv bench trips at 2.312 to 2.932 V over five
-       corners (P11). Leaving code 00 at ss_cold climbs to 4.919 V in 2 us,
+       corners (P11). Leaving code 00 at ss_cold climbs to 4.927 V in 2 us,
        under the 5.0 V row. Listed in ``signoff/pending`` as
        ``segpumpkit:review:T3``.
    * - T4
@@ -446,8 +446,8 @@ release of the guards, and U4 with the stage's redraw in the release after.
        Project rows hold the charge into VIN to 20 pC and its period mean
        to 1 mA.
      - Modes bench, rows reverse_pc and reverse_ma at five corners.
-     - held on the schematic. VIN takes back 0.378 pC at most and
-       0.0154 mA over one period at most, over nine runs of the modes bench
+     - held on the schematic. VIN takes back 0.309 pC at most and
+       0.0155 mA over one period at most, over nine runs of the modes bench
        at five corners. A switch closes 0.1 to 0.4 V under its node, so
        VHIGH dips up to 0.149 V under the new code's settled level, listed
        in ``signoff/pending`` as ``segpumpkit:project:step_dip``.
@@ -501,7 +501,7 @@ this release did with each.
    * - A node that sagged while its stage was stopped holds its switch open
        at a step up until the stage has pumped it back.
      - built as the plan says. Run 1 of the modes bench climbs from code 00
-       to 4.787 to 5.407 V in 2 us over five corners, under the 5.0 V row at
+       to 4.780 to 5.411 V in 2 us over five corners, under the 5.0 V row at
        ss_cold and ff_cold (T1).
 
 6 Findings of the project's own runs
