@@ -7,11 +7,11 @@ import os
 import sys
 
 from . import rules
-from .mim import SIDE_MAX, MimArray, smallest_stacked_side, stacked_capacitance, unit_capacitance
+from .mim import MimArray, unit_bounds
 from .mos import SwitchPair
 from .pump import Pump
 from .stage import BypassSwitch, PumpStage
-from .tech import KIT, rule
+from .tech import KIT
 
 CFLY_UNITS = 4     # units of one flying capacitor
 
@@ -59,12 +59,7 @@ def parser():
 
 
 def flying_capacitor(total_pf, kit, stack=False):
-    if stack:
-        smallest = stacked_capacitance(smallest_stacked_side()) * CFLY_UNITS
-        largest = stacked_capacitance(SIDE_MAX) * CFLY_UNITS
-    else:
-        smallest = unit_capacitance(rule("capm.1")) * CFLY_UNITS
-        largest = unit_capacitance(SIDE_MAX) * CFLY_UNITS
+    smallest, largest = (CFLY_UNITS * bound for bound in unit_bounds(stack)[:2])
     if not smallest <= total_pf <= largest:
         raise ValueError(f"cfly_pf: {total_pf} pF is outside {smallest:.4f} to {largest:.2f} pF, "
                          f"what {CFLY_UNITS} MIM units hold")

@@ -273,8 +273,8 @@ def draw_tracks(canvas, tracks, risers, ports=()):
     for track in tracks:
         for net, (x1, x2) in track.spans.items():
             canvas.box("met3", x1 - margin, track.y - track.height / 2, x2 + margin, track.y + track.height / 2)
-            if net.split(FACING)[0] in ports:
-                canvas.pin(net.split(FACING)[0], "met3", x1 - margin, track.y - track.height / 2, x1 - margin + 0.5,
+            if net_of(net) in ports:
+                canvas.pin(net_of(net), "met3", x1 - margin, track.y - track.height / 2, x1 - margin + 0.5,
                            track.y + track.height / 2)
     for riser in risers:
         track = where[riser.net]
@@ -283,6 +283,15 @@ def draw_tracks(canvas, tracks, risers, ports=()):
         edge = rule("via2.5")
         cuts(canvas, "via2", riser.x - riser.width / 2 + rule("via2.4"), track.y - track.height / 2 + edge,
              riser.x + riser.width / 2 - rule("via2.4"), track.y + track.height / 2 - edge)
+
+
+def facing(net):
+    return net + FACING
+
+
+def net_of(name):
+    """The net of a track name, a facing row's mark taken off."""
+    return name.split(FACING)[0]
 
 
 def device_kind(model):

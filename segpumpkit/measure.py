@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .tech import MIM2_MODEL, MIM_MODEL, mim_parameters
+from .tech import MIM_MODEL, MIM_MODELS, mim_parameters
 
 
 class MeasureError(Exception):
@@ -958,7 +958,7 @@ def plate_capacitors(path):
                 raise MeasureError(f"{path}: instance line '{line}' names no model or subcircuit")
             nodes, model = plain[:-1], plain[-1]
             nets.update(nodes)
-            if model not in (MIM_MODEL, MIM2_MODEL):
+            if model not in MIM_MODELS:
                 continue
             if len(nodes) != 2:
                 raise MeasureError(f"{path}: {model} with {len(nodes)} terminals in '{line}'")
@@ -1054,9 +1054,7 @@ def run_plates(arguments):
 # Switching power
 # ------------------------------------------------------------------------------
 
-# the kit's model gives both MIM capacitors the same area and width parameters
-FLYING = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]")
-REST   = "rest"
+REST = "rest"
 
 
 def net_class(text):
@@ -1100,7 +1098,8 @@ def cell_capacitors(circuit, lines, bench):
                 continue
             model, nodes = instance(path, tokens, net)
 
-            if FLYING.fullmatch(model):
+            # the kit's model gives both MIM capacitors the same area and width parameters
+            if model in MIM_MODELS:
                 if len(nodes) != 2:
                     raise MeasureError(f"instance {path} of {model} has {len(nodes)} terminals")
                 parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)

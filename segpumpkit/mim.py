@@ -66,6 +66,15 @@ def smallest_stacked_side():
     return snap(least + SIDE_INSET + STRIP_INSET)
 
 
+def unit_bounds(stack):
+    """Least and greatest unit capacitance the library draws, in pF, with what bounds them."""
+    if stack:
+        return (stacked_capacitance(smallest_stacked_side()), stacked_capacitance(SIDE_MAX),
+                f"one stacked unit of {smallest_stacked_side()} to {SIDE_MAX} um holds")
+    return (unit_capacitance(rule("capm.1")), unit_capacitance(SIDE_MAX),
+            f"one capm square of {rule('capm.1')} to {SIDE_MAX} um holds")
+
+
 @dataclass
 class MimArray(Part):
     unit_pf:    float
@@ -80,14 +89,7 @@ class MimArray(Part):
             raise ValueError(f"count: {self.count} must be a whole number of at least 1")
         if not isinstance(self.stack, bool):
             raise ValueError(f"stack: {self.stack!r} is neither True nor False")
-        if self.stack:
-            smallest = stacked_capacitance(smallest_stacked_side())
-            largest = stacked_capacitance(SIDE_MAX)
-            what = f"one stacked unit of {smallest_stacked_side()} to {SIDE_MAX} um holds"
-        else:
-            smallest = unit_capacitance(rule("capm.1"))
-            largest = unit_capacitance(SIDE_MAX)
-            what = f"one capm square of {rule('capm.1')} to {SIDE_MAX} um holds"
+        smallest, largest, what = unit_bounds(self.stack)
         if not smallest <= self.unit_pf <= largest:
             raise ValueError(f"unit_pf: {self.unit_pf} pF is outside {smallest:.4f} to {largest:.2f} pF, "
                              f"what {what}")

@@ -2,11 +2,12 @@
 # stage.py    one latch stage with its drivers and bypass switch
 # ------------------------------------------------------------------------------
 
+from collections import Counter
 from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
 from .guard import StepGuard
-from .island import FACING, RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks
+from .island import RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks, facing, net_of
 from .logic import Driver, Inverter, LevelShifter, Nor, fingered
 from .mim import PLATE_MARGIN, MimArray
 from .mos import Mosfet
@@ -304,23 +305,18 @@ class PumpStage(Part):
 
         # a facing row's nets take tracks of their own, so that no two nets wait on each other
         for channel in channels:
-            home = frames[channel["home"]]
-            channel["risers"] = list(home["risers"])
-            for row in channel["rows"]:
-                if row != channel["home"]:
-                    channel["risers"] += [Riser(riser.net + FACING, riser.x, 0.0, riser.width, above=True)
-                                          for riser in frames[row]["risers"]]
+            channel["facing"] = [(Riser(facing(riser.net), riser.x, 0.0, riser.width, above=True), row, riser)
+                                 for row in channel["rows"] if row != channel["home"]
+                                 for riser in frames[row]["risers"]]
+            channel["risers"] = frames[channel["home"]]["risers"] + [copy for copy, row, riser in channel["facing"]]
         names = [{riser.net for riser in channel["risers"]} for channel in channels]
-        counts = {}
-        for found in names:
-            for name in found:
-                counts[name.split(FACING)[0]] = counts.get(name.split(FACING)[0], 0) + 1
+        counts = Counter(net_of(name) for found in names for name in found)
         shared = sorted(net for net, count in counts.items() if count > 1)
         link_x = link_columns(shared, frames)
+        wide = WIDE_NETS | {facing(net) for net in WIDE_NETS}
         for channel, found in zip(channels, names):
-            links = [Riser(name, link_x[name.split(FACING)[0]], 0.0, link=True) for name in sorted(found)
-                     if name.split(FACING)[0] in link_x]
-            wide = WIDE_NETS | {net + FACING for net in WIDE_NETS}
+            links = [Riser(name, link_x[net_of(name)], 0.0, link=True) for name in sorted(found)
+                     if net_of(name) in link_x]
             bottom = frames[channel["home"]]["top"] + CHANNEL_GAP
             channel["tracks"] = assign_tracks(channel["risers"] + links, wide, bottom,
                                               last=("PA", "PB") if channel["home"] == 0 else ())
@@ -356,19 +352,17 @@ class PumpStage(Part):
             place_row(canvas, row, frame.get("keep", ()))
         for channel in channels:
             home = frames[channel["home"]]
-            risers = list(home["risers"])
-            for row in channel["rows"]:
-                if row != channel["home"]:
-                    # a facing row's risers come down into the channel, in the home row's frame
-                    risers += [Riser(riser.net + FACING, riser.x, frames[row]["y"] - riser.y - home["y"],
-                                     riser.width, above=True) for riser in frames[row]["risers"]]
+
+            # a facing row's risers come down into the channel, in the home row's frame
+            for copy, row, riser in channel["facing"]:
+                copy.y = frames[row]["y"] - riser.y - home["y"]
             canvas.flipped, canvas.origin = home["flipped"], (0.0, home["y"])
-            draw_tracks(canvas, channel["tracks"], risers, self.ports)
+            draw_tracks(canvas, channel["tracks"], channel["risers"], self.ports)
         canvas.flipped, canvas.origin = False, (0.0, 0.0)
 
         # link columns, one via3 on each of the net's tracks
         for net, x in link_x.items():
-            spots = [channel["real"][name] for channel in channels for name in (net, net + FACING)
+            spots = [channel["real"][name] for channel in channels for name in (net, facing(net))
                      if name in channel["real"]]
             canvas.box("met4", x - LINK_WIDTH / 2, min(y - height / 2 for y, height in spots), x + LINK_WIDTH / 2,
                        max(y + height / 2 for y, height in spots))

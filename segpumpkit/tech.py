@@ -218,6 +218,7 @@ DEVICES = {
 
 MIM_MODEL  = "sky130_fd_pr__cap_mim_m3_1"
 MIM2_MODEL = "sky130_fd_pr__cap_mim_m3_2"
+MIM_MODELS = (MIM_MODEL, MIM2_MODEL)
 
 
 def device(kind):
