@@ -61,7 +61,7 @@ check: cells sweep
 	for gds in $(SWEEP)/*/*.gds; do $(SEGPUMP) check $$gds || exit 1; done
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 signoff: views
 	signoff run $(CONFIG)

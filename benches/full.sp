@@ -1,15 +1,15 @@
 * full bench: pump3 in code 11 at row 1 conditions
 * ------------------------------------------------------------------------------
-* full.sp    code 11 from just under row 1, then a stress run
+* full.sp    code 11 from just under row 1, 1.5 us
 * ------------------------------------------------------------------------------
-* One run takes about 86 s of one core at tt on the schematic (doc/sizing.rst,
-* section 8).
+* One run takes about RUNTIME of one core at tt on the schematic
+* (doc/sizing.rst, section 8).
 *
-* Short form of architecture section 10. The first run starts 0.05 V under
-* row 1, so a copy that cannot hold the row cannot read past it, and reads
-* over 1.0 to 1.5 us. Stress read there is low, since VHIGH has not settled,
-* so a second run starts at least 0.2 V above the highest settled level of the
-* five corners and prints stress again. The long form is benches/long/full.sp.
+* Short form of architecture section 10. The run starts 0.05 V under row 1,
+* so a copy that cannot hold the row cannot read past it, and reads over 1.0
+* to 1.5 us. Stress read here is low, since VHIGH has not settled, so the
+* fullstress bench prints it again from above the highest settled level. The
+* long form is benches/long/full.sp.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 
@@ -45,19 +45,10 @@ iload   vhigh 0  100u
 .control
 set num_threads=1
 
-* output run, no device-internal nodes (#body, #dbody, #sbody)
+* no device-internal nodes (#body, #dbody, #sbody)
 save nointernals
 tran 0.1n 1.5u 0 0.5n
 write full.raw
 meas tran vout_v avg v(vhigh) from=1u to=1.5u
-
-* stress run (alterparam takes one parameter a line)
-alterparam top=6.65
-alterparam n1=3.417
-alterparam n2=5.033
-reset
-save nointernals
-tran 0.1n 0.5u 0 0.5n
-write stress.raw
 .endc
 .end

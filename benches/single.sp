@@ -1,14 +1,14 @@
 * single bench: pump3 in code 01 at row 2 conditions
 * ------------------------------------------------------------------------------
-* single.sp    code 01 from just under row 2, then a stress run
+* single.sp    code 01 from just under row 2, 1.5 us
 * ------------------------------------------------------------------------------
-* One run takes about 91 s of one core at tt on the schematic (doc/sizing.rst,
-* section 8).
+* One run takes about RUNTIME of one core at tt on the schematic
+* (doc/sizing.rst, section 8).
 *
-* Short form of architecture section 10, as the full bench. The first run
-* starts 0.05 V under row 2 and reads over 1.0 to 1.5 us, the second at least
-* 0.2 V above the highest settled level of the five corners, and prints stress
-* again. The long form is benches/long/single.sp.
+* Short form of architecture section 10, as the full bench. The run starts
+* 0.05 V under row 2 and reads over 1.0 to 1.5 us, and the singlestress
+* bench prints stress again from above the highest settled level. The long
+* form is benches/long/single.sp.
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 
@@ -38,17 +38,10 @@ iload   vhigh 0  100u
 .control
 set num_threads=1
 
-* output run, no device-internal nodes (#body, #dbody, #sbody)
+* no device-internal nodes (#body, #dbody, #sbody)
 save nointernals
 tran 0.1n 1.5u 0 0.5n
 write single.raw
 meas tran vout_v avg v(vhigh) from=1u to=1.5u
-
-* stress run
-alterparam top=3.55
-reset
-save nointernals
-tran 0.1n 0.5u 0 0.5n
-write stress.raw
 .endc
 .end

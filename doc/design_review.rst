@@ -504,7 +504,101 @@ this release did with each.
        to 4.780 to 5.411 V in 2 us over five corners, under the 5.0 V row at
        ss_cold and ff_cold (T1).
 
-6 Findings of the project's own runs
+6 Cases of the review of the fourth revision
+============================================
+
+After the stage's redraw left it at 18207 um2, the extracted stage 4.6 to
+6.2 points under its schematic and ``.ci/run`` at 64 to 69 minutes on eight
+cores, sections 7, 8, 10 and 11 of the plan were revised, and one reviewer
+read the revision with short transients of a simplified three-stage pump at
+five corners and budgets worked by hand. V1, V2 and V4 are built in this
+release. V3 and V5 belong to the stage's circuit and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - V1
+     - serious
+     - The short full form reads efficiency from VHIGH 5.45 V. A copy
+       whose output falls through the window is read above the level it
+       can hold, since a pump draws nearly the same input per unit of
+       output current at any VHIGH, so the quarter-width copy reads high.
+     - The efficiency measurement refuses a window over which the
+       period-averaged VHIGH falls by more than 10 mV, and the row fails
+       there with the fall named (section 6.1 of the plan).
+     - ``tests/test_measure.py``: hand waveforms falling 20, 10.5, 10,
+       9.5 and 5 mV and one rising, and a missing and a garbled raw file.
+       The fault switch_quarter_efficiency at five corners.
+     - built, and the fault is still not caught. The quarter-width copy
+       rises through the window at four corners and falls 6.4 mV at
+       ss_hot, under the 10 mV bound, so every corner is read, at 61.07 to
+       68.16 % (doc/sizing.rst, section 10.5). A refused window voids
+       every figure of its run, and sign-off reports the row as an error,
+       which its faults check does not count as a catch. Listed in
+       ``signoff/pending`` as ``pump3:faults:switch_quarter_efficiency``
+       and ``segpumpkit:review:R3``.
+   * - V2
+     - serious
+     - A schematic ``.ci/run`` at 40 minutes leaves too little of the hour
+       for the extracted pump, whose benches run about 1.7 times slower.
+     - The schematic goal is 33 minutes on eight cores. The stress runs of
+       full and single and the steps of the modes bench become benches of
+       their own, so that no job simulates more than 14 us, and the
+       longest jobs start first (section 10 of the plan).
+     - ``.ci/run`` timed on eight cores with the time of each check and of
+       the longest job.
+     - built. The benches are split, the stress runs stand apart, the
+       tests run in parallel and KLU solves every deck. The wall time of
+       ``.ci/run`` and of its steps on eight cores is in doc/sizing.rst,
+       section 8.3.
+   * - V3
+     - serious
+     - With the schematic at 68 % at ff_hot and the driver nets at 60 fF,
+       three extracted stages forecast 64.7 to 64.9 % in the short form,
+       under the 66 % that the plan's budget promised.
+     - The budget is set in microwatts at ff_hot, with at least 42 uW of
+       the plate drivers' excess removed (sections 7.2 and 8 of the plan).
+     - Stage bench extracted and schematic at five corners, and
+       ``make breakdown`` at tt and ff_hot.
+     - open, not built in this release. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:V3``.
+   * - V4
+     - serious
+     - A modes chain of 11, 01, 00 and 11 never enters code 10, so the
+       locked row stress_modes would read three of the seven steps and
+       modes.vhigh_10_v would have no figure.
+     - The bench named modes is one chain through 11, 10, 01, 00 and 11,
+       and the step 11 to 00 goes to a bench of its own held by a project
+       row only (sections 6.1 and 10.3 of the plan).
+     - modes bench at five corners, and the project rows of the split-off
+       benches.
+     - built. The modes bench steps through 11, 10, 01, 00 and 11 in 13.5
+       us and prints every settled level. The steps 11 to 01, 11 to 00 and
+       10 to 00 and five release runs are the benches step_11_01,
+       step_11_00, step_10_00 and release. The stress of the step 11 to 00,
+       where S1, S6, T3 and T4 showed, is therefore held by the project
+       rows stress_step_11_00 and stress_lv_step_11_00 and by no row of
+       the specification.
+   * - V5
+     - serious
+     - A start-up from 0 V straight into code 10 leaves the disabled stage
+       3 with A and B at -0.53 V at tt and -0.75 V at ss -40 C while N2
+       climbs, so its MN1 sees 5.42 V and 5.69 V.
+     - A disabled stage holds A and B within about 4.5 V below its input
+       node, and start-up benches in codes 10 and 01 join the benches
+       (sections 3.3 and 6.1 of the plan).
+     - Start-up benches in codes 10 and 01 at five corners.
+     - open, not built in this release. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:V5``.
+
+7 Findings of the project's own runs
 ====================================
 
 The schematic runs of the pump core showed three faults of the first drafts
@@ -692,7 +786,7 @@ The bypass path's runs showed the further findings below.
      - None tried in this release.
      - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P13``.
 
-7 Not examined
+8 Not examined
 ==============
 
 The first design review did not examine latch-up through the deep n-well

@@ -60,6 +60,67 @@ def runs(path):
     return found
 
 
+def level(text, parameters, path):
+    """A source level: a number, or sums of products of parameters and numbers in braces."""
+    text = text.strip()
+    match = re.fullmatch(r"\{([\w.*+\s]+)\}", text)
+    if not match:
+        return spice_number(text)
+    total = 0.0
+    for term in match[1].split("+"):
+        product = 1.0
+        for factor in term.split("*"):
+            factor = factor.strip().lower()
+            if re.fullmatch(r"[a-z_]\w*", factor):
+                if factor not in parameters:
+                    raise ValueError(f"{path}: source level names parameter {factor}, which the deck does not set")
+                product *= spice_number(parameters[factor])
+            else:
+                product *= spice_number(factor)
+        total += product
+    return total
+
+
+def bit_points(line, parameters, path):
+    """(time, volts) corners of a bit source: its DC level, or the points of its pwl."""
+    value = line.split(None, 3)[3].strip()
+    match = re.fullmatch(r"pwl\((.*)\)", value, re.IGNORECASE)
+    if not match:
+        return [(0.0, level(value, parameters, path))]
+    words = re.findall(r"\{[^}]*\}|[^\s{}]+", match[1])
+    if len(words) % 2 or not words:
+        raise ValueError(f"{path}: '{line}' has no whole pairs of time and level")
+    numbers = [level(word, parameters, path) for word in words]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def held(points, time):
+    """Level of a pwl at a time at or after one of its corners."""
+    return [volts for at, volts in points if at <= time][-1]
+
+
+def codes_of(path):
+    """Codes that each transient run of a deck takes, in time order, as 'BIT2 BIT1' strings."""
+    sources = {}
+    for line in logical_lines(read_text(path).partition("\n")[2]):
+        name = line.split()[0].lower()
+        if name in ("vbit1", "vbit2"):
+            sources[name] = line
+    if sorted(sources) != ["vbit1", "vbit2"]:
+        raise ValueError(f"{path}: the deck lacks vbit1 or vbit2")
+    found = []
+    for _, parameters in runs(path):
+        points = {name: bit_points(line, parameters, path) for name, line in sources.items()}
+        times = sorted({at for corners in points.values() for at, _ in corners})
+        sequence = []
+        for time in times:
+            code = "".join(str(int(held(points[name], time) > VIN / 2)) for name in ("vbit2", "vbit1"))
+            if not sequence or sequence[-1] != code:
+                sequence.append(code)
+        found.append(sequence)
+    return found
+
+
 def presets(path):
     return [nodes for nodes, _ in runs(path)]
 
@@ -104,50 +165,54 @@ def settled():
 
 @pytest.mark.parametrize("deck, limit", [("full.sp", 5.5), ("single.sp", 3.1)])
 def test_output_run_starts_under_row(deck, limit):
-    assert presets(BENCHES / deck)[0]["vhigh"] < limit
-
-
-@pytest.mark.parametrize("deck, code", [("full.sp", "11"), ("single.sp", "01")])
-def test_stress_run_starts_above_settled(deck, code, settled):
     runs = presets(BENCHES / deck)
-    assert len(runs) == 2
-    assert runs[1]["vhigh"] > max(settled[code])
+    assert len(runs) == 1
+    assert runs[0]["vhigh"] < limit
 
 
-@pytest.mark.parametrize("deck", ["full.sp", "single.sp"])
+@pytest.mark.parametrize("deck, code", [("fullstress.sp", "11"), ("singlestress.sp", "01")])
+def test_stress_bench_starts_above_settled(deck, code, settled):
+    runs = presets(BENCHES / deck)
+    assert len(runs) == 1
+    assert runs[0]["vhigh"] >= max(settled[code]) + 0.2
+    assert codes_of(BENCHES / deck) == [[code]]
+
+
+@pytest.mark.parametrize("deck", ["full.sp", "single.sp", "fullstress.sp", "singlestress.sp"])
 def test_no_inner_node_above_vhigh(deck):
     for number, run in enumerate(presets(BENCHES / deck), start=1):
         above = {node: volts for node, volts in run.items() if volts > run["vhigh"]}
         assert not above, f"run {number} presets {above} above VHIGH {run['vhigh']} V"
 
 
-def codes(parameters):
-    start = f"{int(float(parameters['two0']))}{int(float(parameters['one0']))}"
-    return start, f"{int(float(parameters['two1']))}{int(float(parameters['one1']))}"
+def test_modes_chain_takes_every_code():
+    assert codes_of(BENCHES / "modes.sp") == [["11", "10", "01", "00", "11"]]
 
 
-def test_modes_steps_start_near_settled_level(settled):
-    # tt is the table's first row
-    stepped = 0
-    for number, (nodes, parameters) in enumerate(runs(BENCHES / "modes.sp"), start=1):
-        start, end = codes(parameters)
-        if start != end:
-            stepped += 1
-            assert abs(nodes["vhigh"] - settled[start][0]) <= 0.15, \
-                f"run {number} starts code {start} at {nodes['vhigh']} V"
-    assert stepped == 5
+@pytest.mark.parametrize("deck, steps", [
+    ("modes.sp",      ["11", "10"]),
+    ("step_11_01.sp", ["11", "01"]),
+    ("step_11_00.sp", ["11", "00"]),
+    ("step_10_00.sp", ["10", "00"]),
+])
+def test_step_starts_near_settled_level(deck, steps, settled):
+    # tt is the table's first row, and every preset is tt's
+    [run] = presets(BENCHES / deck)
+    [sequence] = codes_of(BENCHES / deck)
+    assert sequence[:2] == steps
+    assert abs(run["vhigh"] - settled[steps[0]][0]) <= 0.15, f"{deck} starts code {steps[0]} at {run['vhigh']} V"
 
 
-def test_modes_releases_start_above_every_settled_level(settled):
+def test_releases_start_above_every_settled_level(settled):
     # a release run starts above its code's output at every corner, so that
     # VHIGH falls through the guard's release level within the run
+    path = BENCHES / "release.sp"
     released = []
-    for number, (nodes, parameters) in enumerate(runs(BENCHES / "modes.sp"), start=1):
-        start, end = codes(parameters)
-        if start == end:
-            released.append(start)
-            assert nodes["vhigh"] > max(settled[start]), f"run {number} starts at {nodes['vhigh']} V"
-    assert sorted(released) == ["00", "00", "01", "10"]
+    for number, (run, sequence) in enumerate(zip(presets(path), codes_of(path)), start=1):
+        assert len(sequence) == 1, f"run {number} steps through {sequence}"
+        released.append(sequence[0])
+        assert run["vhigh"] > max(settled[sequence[0]]), f"run {number} starts at {run['vhigh']} V"
+    assert released == ["10", "00", "01", "00", "01"]
 
 
 def test_settled_table_covers_five_corners(settled):
@@ -193,3 +258,17 @@ def test_missing_deck_fails(tmp_path):
 def test_settled_table_that_cannot_be_read_fails(cases, case, says):
     with pytest.raises(ValueError, match=says):
         settled_levels(cases / case)
+
+
+def test_codes_follow_pwl_and_alterparam(cases):
+    assert codes_of(cases / "deck_codes.sp") == [["11", "10", "00"], ["01"]]
+
+
+@pytest.mark.parametrize("case, says", [
+    ("deck_no_bits.sp",      "lacks vbit1 or vbit2"),
+    ("deck_garbled_pwl.sp",  "no whole pairs"),
+    ("deck_unknown_level.sp", "does not set"),
+])
+def test_codes_that_cannot_be_read_fail(cases, case, says):
+    with pytest.raises(ValueError, match=says):
+        codes_of(cases / case)

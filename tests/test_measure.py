@@ -502,20 +502,68 @@ def test_ripple_is_largest_period(first, second, tmp_path, capsys):
     assert figures["pout_uw"] == pytest.approx(170, rel=1e-9)
 
 
-def test_falling_output_reads_its_stored_energy(tmp_path, capsys):
-    # vhigh falls from 5.0 V to 4.9 V over 1 us under 20 mV of ripple, with
-    # 100 uA out and 540 uW in: Pout = 100 uA * 4.95 V + 0.5 * 100 pF *
-    # (4.9^2 - 5.0^2) V2 / 1 us = 495 uW - 49.5 uW = 445.5 uW
+def test_falling_output_is_refused(tmp_path, capsys):
+    # vhigh falls from 5.0 V to 4.9 V over 1 us under 20 mV of ripple, so its
+    # period averages fall 95 mV, from 4.9975 V in the first period to 4.9025 V
+    # in the last
     time = np.arange(81) * 12.5e-9
     ripple = 20e-3 * np.resize([0, 0.5, 0, -0.5], 81)
     write_ascii_raw(tmp_path / "falling.raw", {"time": time, "v(vin)": np.full(81, 1.8),
                                                "i(vin)": np.full(81, -300e-6), "v(vhigh)": 5.0 - 0.1e6 * time + ripple})
-    status, figures, out, err = measured(["efficiency", "--dir", tmp_path, "--raw", "falling.raw", "--output", "vhigh",
-                                          "--load", "100u", "--cout", "100p", "--sources", "vin:vin",
-                                          "--start", "0", "--stop", "1u", "--period", "50n"], capsys)
+    failed(["efficiency", "--dir", tmp_path, "--raw", "falling.raw", "--output", "vhigh", "--load", "100u",
+            "--cout", "100p", "--sources", "vin:vin", "--start", "0", "--stop", "1u", "--period", "50n"], capsys,
+           r"^measure efficiency: output falls 95\.0 mV over the window \(4\.9975 V to 4\.9025 V\), "
+           r"more than 10 mV, so no efficiency is read$")
+
+
+def ramp_raw(folder, fall):
+    """vhigh under 20 mV of ripple over 21 periods of 50 ns, ramping so that it
+    averages 5 V and its period averages fall by the given volts from the first
+    period to the last, whose middles lie 1 us apart. VIN gives 300 uA at 1.8 V."""
+    time = np.arange(85) * 12.5e-9
+    ripple = 20e-3 * np.resize([0, 0.5, 0, -0.5], 85)
+    write_ascii_raw(folder / "ramp.raw", {"time": time, "v(vin)": np.full(85, 1.8), "i(vin)": np.full(85, -300e-6),
+                                          "v(vhigh)": 5.0 + fall * (0.525e-6 - time) / 1e-6 + ripple})
+    return ["efficiency", "--dir", folder, "--raw", "ramp.raw", "--output", "vhigh", "--load", "100u",
+            "--cout", "100p", "--sources", "vin:vin", "--start", "0", "--stop", "1.05u", "--period", "50n"]
+
+
+@pytest.mark.parametrize("fall, pout", [
+    (5e-3,    497.5),
+    (9.5e-3,  495.25),
+    (10e-3,   495.0),
+    (-20e-3,  510.0),
+], ids=["falls 5 mV", "falls 9.5 mV", "falls 10 mV", "rises 20 mV"])
+def test_output_within_fall_limit_is_read(fall, pout, tmp_path, capsys):
+    # vhigh averages 5 V, so Pout = 100 uA x 5 V - 100 pF x 5 V x fall / 1 us,
+    # 500 uW - 2.5 uW = 497.5 uW for a 5 mV fall, against 540 uW in
+    status, figures, out, err = measured(ramp_raw(tmp_path, fall), capsys)
     assert status == 0, err
-    assert figures["pout_uw"] == pytest.approx(445.5, rel=1e-6)
-    assert figures["efficiency_pct"] == pytest.approx(100 * 445.5 / 540, rel=1e-6)
+    assert figures["pin_uw"] == pytest.approx(540, abs=1e-4)
+    assert figures["pout_uw"] == pytest.approx(pout, abs=1e-4)
+    assert figures["efficiency_pct"] == pytest.approx(100 * pout / 540, abs=1e-4)
+    assert "efficiency: output averages 5.0000 V, " in out
+
+
+@pytest.mark.parametrize("fall, says", [
+    (20e-3,   r"^measure efficiency: output falls 20\.0 mV over the window \(5\.0100 V to 4\.9900 V\), "
+              r"more than 10 mV, so no efficiency is read$"),
+    (10.5e-3, r"^measure efficiency: output falls 10\.5 mV over the window \(5\.005\d V to 4\.994\d V\), "
+              r"more than 10 mV, so no efficiency is read$"),
+], ids=["falls 20 mV", "falls 10.5 mV"])
+def test_output_falling_past_limit_is_refused(fall, says, tmp_path, capsys):
+    failed(ramp_raw(tmp_path, fall), capsys, says)
+
+
+def test_efficiency_refusal_as_signoff_command(tmp_path):
+    arguments = ramp_raw(tmp_path, 20e-3)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "segpumpkit.measure", *map(str, arguments)], cwd=tmp_path,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr == ("measure efficiency: output falls 20.0 mV over the window (5.0100 V to 4.9900 V), "
+                             "more than 10 mV, so no efficiency is read\n")
 
 
 # ------------------------------------------------------------------------------
@@ -1149,10 +1197,12 @@ def test_power_bad_raw_fails(content, says, cases, tmp_path, capsys):
 # ------------------------------------------------------------------------------
 
 SUPPLY_CHECKS = {
-    "startup": ["--node", "vhigh", "--period", "50n", "--settle", "1u"],
-    "drift":   ["--node", "vhigh", "--period", "50n", "--before", "1u", "--span", "0.5u"],
-    "reverse": ["--source", "vin", "--start", "0", "--stop", "1u", "--period", "50n"],
-    "pwell":   ["--well", "pw1:na"],
+    "efficiency": ["--output", "vhigh", "--load", "100u", "--cout", "100p", "--sources", "vin:vin", "--start", "0",
+                   "--stop", "1u", "--period", "50n"],
+    "startup":    ["--node", "vhigh", "--period", "50n", "--settle", "1u"],
+    "drift":      ["--node", "vhigh", "--period", "50n", "--before", "1u", "--span", "0.5u"],
+    "reverse":    ["--source", "vin", "--start", "0", "--stop", "1u", "--period", "50n"],
+    "pwell":      ["--well", "pw1:na"],
 }
 
 

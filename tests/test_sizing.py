@@ -73,13 +73,15 @@ def test_bad_input_names_its_field(call, field):
 ROOT = pathlib.Path(__file__).parent.parent
 
 
-def test_full_bench_at_tt_within_ten_percent_of_hand_output():
+def test_full_bench_at_tt_within_ten_percent_of_hand_output(tmp_path):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     if not (ROOT / "build" / "pump3" / "pump3.spice").is_file():
         pytest.fail("build/pump3/pump3.spice is missing: run make views first")
+
+    # a run folder of its own, since signoff empties and locks its default one under build/signoff
     result = subprocess.run(["signoff", "sim", "signoff/pump3.toml", "full", "--schematic", "--corner", "tt",
-                             "--samples", "0"],
+                             "--samples", "0", "--out", str(tmp_path / "signoff")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     match = re.search(r"^full tt: .*\bvout_v=([-+0-9.eE]+)", result.stdout, re.MULTILINE)

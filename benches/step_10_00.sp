@@ -1,0 +1,58 @@
+* step_10_00 bench: pump3 stepped from code 10 to code 00
+* ------------------------------------------------------------------------------
+* step_10_00.sp    code 10 settled, then every stage stopped, 1.8 us
+* ------------------------------------------------------------------------------
+* One run takes about RUNTIME of one core at tt on the schematic
+* (doc/sizing.rst, section 8).
+*
+* Code 10 from its level settled at tt, with stage 3 stopped and its plates
+* held at VSS, held 1.5 us so that the last 0.5 us before the step holds the
+* drift check of design review S5, then followed for 0.3 us while M3 opens
+* and stages 1 and 2 stop. The wait for the load's discharge and M1's
+* closing are the release bench's.
+
+xdut vin 0 clk bit1 bit2 vhigh pump3
+
+* ------------------------------------------------------------------------------
+* Sources and load
+* ------------------------------------------------------------------------------
+
+.param first=1.5u  edge=1n
+
+vin     vin   0  {vdd}
+vclk    clk   0  pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+vbit1   bit1  0  0
+vbit2   bit2  0  pwl(0 {vdd} {first} {vdd} {first+edge} 0)
+cload   vhigh 0  100p
+iload   vhigh 0  100u
+
+.option method=gear
+
+* ------------------------------------------------------------------------------
+* Presets
+* ------------------------------------------------------------------------------
+
+* code 10 settled at tt, phase 2 high at the start
+.param top=4.81  n1=3.31  n2=4.82  n3=4.80
+.param a1=1.80   b1=3.32  a2=3.31  b2=4.83  a3=4.80  b3=4.80
+
+* release latch of each guard, at VIN while held; the closed switch's is released
+.param q1=1.8  q2=1.8  q3=0  q4=1.8
+
+.ic v(vhigh)={top}     v(xdut.n1)={n1}    v(xdut.n2)={n2}    v(xdut.n3)={n3}
+.ic v(xdut.xs1.a)={a1} v(xdut.xs1.b)={b1}
+.ic v(xdut.xs2.a)={a2} v(xdut.xs2.b)={b2}
+.ic v(xdut.xs3.a)={a3} v(xdut.xs3.b)={b3}
+.ic v(xdut.xb1gd.qb)={q1}      v(xdut.xs1.xbgd.qb)={q2}
+.ic v(xdut.xs2.xbgd.qb)={q3}   v(xdut.xs3.xbgd.qb)={q4}
+
+.control
+set num_threads=1
+
+* no device-internal nodes (#body, #dbody, #sbody)
+save nointernals
+tran 0.1n 1.8u 0 0.5n
+write step.raw
+meas tran vhigh_10_v avg v(vhigh) from=1u to=1.5u
+.endc
+.end
