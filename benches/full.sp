@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * full.sp    code 11 from just under row 1, 1.5 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 48 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Short form of architecture section 10. The run starts 0.05 V under row 1,
 * so a copy that cannot hold the row cannot read past it, and reads over 1.0

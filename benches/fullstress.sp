@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * fullstress.sp    code 11 from 0.25 V above ss_cold's level, 0.5 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 18 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * The stress run of the full bench, a bench of its own so that the mismatch
 * samples and the faults that read full do not repeat it. VHIGH starts at

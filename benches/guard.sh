@@ -14,6 +14,10 @@ cat > guard.sp <<DECK
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
+* Sparse in place of the header's KLU, which lost the release crossing at
+* N1 and ss_cold in this sweep (doc/sizing.rst, section 8.5)
+.option sparse
+
 xrail   vhigh vlow vcas floor lowv vin 0 rail
 xguard  node sel go supply vlow vcas floor vin 0 guard
 

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * modes.sp    codes 11, 10, 01, 00 and 11 again, 13.5 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 381 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Each step down waits with every switch open while the load discharges
 * VHIGH at about 1 V/us, until the new switch's guard releases. The chain

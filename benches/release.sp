@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * release.sp    five runs from just above a new node, 3.2 us in all
 * ------------------------------------------------------------------------------
-* One deck takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* The five runs take about 72 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * run 1    into 10 after 11
 * run 2    into 00 after 11

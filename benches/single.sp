@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * single.sp    code 01 from just under row 2, 1.5 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 36 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Short form of architecture section 10, as the full bench. The run starts
 * 0.05 V under row 2 and reads over 1.0 to 1.5 us, and the singlestress

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * singlestress.sp    code 01 from 0.24 V above ss_cold's level, 0.5 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 13 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * The stress run of the single bench, a bench of its own so that the fault
 * that reads single does not repeat it. VHIGH starts at least 0.2 V above the

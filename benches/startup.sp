@@ -2,9 +2,10 @@
 * ------------------------------------------------------------------------------
 * startup.sp    every node at 0 V, VIN ramped in 100 ns, 8 us
 * ------------------------------------------------------------------------------
-* One run takes about 390 s of one core on the schematic at tt
-* (doc/sizing.rst, section 8). Sign-off runs this long form, since every
-* earlier end reads start-up sooner and stress lower (section 10.4).
+* One run takes about 193 s at tt on the schematic, as one of eight jobs
+* side by side in a sign-off run (doc/sizing.rst, section 8). Sign-off runs
+* this long form, since every earlier end reads start-up sooner and stress
+* lower (doc/sizing.rst, section 10.4).
 
 xdut vin 0 clk bit1 bit2 vhigh pump3
 

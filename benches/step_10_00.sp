@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * step_10_00.sp    code 10 settled, then every stage stopped, 1.8 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 52 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Code 10 from its level settled at tt, with stage 3 stopped and its plates
 * held at VSS, held 1.5 us so that the last 0.5 us before the step holds the

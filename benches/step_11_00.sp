@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * step_11_00.sp    the step where S1, S6, T3 and T4 showed, 2.3 us
 * ------------------------------------------------------------------------------
-* One run takes about RUNTIME of one core at tt on the schematic
-* (doc/sizing.rst, section 8).
+* One run takes about 51 s at tt on the schematic, as one of eight
+* jobs side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Code 11 from its level settled at tt, held 2 us so that the last 0.5 us
 * before the step holds the drift check of design review S5, then followed

@@ -9,12 +9,12 @@ pump3 design review findings
 1 Scope
 =======
 
-This table holds the findings of the three design reviews against the plan
+This table holds the findings of the design reviews against the plan
 for ``pump3``, each with the fix or rule it leads to and the bench that
 shows it, and the findings of the project's own runs. The status column says
 what is built and what the benches read. The block exists as a netlist with
 its bypass path and step-down guards and runs on the schematic full,
-single, startup, modes, guard and lowv benches. One stage is laid out and signed off as the cell ``stage``,
+single, startup, modes, step, release, guard and lowv benches. One stage is laid out and signed off as the cell ``stage``,
 and the rest of the pump is not laid out yet.
 
 Figures in the status column of the bypass path's rows come from the spec
@@ -26,6 +26,9 @@ samples and the planted faults come from the sign-off run of this release,
 ``signoff run signoff/pump3.toml``, whose spec check ran the short forms of
 section 10 of the plan. doc/sizing.rst gives the figures in full, the two
 forms side by side (section 10) and the attempts that the statuses name.
+Statuses that name the modes chain, the step benches, the release bench or
+the run times come from the clean-clone ``.ci/run`` of commit 9e10be2 and
+from the runs of section 10.5 of doc/sizing.rst.
 
 2 Findings of the first review
 ==============================
@@ -71,11 +74,13 @@ and the plan now carries every fix.
        back.
      - Modes bench at tt and ff_cold, vstress_v and reverse_ma.
      - partly held. M2's closed gate follows VLOW + abs(Vtp), and its guard
-       keeps it open until VHIGH has come down to N1. At the step from 11
-       to 01 VIN takes back 0.309 pC at most, and stage 1 stays within
-       row 5. VHIGH dips up to 0.149 V under code 01's settled level before
-       M2 closes (U2). Listed in ``signoff/pending`` as
-       ``segpumpkit:review:R2``.
+       keeps it open until VHIGH has come down to N1. The step_11_01 bench
+       and the fifth release run take the step from 11 to 01 at five
+       corners, VIN takes back no charge there, and stage 1 stays within
+       row 5, 5.269 V at most at ss_cold. The whole step with its wait,
+       run once at tt outside the benches, closed M2 with VHIGH at 3.234 V,
+       0.066 V under code 01's settled level (U2). Listed in
+       ``signoff/pending`` as ``segpumpkit:review:R2``.
    * - R3
      - serious
      - With the switch widths cut to a quarter, the full bench started just
@@ -87,11 +92,11 @@ and the plan now carries every fix.
        output (section 6.1 of the plan).
      - The fault's spec:efficiency run must read below 60 %.
      - partly met. With the latch pMOS at 40 um the quarter-width copy (2.5
-       and 10 um) reads 5.147 to 5.760 V and 60.33 to 68.68 % over five
-       corners. Row 1 catches it at ss_hot and ff_hot, so
-       ``switch_quarter_vout`` passes, but row 3 no longer catches it
-       anywhere and ``switch_quarter_efficiency`` fails in the faults
-       check. The design is not made weaker to catch it. Listed in
+       and 10 um) reads 5.439 to 5.724 V and 61.07 to 68.16 % over five
+       corners in the short form of this release. Row 1 catches it at
+       ss_hot, so ``switch_quarter_vout`` passes, but row 3 does not catch
+       it anywhere, even with the refusal of a falling window (V1), and
+       ``switch_quarter_efficiency`` fails in the faults check. The design is not made weaker to catch it. Listed in
        ``signoff/pending`` as
        ``pump3:faults:switch_quarter_efficiency`` and
        ``segpumpkit:review:R3``.
@@ -165,15 +170,14 @@ and the plan now carries every fix.
        to 0.5 ns and records its run time, and the modes bench spends 1 us
        in each code.
      - Timed ``.ci/run`` on two cores.
-     - not met. In the release before, the short forms cut a sign-off run
-       to 246.5 simulated microseconds, and ``.ci/run`` took 114.6 minutes
-       on two cores. The modes bench with the step-down guards and the
-       steps from 10 bring it to 275.5 simulated microseconds and about 298
-       core minutes, and the fault step_guard_removed, which now runs only
-       with ``signoff run --release``, to 391 and 475. The guards double
-       the cost of each of the modes bench's microseconds (doc/sizing.rst,
-       section 8). ``.ci/run`` was not timed on two cores in this release.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R8``.
+     - not met on two cores. The benches of this release simulate 262 us in
+       a CI run and took about 123 core minutes, and ``.ci/run`` took 20.4
+       minutes on eight cores, within the plan's 33 (doc/sizing.rst,
+       sections 8.2 and 8.3). Any form that keeps every row at five corners
+       needs at least about 120 simulated microseconds (section 10.1 of the
+       plan), so sixty minutes on two cores is out of reach at transistor
+       level. The release before took 114.6 minutes on two cores. Listed in
+       ``signoff/pending`` as ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two
@@ -446,9 +450,11 @@ release of the guards, and U4 with the stage's redraw in the release after.
        Project rows hold the charge into VIN to 20 pC and its period mean
        to 1 mA.
      - Modes bench, rows reverse_pc and reverse_ma at five corners.
-     - held on the schematic. VIN takes back 0.309 pC at most and
-       0.0155 mA over one period at most, over nine runs of the modes bench
-       at five corners. A switch closes 0.1 to 0.4 V under its node, so
+     - held on the schematic. VIN takes back no charge at any step of the
+       modes chain, the step benches or the release runs at five corners in
+       this release. The nine-run modes bench of the release before read
+       0.309 pC and 0.0155 mA at ss_cold, at M1's closing after 11 to 01 to
+       00, a sequence that no bench takes now. A switch closes 0.1 to 0.4 V under its node, so
        VHIGH dips up to 0.149 V under the new code's settled level, listed
        in ``signoff/pending`` as ``segpumpkit:project:step_dip``.
    * - U3
@@ -459,14 +465,12 @@ release of the guards, and U4 with the stage's redraw in the release after.
        between them is not simulated, and R8 stays listed with its figure
        (section 10 of the plan).
      - ``.ci/run`` timed on two cores.
-     - partly held. Every step but 11 to 01 and 01 to 00 is taken in two
-       short runs. Those two stay in run 1 with both waits, since the climb
-       from 00 needs the stopped stages' history. The modes bench takes
-       23.1 us a corner, and its one-core cost per microsecond doubled with
-       the guards. The count comes to about 475 core minutes, and
-       ``.ci/run`` was not timed on two cores in this release
-       (doc/sizing.rst, section 8.2). Listed in ``signoff/pending`` as
-       ``segpumpkit:review:R8`` and ``segpumpkit:project:two_core_ci``.
+     - held. The steps 11 to 01, 11 to 00 and 10 to 00 run from presets as
+       benches of their own, and five release runs start just above the new
+       node. The modes chain keeps every wait in 13.5 us, since the climb
+       from 00 needs the stopped stages' history. A CI run simulates 262 us
+       and took about 123 core minutes (doc/sizing.rst, section 8.2). R8
+       stays listed for two cores.
    * - U4
      - serious
      - The kit's rule capm.10 flags any edge of nwell, diff, tap, poly, li
@@ -554,10 +558,13 @@ release. V3 and V5 belong to the stage's circuit and are not built yet.
        longest jobs start first (section 10 of the plan).
      - ``.ci/run`` timed on eight cores with the time of each check and of
        the longest job.
-     - built. The benches are split, the stress runs stand apart, the
-       tests run in parallel and KLU solves every deck. The wall time of
-       ``.ci/run`` and of its steps on eight cores is in doc/sizing.rst,
-       section 8.3.
+     - met on the schematic. The benches are split, the stress runs stand
+       apart, the tests run in parallel and KLU solves every deck but the
+       guard's. ``.ci/run`` took 20.4 minutes on eight cores on a clean
+       clone of commit 9e10be2, the spec check 801 s with its longest job,
+       modes at ff_cold, at 454 s, and the faults check 328 s
+       (doc/sizing.rst, section 8.3). The extracted pump is not built, so
+       its 55 minutes are not yet tried.
    * - V3
      - serious
      - With the schematic at 68 % at ff_hot and the driver nets at 60 fF,

@@ -896,129 +896,276 @@ the stage's.
 8.1 Benches
 -----------
 
-The table gives each bench's run at tt on one core, with its post command,
-as ``signoff sim signoff/pump3.toml BENCH --corner tt --samples 0 -j 1``
-pinned to one core. The runs shared the machine's eight cores with the
-two-core ``.ci/run`` of section 8.3 and with up to four other runs of one
-core each.
+The table gives each bench of the sign-off run, its simulated time at one
+corner, its jobs, and the wall time of its jobs in the clean-clone
+``.ci/run`` of commit 9e10be2 on eight cores (section 8.3), read from the
+times of each job's files under build/signoff/pump3/spec. Each job is one
+bench at one corner or sample, and ran beside up to seven others. Core
+minutes are the sum of a bench's job times. KLU solves every deck but the
+guard bench (section 8.5).
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 12 10 16 16 14 12
 
    * - Bench
      - Simulated (us)
-     - User time (s)
-     - Seconds per us
+     - Jobs
+     - Job at tt (s)
+     - Jobs, least to most (s)
+     - Seconds per us at tt
+     - Core min
    * - full
-     - 2.0
-     - 85.6
-     - 42.8
+     - 1.5
+     - 5
+     - 48
+     - 36 to 62
+     - 32
+     - 4.1
+   * - full, 30 samples
+     - 1.5
+     - 30
+     - 
+     - 35 to 57
+     - 
+     - 21.2
+   * - fullstress
+     - 0.5
+     - 5
+     - 18
+     - 12 to 17
+     - 36
+     - 1.2
    * - single
-     - 2.0
-     - 91.0
-     - 45.5
+     - 1.5
+     - 5
+     - 36
+     - 36 to 54
+     - 24
+     - 3.7
+   * - singlestress
+     - 0.5
+     - 5
+     - 13
+     - 13 to 19
+     - 26
+     - 1.2
    * - startup
      - 8.0
-     - 389.9
-     - 48.7
+     - 5
+     - 193
+     - 193 to 252
+     - 24
+     - 17.7
    * - modes
-     - 23.1
-     - 2124.3
-     - 92.0
+     - 13.5
+     - 5
+     - 381
+     - 340 to 454
+     - 28
+     - 31.1
+   * - step_11_01
+     - 2.3
+     - 5
+     - 68
+     - 49 to 81
+     - 30
+     - 5.2
+   * - step_11_00
+     - 2.3
+     - 5
+     - 51
+     - 50 to 70
+     - 22
+     - 4.9
+   * - step_10_00
+     - 1.8
+     - 5
+     - 52
+     - 41 to 64
+     - 29
+     - 4.1
+   * - release
+     - 3.2
+     - 5
+     - 72
+     - 72 to 114
+     - 23
+     - 7.0
    * - lowv
      - 44, clock stopped
-     - 20.4
+     - 5
+     - 9
+     - 7 to 10
      - not counted
+     - 0.7
+   * - guard
+     - DC sweeps
+     - 5
+     - 
+     - 7 to 30
+     - not counted
+     - 1.0
+   * - Spec check
+     - 220.5
+     - 120
+     - 
+     - 
+     - 
+     - 103.3
 
-The modes row is the deck of this release with the step-down guards, from
-``/usr/bin/time signoff sim signoff/pump3.toml modes --corner tt --samples 0``
-beside the eight runs of a sign-off run. The other rows are from the release
-before, without the guards. The modes deck before the guards took 43.6 s a
-microsecond, so the guards and keepers about double the cost of a simulated
-microsecond. The other benches were not timed again. The guard bench is a
-DC sweep of a few hundred devices and takes seconds.
-
-The lowv bench ramps VHIGH with the clock stopped, so its 44 us cost little.
-The stage bench, which no row reads and sign-off therefore does not run,
-took about 20 s of one core on the schematic and 34 s on the extracted
-netlist at tt in the stage's release.
+A simulated microsecond costs 22 to 36 s of a core in this run, against 42.8
+to 48.7 s for the benches of the release before pinned to one core beside
+other runs, and 92.0 s for its modes deck beside a sign-off run (the table of
+this section in that release). A run of one corner at a time on a quiet core
+took 26.7 s a microsecond, 53.4 s for the 2.0 us full deck of the release
+before at tt with Sparse. The stage bench, which no row reads, is not run
+by sign-off.
 
 8.2 Budget
 ----------
 
-The table counts the simulated microseconds of one sign-off run in the forms
-before this release and in the short forms of section 10, and the core
-minutes of the short forms at the rates of section 8.1.
+The table counts the simulated microseconds of one CI run in the forms of the
+release before and of this release, with the core minutes of the release
+before at the rates of its section 8.1 and those of this release as measured
+in section 8.1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 16 16 16
+   :widths: 40 15 15 15 15
 
    * - Work
-     - Runs
      - Before (us)
+     - Before (core min)
      - Now (us)
      - Now (core min)
-   * - full at five corners
-     - 5
-     - 20
+   * - full at five corners, with its stress run before
      - 10
      - 7.1
+     - 7.5
+     - 4.1
    * - 30 mismatch samples of full
-     - 30
-     - 120
      - 60
      - 42.8
-   * - single at five corners
+     - 45
+     - 21.2
+   * - fullstress and singlestress at five corners
+     - in full and single
+     - 
      - 5
-     - 20
+     - 2.4
+   * - single at five corners, with its stress run before
      - 10
      - 7.6
+     - 7.5
+     - 3.7
    * - startup at five corners
-     - 5
-     - 40
      - 40
      - 32.5
-   * - modes at five corners
-     - 5
-     - 102.5
+     - 40
+     - 17.7
+   * - modes at five corners, nine runs before and the chain now
      - 115.5
      - 177.1
-   * - faults, three on full and one on single, five corners each
-     - 20
-     - 80
+     - 67.5
+     - 31.1
+   * - step_11_01, step_11_00, step_10_00 and release at five corners
+     - in modes
+     - 
+     - 48
+     - 21.2
+   * - faults on full and single, four entries at five corners
      - 40
      - 29.0
-   * - fault step_guard_removed, modes at five corners, with --release only
-     - 5
-     - none
-     - 115.5
+     - 30
+     - 14.0
+   * - fault step_guard_removed at five corners
+     - 115.5, release only
      - 177.1
-   * - lowv at five corners
-     - 5
-     - not counted
+     - 11.5
+     - 5.5
+   * - lowv and guard at five corners
      - not counted
      - 1.7
-   * - Total
-     - 
-     - 382.5
-     - 391
-     - 475
+     - not counted
+     - 1.7
+   * - Total in CI
+     - 275.5
+     - 298
+     - 262
+     - 122.6
 
-The rates are those of section 8.1, the modes rate with the guards. The
-release before took 246.5 simulated microseconds and 183.5 core minutes.
-This release adds the two steps from 10, the release runs and the fault
-that runs the whole modes bench again, and the guards double the cost of
-each microsecond of the modes bench. The benches now come to about 475 core
-minutes, four times the 120 that sixty minutes on two cores allow. The
-fault step_guard_removed runs only with ``signoff run --release``, since on
-eight cores it took ``.ci/run`` past its time, so a CI run simulates 275.5
-us, about 298 core minutes. R8 stays listed. ``.ci/run`` was not timed on
-two cores in this release. Section 8.3 gives the release before.
+The split takes the stress runs out of the 30 samples and the four faults
+on full and single, 22.5 us. The modes work goes from 115.5 us to 67.5 us
+for the chain and 48 us for the split benches, about the same, since the
+chain keeps every wait. The
+fault step_guard_removed runs in CI again, on 11.5 us instead of 115.5. The
+simulated total falls by 5 % only. The core minutes fall by more than half,
+from KLU (section 8.5) and from cores that no longer wait on one long job.
 
-8.3 CI on two cores
+8.3 CI on eight cores
+---------------------
+
+``.ci/run`` ran on a clean clone of commit 9e10be2 with an empty HOME and a
+copy of the shared folder beside it, on this eight-core machine with no
+other run. The table gives the wall time of each step as ``.ci/run`` prints
+it, and the checks as sign-off prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Wall time (s)
+   * - pip install and the rest, by difference
+     - 6
+   * - make views
+     - 3
+   * - pytest, 403 tests on eight workers
+     - 56
+   * - make check
+     - 16
+   * - make sweep-signoff
+     - 11
+   * - signoff run, all checks
+     - 1129
+   * - of which drc, lvs, pex, lef and rebuilt
+     - 6, 2, 2, 1 and 1
+   * - of which spec
+     - 801
+   * - of which faults
+     - 328
+   * - Whole .ci/run
+     - 1221 (20.4 min)
+
+The run took 7500 s of user time, 125 core minutes. It ended with SIGNOFF
+FAIL, since the guard bench lost one release crossing under KLU at ss_cold
+(section 8.5). The guard bench now solves with Sparse, and that bench takes
+about 20 s of one core, so the times above stand. The 33 minutes of
+section 10.1 of the plan are met with 12.6 minutes to spare.
+
+Sign-off runs every bench at every corner and sample as one job, eight at
+once, and starts them in the order of the rows that read them. The run
+shows the specification's rows first, in the order of the locked limits
+file: full and single at five corners started at once, startup at 44 to
+47 s, modes at 62 to 237 s as earlier jobs ended, then the 30 samples of
+full. The project's rows follow in the order of signoff/pump3.toml, whose
+split benches stand first among them: step_11_01 at 554 s, then
+step_11_00, step_10_00, release, fullstress, singlestress, lowv and guard.
+The longest job was modes at ff_cold, 454 s from 237 s, and the spec check
+ended at 801 s, 110 s after it. The order of the locked rows cannot be
+changed, so modes starts after startup's five jobs.
+
+The faults check starts when the spec check has ended. Each fault's copy ran
+its five corners one after another on one core, and the seven faults ran
+side by side. step_guard_removed took 327 s, 65 s a corner, and set the
+check's time. The other faults on benches took 200 to 217 s.
+
+8.4 CI on two cores
 -------------------
+
+``.ci/run`` of this release was not yet timed on two cores when this section
+was written. The release before's run on two cores follows.
 
 ``.ci/run`` ran on a clean clone of 6d4dcb5 with an empty HOME under
 ``taskset -c 0,1`` on this eight-core machine. In its first quarter hour the
@@ -1077,7 +1224,57 @@ ngspice on one core, A2 and A3 beside the timed run.
      - .option reltol=2e-3 in place of the default
      - 72.6 s against 85.6 s at tt, 15 % less. Efficiency 0.44 points higher, on the passing side, and the least dead time 0.13 ns shorter, past the 0.05 ns of section 10.3. Not kept.
 
-8.4 Disk
+8.5 KLU
+-------
+
+ngspice 45 here is built with KLU and solves with Sparse 1.3 unless a deck
+asks for KLU. The full deck of the release before ran at tt in copies with
+and without ``.option klu``, pinned to one core beside other runs, with
+``rusage all`` after each transient. The table gives five pairs of 0.3 us
+runs taken in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Solver
+     - Median user (s)
+     - Least (s)
+     - Most (s)
+     - Time points
+     - Iterations
+   * - Sparse
+     - 12.01
+     - 10.30
+     - 13.82
+     - 1381
+     - 5265
+   * - KLU
+     - 8.40
+     - 7.90
+     - 9.95
+     - 1381
+     - 5266
+
+KLU was faster in all five pairs, with a median ratio of 0.720 in user time
+and 0.727 in wall time. About a third of the gain lies in the operating
+point, where Sparse's dynamic gmin stepping fails and falls back on true
+gmin stepping. On the whole deck, 1.5 us and then 0.5 us, KLU took 52.1 s
+against 65.2 s, a ratio of 0.80, and 0.86 on the 1.5 us run alone. Every
+figure of the deck agreed to four digits but the 01v8 stress of the 0.5 us
+run, 1.8675 V against 1.8793 V, where a time step falls 3 ps apart on a
+30 ps edge of a clock delay node.
+
+The CI run of section 8.3 then ran every bench with KLU at five corners.
+Against the Sparse runs of section 10.5 its figures agree to four digits in
+the modes, release, single and singlestress benches, and differ by at most
+0.0118 V (fullstress 01v8 stress at tt, the edge above), 0.0046 points of
+efficiency, 0.0016 V of stress and 0.12 mV of drift elsewhere. The guard
+bench's DC sweep under KLU lost the release crossing with its node at N1 at
+ss_cold, where Sparse reads 135.6 mV, so guard.sh asks for Sparse. KLU is
+kept in ``[spice] options`` for every other bench.
+
+8.6 Disk
 --------
 
 The benches leave the device-internal nodes (#body, #dbody, #sbody) out of
@@ -1567,46 +1764,74 @@ at one corner.
      - Long (us)
    * - full
      - Code 11 from VHIGH 5.45 V with the stage outputs evenly spaced
-       under it, 1.5 us, read over 1.0 to 1.5 us. Then 0.5 us from
-       VHIGH 6.65 V for stress alone.
-     - 2.0
+       under it, 1.5 us, read over 1.0 to 1.5 us.
+     - 1.5
      - 4.0
+   * - fullstress
+     - Code 11 from VHIGH 6.65 V, 0.5 us, for stress alone.
+     - 0.5
+     - none
    * - single
-     - Code 01 from VHIGH 3.05 V, 1.5 us, read over 1.0 to 1.5 us. Then
-       0.5 us from VHIGH 3.55 V for stress alone.
-     - 2.0
+     - Code 01 from VHIGH 3.05 V, 1.5 us, read over 1.0 to 1.5 us.
+     - 1.5
      - 4.0
+   * - singlestress
+     - Code 01 from VHIGH 3.55 V, 0.5 us, for stress alone.
+     - 0.5
+     - none
    * - startup
      - As the long form, from 0 V for 8 us (section 10.4).
      - 8.0
      - 8.0
    * - modes
-     - Nine runs. Run 1 is run 1 of the long form, 11 to 01 to 00 to 11,
-       with both waits for the load's discharge. Runs 2 to 5 step from 11
-       to 10 and from 11 to 00 after 2 us in code 11, and from 10 to 01
-       and from 10 to 00 after 1.5 us in code 10, each from the node
-       levels of its first code settled at tt, and follow the step for
-       0.3 us. Runs 6 to 9 take the same four steps from VHIGH 0.2 V above
-       the new node, through the guard's release, for 0.6 us each.
-     - 23.1
+     - One chain from code 11 settled at tt: 11 held 2 us, 10 and 01
+       3.5 us each, 00 2.5 us, then 11 for the 2 us of the climb, with
+       every wait for the load's discharge.
+     - 13.5
      - 40.5
+   * - step_11_01, step_11_00
+     - Code 11 from its level settled at tt, held 2 us, then the step,
+       followed for 0.3 us.
+     - 2.3 each
+     - in modes
+   * - step_10_00
+     - Code 10 from its level settled at tt, held 1.5 us, then the step,
+       followed for 0.3 us.
+     - 1.8
+     - in modes
+   * - release
+     - Five runs from VHIGH about 0.2 V above the new node, through the
+       guard's release and the switch's closing: into 10 and 00 after
+       11, into 01 and 00 after 10 for 0.6 us each, and into 01 after 11
+       for 0.8 us.
+     - 3.2
+     - in modes
    * - lowv
      - VHIGH ramped from 1.5 to 7 V with the clock stopped, one form only.
      - 44
      - 44
 
-The stress presets are 0.2 V or more above the highest settled level of
+The stress benches start 0.2 V or more above the highest settled level of
 section 10.2, 6.396 V in code 11 and 3.315 V in code 01 at ss_cold, so the
 stress rows see a level that no corner settles at. The output run of full
 and single starts 0.05 V under its row. A copy that cannot hold the
 row cannot rise past it in 1.5 us, so rows 1 and 2 read low. The climb from
-code 00 depends on the history of the stopped stages, so the modes bench
-keeps the long form's first run, which holds it (section 10.4). The release
-runs start from the node levels read at tt 0.2 us before each release, in
-runs of each step with its whole wait from the same presets (ngspice,
-outside the benches). Those runs used an earlier netlist of this release,
-with the guard's first sizes and before the keepers and g5v0d10v5 gates of
-section 11.6.
+code 00 depends on the history of the stopped stages, so the modes chain
+keeps every wait (section 10.4). A switch closes up to 1.6 us after its
+step, at ss_cold into code 01, and VHIGH then needs about 1.5 us to settle
+within the drift check, so codes 10 and 01 are held 3.5 us in the chain.
+
+The first four release runs start from the node levels read at tt 0.2 us
+before each release, in runs of each step with its whole wait from the same
+presets (ngspice, outside the benches). Those runs used an earlier netlist
+of the guards' release, with the guard's first sizes and before the keepers
+and g5v0d10v5 gates of section 11.6. The fifth starts from the levels at
+which VHIGH passed 3.77 V, 0.2 V above N1, in a run of step_11_01 extended
+to 6 us at tt on this release's netlist, 0.54 us before M2's guard
+released there. Presets taken 0.2 us before that release put VHIGH already
+0.13 V under N1, and the guard then released within the first nanosecond,
+since the run starts with its mirror settled where the whole step leaves
+it recovering.
 
 10.2 Settled levels
 -------------------
@@ -1940,6 +2165,242 @@ The table lists the forms that were tried and not kept, each with its run.
        short form instead.
      - Sign-off run of commit ca4f57a, and the climb run alone at three
        corners with ngspice
+   * - Modes chain with code 10 held 4 us and code 01 held 2.5 us, 13 us
+     - VHIGH had not settled in code 01 after a switch that closed 1.6 us
+       after its step. The drift before the step from 01 to 00 read
+       +23.33 mV at ss_cold and +21.72 mV at ss_hot, past the 20 mV row.
+     - ``signoff sim signoff/pump3.toml modes --schematic`` at five
+       corners, Sparse
+
+10.5 Split benches against the release before
+----------------------------------------------
+
+The benches of section 10.1 replace the nine-run modes deck and the stress
+runs inside full and single of the release before. Both forms ran on this
+release's pump3 netlist, which the split leaves unchanged, at five corners
+with ``signoff sim signoff/pump3.toml BENCH --schematic`` and Sparse, the
+release before's decks from a copy of commit 6fac0ba. The fifth release run
+was added after those runs, and its figures come from the CI run of section
+8.3 with KLU. Each cell gives the release before's figure and this
+release's, in the order of the header.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (before, after)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 11 to 10, vstress_v (old run 2, modes chain)
+     - 5.001 / 5.001
+     - 5.262 / 5.262
+     - 4.674 / 4.674
+     - 5.122 / 5.122
+     - 4.788 / 4.788
+   * - 11 to 01, vstress_v (old run 1, step_11_01)
+     - 4.999 / 4.999
+     - 5.269 / 5.269
+     - 4.674 / 4.673
+     - 5.121 / 5.122
+     - 4.788 / 4.788
+   * - 11 to 00, vstress_v (old run 3, step_11_00)
+     - 4.930 / 4.930
+     - 5.225 / 5.225
+     - 4.609 / 4.609
+     - 5.049 / 5.049
+     - 4.788 / 4.788
+   * - 10 to 00, vstress_v (old run 5, step_10_00)
+     - 4.150 / 4.150
+     - 4.269 / 4.269
+     - 4.016 / 4.016
+     - 4.160 / 4.160
+     - 3.878 / 3.878
+   * - releases, vstress_v (old runs 6 to 9, release)
+     - 4.279 / 4.279
+     - 4.412 / 4.412
+     - 4.079 / 4.079
+     - 4.361 / 4.361
+     - 3.986 / 3.986
+   * - into 01 after 11, vstress_v (in old run 1, release run 5)
+     - none / 3.340
+     - none / 3.461
+     - none / 3.252
+     - none / 3.386
+     - none / 3.191
+   * - into 01 after 11, vstress_lv_v (in old run 1, release run 5)
+     - none / 1.880
+     - none / 1.907
+     - none / 1.890
+     - none / 1.883
+     - none / 1.887
+   * - chain, vstress_lv_v (old run 1, modes)
+     - 2.079 / 2.079
+     - 2.094 / 2.095
+     - 2.036 / 2.023
+     - 2.062 / 2.058
+     - 2.002 / 2.002
+   * - 11 to 01, vstress_lv_v (old run 1, step_11_01), see below
+     - 2.079 / 1.892
+     - 2.094 / 1.906
+     - 2.036 / 1.892
+     - 2.062 / 1.889
+     - 2.002 / 1.891
+   * - 11 to 00, vstress_lv_v (old run 3, step_11_00)
+     - 1.926 / 1.926
+     - 1.988 / 1.988
+     - 1.900 / 1.900
+     - 1.933 / 1.933
+     - 1.891 / 1.891
+   * - 10 to 00, vstress_lv_v (old run 5, step_10_00)
+     - 1.892 / 1.892
+     - 1.907 / 1.907
+     - 1.891 / 1.891
+     - 1.893 / 1.893
+     - 1.891 / 1.891
+   * - releases, vstress_lv_v (old runs 6 to 9, release)
+     - 1.883 / 1.883
+     - 1.941 / 1.941
+     - 1.888 / 1.888
+     - 1.881 / 1.883
+     - 1.886 / 1.886
+   * - full stress run, vstress_v
+     - 4.852 / 4.852
+     - 5.161 / 5.161
+     - 4.907 / 4.907
+     - 5.018 / 5.018
+     - 5.110 / 5.110
+   * - full stress run, vstress_lv_v
+     - 1.879 / 1.879
+     - 1.878 / 1.878
+     - 1.885 / 1.885
+     - 1.889 / 1.889
+     - 1.886 / 1.886
+   * - single stress run, vstress_v
+     - 3.129 / 3.129
+     - 3.261 / 3.261
+     - 3.035 / 3.035
+     - 3.185 / 3.185
+     - 2.974 / 2.974
+   * - single stress run, vstress_lv_v
+     - 1.867 / 1.867
+     - 1.907 / 1.907
+     - 1.888 / 1.888
+     - 1.873 / 1.873
+     - 1.886 / 1.886
+   * - modes.vhigh_11_v
+     - 6.308 / 6.308
+     - 6.398 / 6.398
+     - 6.323 / 6.323
+     - 6.231 / 6.236
+     - 6.185 / 6.194
+   * - modes.vhigh_10_v
+     - 4.815 / 4.820
+     - 4.871 / 4.879
+     - 4.820 / 4.819
+     - 4.768 / 4.770
+     - 4.735 / 4.729
+   * - modes.vhigh_01_v
+     - 3.300 / 3.301
+     - 3.322 / 3.322
+     - 3.301 / 3.302
+     - 3.276 / 3.276
+     - 3.262 / 3.265
+   * - modes.vhigh_00_v
+     - 1.760 / 1.760
+     - 1.757 / 1.757
+     - 1.745 / 1.740
+     - 1.765 / 1.765
+     - 1.762 / 1.762
+   * - modes.vhigh_up_v
+     - 5.250 / 5.250
+     - 4.927 / 4.901
+     - 5.411 / 5.350
+     - 4.780 / 4.782
+     - 5.237 / 5.238
+   * - modes.drift_mv, largest magnitude
+     - +0.43 / -3.62
+     - +7.65 / +7.64
+     - +1.82 / +1.82
+     - -6.21 / -6.63
+     - -10.30 / -10.30
+   * - reverse_pc (pC), largest
+     - 0.000 / 0.000
+     - 0.309 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+
+Every figure that the split moves into a bench of its own reads the same as
+before within 0.003 V, since each new bench is the old run with the same
+presets. The largest difference, 0.0028 V in the 01v8 figure of the release
+into 10 at ff_cold, lies on an edge of a few tens of picoseconds, where a
+time step placed a few picoseconds apart reads differently. The figures of
+the chain differ where the chain differs.
+
+- The chain's stress is set by its first step, 11 to 10, at every corner,
+  as old run 2. The step 10 to 01 now lies inside the chain, so its own
+  maximum (old run 4, 3.956 to 4.322 V) is no longer printed apart.
+- Old run 1 took the steps 11 to 01, 01 to 00 and 00 to 11. Its largest
+  01v8 figure came from the step 00 to 11 (P12), which the chain still
+  takes, 2.002 to 2.095 V. The step_11_01 bench alone reads 1.889 to
+  1.906 V.
+- Codes 10, 01 and 00 are entered from other codes than before, and read
+  up to 0.008 V higher (code 10 at ss_cold) and 0.006 V lower (code 10 at
+  ff_hot, code 00 at ss_hot). The climb from code 00 reads 0.026 V lower at
+  ss_cold and 0.061 V lower at ss_hot, from stopped stages that last ran in
+  code 10 rather than in code 11. Both are minima, and a lower reading is
+  on the safe side. ss_cold and ff_cold still miss the 5.0 V row.
+- VIN took back 0.309 pC at ss_cold in old run 1, at M1's closing after the
+  step from 01 to 00 that followed code 11. In the chain code 01 follows
+  code 10, and no run takes charge back.
+
+The quarter-width copy of the fault switch_quarter_efficiency reads as
+follows in the short full form of this release, Sparse, with the efficiency
+measurement's refusal of a window over which VHIGH falls by more than 10 mV
+(design review V1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - vout_v (V)
+     - 5.613
+     - 5.641
+     - 5.439
+     - 5.724
+     - 5.525
+   * - Period average, first to last (mV)
+     - +40.9
+     - +51.2
+     - -6.4
+     - +66.9
+     - +17.2
+   * - efficiency_pct
+     - 66.87
+     - 68.16
+     - 64.52
+     - 67.98
+     - 61.07
+
+The copy rises through the window at four corners. At ss_hot it falls by
+6.4 mV, under the 10 mV bound, so its 64.52 % is read, and row 3 does not
+catch the fault at any corner. Row 1 catches it at ss_hot. A window that is
+refused makes the post command exit non-zero, which voids every figure of
+that run, and the spec check then reports the row as an error, not as a
+failure. A probe of the full bench preset at 6.65 V, whose output falls
+42.8 mV over the window, showed it with ``signoff run --only =spec
+--items=efficiency``: efficiency/schematic stood as an error. The faults
+check counts only a failing item as a catch, so a fault that only the
+refusal met would not count as caught.
 
 11 Step-down guards
 ===================

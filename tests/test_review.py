@@ -60,7 +60,7 @@ def case(path, name):
 def test_fourth_review_case_names_its_test_and_status(name):
     row = case(REVIEW, name)
     assert len(row["Test or run that covers it"].split()) >= 3
-    assert re.match(r"(built|fixed|held|open|partly)", row["Status"]), row["Status"]
+    assert re.match(r"(built|closed|fixed|held|met|not met|open|partly)", row["Status"]), row["Status"]
 
 
 @pytest.mark.parametrize("name", ["V3", "V5"])
