@@ -171,13 +171,13 @@ and the plan now carries every fix.
        in each code.
      - Timed ``.ci/run`` on two cores.
      - not met on two cores. The benches of this release simulate 262 us in
-       a CI run and took about 123 core minutes, and ``.ci/run`` took 20.4
-       minutes on eight cores, within the plan's 33 (doc/sizing.rst,
-       sections 8.2 and 8.3). Any form that keeps every row at five corners
-       needs at least about 120 simulated microseconds (section 10.1 of the
-       plan), so sixty minutes on two cores is out of reach at transistor
-       level. The release before took 114.6 minutes on two cores. Listed in
-       ``signoff/pending`` as ``segpumpkit:review:R8``.
+       a CI run and took about 123 core minutes on eight cores, where
+       ``.ci/run`` took 20.4 minutes, within the plan's 33. Under
+       ``taskset -c 0,1`` it took 62.3 minutes, 2.3 over the sixty, with
+       other runs on four of the remaining cores for most of it
+       (doc/sizing.rst, sections 8.2 to 8.4). The release before took 114.6
+       minutes there. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two
@@ -469,8 +469,9 @@ release of the guards, and U4 with the stage's redraw in the release after.
        benches of their own, and five release runs start just above the new
        node. The modes chain keeps every wait in 13.5 us, since the climb
        from 00 needs the stopped stages' history. A CI run simulates 262 us
-       and took about 123 core minutes (doc/sizing.rst, section 8.2). R8
-       stays listed for two cores.
+       and took about 123 core minutes (doc/sizing.rst, section 8.2), and
+       ``.ci/run`` 62.3 minutes on two cores. R8 stays listed for two
+       cores.
    * - U4
      - serious
      - The kit's rule capm.10 flags any edge of nwell, diff, tap, poly, li

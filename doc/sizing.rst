@@ -22,7 +22,11 @@ schematic figure.
 The figures of the long bench forms in section 4 come from ``make corners``
 of the release before, and those of the short forms that sign-off runs, with
 the mismatch samples, from the sign-off run of the release before,
-``signoff run signoff/pump3.toml`` (section 10). Section 11 gives the
+``signoff run signoff/pump3.toml`` (section 10). This release splits the
+modes bench into a chain and benches of its steps, moves the stress runs of
+full and single into benches of their own, and solves with KLU. Section 8
+gives its run times and section 10.5 to 10.7 its figures against the
+release before and against the long forms, which ran again. Section 11 gives the
 step-down guards of the release before, with the spec check of its sign-off
 run. This release draws the flying capacitors as stacked units of the same
 capacitance, within 0.02 %, and redraws the stage (section 9). Section 5
@@ -242,6 +246,10 @@ beta = 0.05 and 4.900 V at beta = 0, which less 0.5 V are 4.229 V and
 
 4 Schematic figures at five corners
 ===================================
+
+The long forms ran again on this release's netlist, and section 10.7 gives
+their full, single and startup figures, sections 10.2 and 10.6 those of the
+modes bench. The tables of this section keep the release before's.
 
 The long forms of this section ran in ``make corners`` of the release
 before, without the step-down guards, the keepers of P8 and the g5v0d10v5
@@ -1164,8 +1172,47 @@ check's time. The other faults on benches took 200 to 217 s.
 8.4 CI on two cores
 -------------------
 
-``.ci/run`` of this release was not yet timed on two cores when this section
-was written. The release before's run on two cores follows.
+``.ci/run`` ran on a clean clone of commit 02b4c72, which differs from the
+run of section 8.3 only in the guard bench's solver and in documents, with
+an empty HOME under ``taskset -c 0,1`` on this eight-core machine. The long
+forms of section 10.7 ran on four of the other cores for its first 47
+minutes. The table gives the wall time of each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Wall time (s)
+   * - pip install and the rest, by difference
+     - 5
+   * - make views
+     - 4
+   * - pytest, 403 tests on two workers
+     - 140
+   * - make check
+     - 15
+   * - make sweep-signoff
+     - 15
+   * - signoff run, all checks
+     - 3557
+   * - of which drc, lvs, pex, lef and rebuilt
+     - 10, 5, 5, 1 and 0
+   * - of which spec
+     - 2919
+   * - of which faults
+     - 637
+   * - Whole .ci/run
+     - 3736 (62.3 min)
+
+``.ci/run`` ended with exit 0 and SIGNOFF OPEN after 62.3 minutes, 2.3
+minutes over the sixty of the statement of work. It took 7032 s of user
+time. The spec check's jobs came to 96.8 core minutes, and its longest job
+was modes at ff_cold, 360 s. Two faults ran at a time, each on one core,
+and step_guard_removed took 273 s. R8 of doc/design_review.rst stays
+listed with this figure.
+
+The release before's run on two cores follows.
 
 ``.ci/run`` ran on a clean clone of 6d4dcb5 with an empty HOME under
 ``taskset -c 0,1`` on this eight-core machine. In its first quarter hour the
@@ -1812,7 +1859,7 @@ at one corner.
      - 44
 
 The stress benches start 0.2 V or more above the highest settled level of
-section 10.2, 6.396 V in code 11 and 3.315 V in code 01 at ss_cold, so the
+section 10.2, 6.397 V in code 11 and 3.322 V in code 01 at ss_cold, so the
 stress rows see a level that no corner settles at. The output run of full
 and single starts 0.05 V under its row. A copy that cannot hold the
 row cannot rise past it in 1.5 us, so rows 1 and 2 read low. The climb from
@@ -1837,10 +1884,12 @@ it recovering.
 -------------------
 
 The table gives the settled VHIGH of each code that the long modes bench
-reads at five corners, in ``make corners`` of this release. Run 3 of that
-deck, which reads code 10, timed out at the four corners other than tt on a
-loaded machine and ran again alone there. Code 00 is the least of the three
-steps into it. The tests of tests/test_benches.py read the table.
+reads at five corners, from ``signoff sim signoff/corners.toml`` with KLU on
+this release's netlist, the run that ``make corners`` makes. Code 01 is run
+1's, held 5.5 us after the step from 11, and code 00 the least of the three
+steps into it. At ss_hot the step from 11 to 00 of run 4 reads 1.728 V only
+0.6 to 1.1 us after M1's closing, still rising from its dip, against
+1.745 V in run 1. The tests of tests/test_benches.py read the table.
 
 .. list-table:: Settled VHIGH of the long forms
    :header-rows: 1
@@ -1854,33 +1903,35 @@ steps into it. The tests of tests/test_benches.py read the table.
    * - tt
      - 6.301
      - 4.817
-     - 3.299
-     - 1.756
-   * - ss_cold
-     - 6.396
-     - 4.877
-     - 3.315
-     - 1.752
-   * - ss_hot
-     - 6.316
-     - 4.821
      - 3.300
-     - 1.753
+     - 1.759
+   * - ss_cold
+     - 6.397
+     - 4.877
+     - 3.322
+     - 1.756
+   * - ss_hot
+     - 6.317
+     - 4.820
+     - 3.301
+     - 1.728
    * - ff_cold
-     - 6.224
+     - 6.222
      - 4.765
-     - 3.275
-     - 1.759
+     - 3.276
+     - 1.764
    * - ff_hot
-     - 6.177
-     - 4.726
-     - 3.263
-     - 1.759
+     - 6.176
+     - 4.725
+     - 3.262
+     - 1.761
 
 10.3 Short forms against long forms
 -----------------------------------
 
-This comparison was made in the release before. Its modes rows compare the
+This comparison was made in the release before, on its netlist, and is
+kept as it was. Section 10.6 compares the modes chain and the split benches
+of this release with the long modes bench. Its modes rows compare the
 modes bench of that release, without the step-down guards. In this release
 run 1 of the short modes bench is run 1 of the long form, and the other
 runs, the steps from presets and the release runs, were not compared with a
@@ -2357,6 +2408,25 @@ the chain differ where the chain differs.
   step from 01 to 00 that followed code 11. In the chain code 01 follows
   code 10, and no run takes charge back.
 
+In the chain a switch still closes with VHIGH under its node's no-load
+level (section 11.3). VHIGH then dips under the new code's settled level by
+at most 0.091 V into code 10, 0.142 V into code 01 and 0.134 V into code 00,
+each at ss_hot or ff_cold, against 0.149 V in the release before, from the
+CI run of section 8.3.
+
+Every bench that steps from code 11 starts from the one preset settled at
+tt, and the drift before its step spreads from -10.30 mV at ff_hot to
++7.64 mV at ss_cold, where the plan asks for per-corner presets beyond a
+few millivolts. Sign-off writes a deck's models, temperature and vdd but
+gives it no parameter that names its corner, and one temperature serves two
+corners, so a plain deck cannot pick a preset by corner. Presets per corner
+are therefore not built. At each corner VHIGH
+at the step reads at or above the long form's settled level of section
+10.2, 6.308, 6.398, 6.323, 6.236 and 6.194 V against 6.301, 6.397, 6.317,
+6.222 and 6.176 V, so the step is not taken below the settled level that
+S5 of the design review guards against. Listed in ``signoff/pending`` as
+``segpumpkit:project:corner_presets``.
+
 The quarter-width copy of the fault switch_quarter_efficiency reads as
 follows in the short full form of this release, Sparse, with the efficiency
 measurement's refusal of a window over which VHIGH falls by more than 10 mV
@@ -2401,6 +2471,183 @@ failure. A probe of the full bench preset at 6.65 V, whose output falls
 --items=efficiency``: efficiency/schematic stood as an error. The faults
 check counts only a failing item as a catch, so a fault that only the
 refusal met would not count as caught.
+
+10.6 Chain and split benches against the long form
+--------------------------------------------------
+
+The chain holds code 11 for 2 us, where the long form holds it 2.5 us, and
+codes 10 and 01 for 3.5 us, where the long form holds 10 for 4 us and 01
+for 2.5 to 5.5 us. The table sets the chain and the split benches of the CI
+run of section 8.3 beside the long modes bench of section 10.2, both with
+KLU. Each cell gives the short form's figure and the long form's. Stress is
+the largest over the chain, the step benches and the release runs, against
+the largest over the long form's four runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (short, long)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Code 11 (V)
+     - 6.308 / 6.301
+     - 6.398 / 6.397
+     - 6.323 / 6.317
+     - 6.236 / 6.222
+     - 6.194 / 6.176
+   * - Code 10 (V)
+     - 4.820 / 4.817
+     - 4.879 / 4.877
+     - 4.819 / 4.820
+     - 4.770 / 4.765
+     - 4.729 / 4.725
+   * - Code 01 (V)
+     - 3.301 / 3.300
+     - 3.322 / 3.322
+     - 3.302 / 3.301
+     - 3.276 / 3.276
+     - 3.265 / 3.262
+   * - Code 00 (V)
+     - 1.760 / 1.759
+     - 1.757 / 1.756
+     - 1.740 / 1.728
+     - 1.765 / 1.764
+     - 1.762 / 1.761
+   * - Climb from 00 (V)
+     - 5.250 / 5.250
+     - 4.901 / 4.927
+     - 5.350 / 5.411
+     - 4.782 / 4.780
+     - 5.238 / 5.237
+   * - vstress_v, largest (V)
+     - 5.001 / 5.000
+     - 5.269 / 5.270
+     - 4.674 / 4.677
+     - 5.122 / 5.119
+     - 4.788 / 4.742
+   * - vstress_lv_v, largest (V)
+     - 2.079 / 2.096
+     - 2.095 / 2.094
+     - 2.023 / 2.035
+     - 2.058 / 2.063
+     - 2.002 / 2.002
+   * - reverse_pc, largest (pC)
+     - 0.000 / 0.000
+     - 0.000 / 1.922
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+
+Against the criteria of section 10.3 the settled levels read 0 to 0.018 V
+above the long form, an output past its criterion on the unsafe side at
+every corner in code 11, at four corners in code 10, at three in code 01
+and at five in code 00. Each starts from a preset settled at tt and
+approaches from above at the corners that settle lower, and each stays
+more than 0.17 V clear of its row. The climb reads up to 0.061 V lower, on
+the safe side. Row 5's stress agrees within 0.046 V and reads 0.001 V and
+0.003 V under the long form at ss_cold and ss_hot. The 01v8 stress, set by
+the step from 00 to 11 (P12), reads 0.017, 0.012 and 0.005 V under the long
+form at tt, ss_hot and ff_cold, since the long form's run 1 leaves code 00
+after code 01 that followed code 11.
+
+VIN takes back no charge in any short bench, where the long form's run 4,
+11 to 00 with its whole wait, took back 1.922 pC at ss_cold at M1's closing.
+The release run into 00 after 11 starts from presets of an earlier netlist
+and reads 0 pC there. Both figures lie far under the 20 pC row, but the
+short form reads on the unsafe side. These misses are listed with
+``segpumpkit:project:short_forms``.
+
+10.7 Long forms of this release
+-------------------------------
+
+The long forms ran again on this release's netlist at five corners with
+KLU, ``signoff sim signoff/corners.toml modes startup full single``, the
+run that ``make corners`` makes, on four cores beside the two-core CI run of
+section 8.4. The table gives the full bench (code 11 from VHIGH 4.5 V,
+read over 3 to 4 us), single's output and the start-up. Section 10.2 gives
+the modes bench's settled levels, and section 10.6 its other figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 9 9 9 9 9 9 9 9 9
+
+   * - Corner
+     - vout_v (V)
+     - Efficiency (%)
+     - dead_ns
+     - ripple_mv
+     - vstress_v (V)
+     - vstress_lv_v (V)
+     - single vout_v (V)
+     - startup_us
+     - vhigh_end_v (V)
+     - startup vstress_v (V)
+   * - tt
+     - 6.258
+     - 72.70
+     - 1.845
+     - 14.50
+     - 4.703
+     - 1.897
+     - 3.302
+     - 3.70
+     - 6.298
+     - 4.711
+   * - ss_cold
+     - 6.362
+     - 75.49
+     - 2.058
+     - 13.87
+     - 5.069
+     - 1.912
+     - 3.332
+     - 4.40
+     - 6.393
+     - 5.071
+   * - ss_hot
+     - 6.271
+     - 71.73
+     - 2.172
+     - 13.04
+     - 4.582
+     - 1.892
+     - 3.300
+     - 3.45
+     - 6.317
+     - 4.606
+   * - ff_cold
+     - 6.167
+     - 71.63
+     - 1.661
+     - 16.77
+     - 4.845
+     - 1.901
+     - 3.280
+     - 4.20
+     - 6.201
+     - 4.850
+   * - ff_hot
+     - 6.111
+     - 64.67
+     - 1.831
+     - 16.31
+     - 4.635
+     - 1.891
+     - 3.260
+     - 3.35
+     - 6.160
+     - 4.661
+
+These agree with section 4, the release before's long forms, within 0.005 V
+of output, 0.47 points of efficiency (lower at every corner) and 0.09 ns of
+dead time (longer at ss_hot), and the
+release before's short forms against them stand in section 10.3. The same
+run took the 30 mismatch samples of the long full bench at tt, 6.256 to
+6.260 V and 1.767 to 1.922 ns.
 
 11 Step-down guards
 ===================
@@ -2723,7 +2970,9 @@ at no load was made.
 11.4 Modes bench at five corners
 --------------------------------
 
-The table gives vstress_v and vstress_lv_v of each run of the modes bench
+This section keeps the nine-run modes bench of the guards' release, which
+the chain and the split benches of section 10.5 replace. The table gives
+vstress_v and vstress_lv_v of each run of the modes bench
 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst device over the
 five corners, from the spec check of ``signoff run signoff/pump3.toml`` on
 commit 5ad6f5b. Runs 2 to 5 take the steps from their old code, and runs 6
