@@ -1172,11 +1172,10 @@ check's time. The other faults on benches took 200 to 217 s.
 8.4 CI on two cores
 -------------------
 
-``.ci/run`` ran on a clean clone of commit 02b4c72, which differs from the
-run of section 8.3 only in the guard bench's solver and in documents, with
-an empty HOME under ``taskset -c 0,1`` on this eight-core machine. The long
-forms of section 10.7 ran on four of the other cores for its first 47
-minutes. The table gives the wall time of each step.
+``.ci/run`` ran on a clean clone of commit f9d8948, with the benches of
+section 8.3 and the guard bench on Sparse, with an empty HOME under
+``taskset -c 0,1`` on this eight-core machine and no other run beside it.
+The table gives the wall time of each step.
 
 .. list-table::
    :header-rows: 1
@@ -1187,30 +1186,36 @@ minutes. The table gives the wall time of each step.
    * - pip install and the rest, by difference
      - 5
    * - make views
-     - 4
+     - 5
    * - pytest, 403 tests on two workers
-     - 140
+     - 130
    * - make check
-     - 15
+     - 14
    * - make sweep-signoff
-     - 15
+     - 13
    * - signoff run, all checks
-     - 3557
+     - 3404
    * - of which drc, lvs, pex, lef and rebuilt
-     - 10, 5, 5, 1 and 0
+     - 6, 8, 8, 1 and 0
    * - of which spec
-     - 2919
+     - 2803
    * - of which faults
-     - 637
+     - 600
    * - Whole .ci/run
-     - 3736 (62.3 min)
+     - 3571 (59.5 min)
 
-``.ci/run`` ended with exit 0 and SIGNOFF OPEN after 62.3 minutes, 2.3
-minutes over the sixty of the statement of work. It took 7032 s of user
-time. The spec check's jobs came to 96.8 core minutes, and its longest job
-was modes at ff_cold, 360 s. Two faults ran at a time, each on one core,
-and step_guard_removed took 273 s. R8 of doc/design_review.rst stays
-listed with this figure.
+``.ci/run`` ended with exit 0 and SIGNOFF OPEN after 59.5 minutes, 29 s
+inside the sixty of the statement of work. It took 6721 s of user time. The
+spec check's jobs came to 93.0 core minutes, and its longest job was modes
+at ff_cold, 389 s. Two faults ran at a time, each on one core, and
+step_guard_removed took 269 s.
+
+An earlier run of commit 02b4c72, the same benches, took 62.3 minutes (spec
+2919 s, faults 637 s, pytest 140 s) while the long forms of section 10.7 ran
+on four of the other cores for its first 47 minutes. Sixty minutes on two
+cores is therefore met by half a minute on a quiet machine and missed on a
+shared one, and the extracted pump's benches, about 1.7 times slower, are
+not in it yet. R8 of doc/design_review.rst stays listed with both figures.
 
 The release before's run on two cores follows.
 
@@ -2566,8 +2571,8 @@ short form reads on the unsafe side. These misses are listed with
 
 The long forms ran again on this release's netlist at five corners with
 KLU, ``signoff sim signoff/corners.toml modes startup full single``, the
-run that ``make corners`` makes, on four cores beside the two-core CI run of
-section 8.4. The table gives the full bench (code 11 from VHIGH 4.5 V,
+run that ``make corners`` makes, on four cores beside the earlier two-core
+CI run of section 8.4. The table gives the full bench (code 11 from VHIGH 4.5 V,
 read over 3 to 4 us), single's output and the start-up. Section 10.2 gives
 the modes bench's settled levels, and section 10.6 its other figures.
 
