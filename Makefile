@@ -12,7 +12,7 @@ NETLISTS = pump3
 SWEEP    = build/sweep
 
 .PHONY: all cells views update-views sweep sweep-signoff check test signoff drc lvs pex lef clean breakdown beta-drop \
-        power corners mc
+        power corners mc leakage
 
 all: views
 
@@ -98,16 +98,15 @@ BREAKDOWN = build/breakdown/$(CORNER)_$(TEMP)_$(RC)
 SOURCES   = vpump:vpump vdrive1:vdrive1 vdrive2:vdrive2 vdrive3:vdrive3 vclock:vclock vdecode:vdecode vrail:vrail vshift:vshift \
             vclk:clk vbit1:bit1 vbit2:bit2
 
-# input power of each part at one corner, outside sign-off
+# models of one corner for the studies below
 # The MIM capacitors follow the kit's cap corner, so the specification's ff_hot
 # is CORNER=ff TEMP=125 RC=low. The include list is the kit's own .lib section
 # of the process with the resistor and capacitor files of RC.
-breakdown: views
+define header
 	test -f $(MODELS)/continuous/parameters_fet_$(CORNER).spice
 	test -f $(MODELS)/rescap/res_$(RC)__cap_$(RC).spice
-	mkdir -p $(BREAKDOWN)
-	rm -f $(BREAKDOWN)/breakdown.raw
-	(echo "* models at $(CORNER), $(TEMP) C, res and cap $(RC), written by make breakdown"; \
+	mkdir -p $(1)
+	(echo "* models at $(CORNER), $(TEMP) C, res and cap $(RC), written by make"; \
 	 for parameter in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do \
 	     echo ".param $$parameter"; \
 	 done; \
@@ -118,13 +117,29 @@ breakdown: views
 	             rescap/res_$(RC)__cap_$(RC) rescap/res_$(RC)__cap_$(RC)__lin; do \
 	     echo ".include $(MODELS)/$$file.spice"; \
 	 done; \
-	 echo ".temp $(TEMP)") > $(BREAKDOWN)/header.spice
+	 echo ".temp $(TEMP)") > $(1)/header.spice
+endef
+
+# input power of each part at one corner, outside sign-off
+breakdown: views
+	$(call header,$(BREAKDOWN))
+	rm -f $(BREAKDOWN)/breakdown.raw
 	cp build/pump3/pump3.spice benches/breakdown.sp $(BREAKDOWN)/
 	cd $(BREAKDOWN) && ngspice -b breakdown.sp > breakdown.log 2>&1
 	echo "breakdown at $(CORNER), $(TEMP) C, res and cap $(RC)"
 	grep -E '^(vout_v|n1_v|n2_v) ' $(BREAKDOWN)/breakdown.log
 	$(PYTHON) -m segpumpkit.measure efficiency --dir $(BREAKDOWN) --raw breakdown.raw --output vhigh --load 100u \
 	    --cout 100p --sources $(SOURCES) --period 50n --start 3u --stop 4u
+
+LEAKAGE = build/leakage/$(CORNER)_$(TEMP)_$(RC)
+
+# one stage's VIN draw with the clock stopped, each thin pMOS's current, outside sign-off
+leakage: views
+	$(call header,$(LEAKAGE))
+	cp build/pump3/pump3.spice benches/leakage.sp $(LEAKAGE)/
+	cd $(LEAKAGE) && ngspice -b leakage.sp > leakage.log 2>&1
+	echo "leakage at $(CORNER), $(TEMP) C, res and cap $(RC)"
+	grep -E '^[a-z0-9]+_[a-z0-9]+_(uw|na) = ' $(LEAKAGE)/leakage.log
 
 BETA = build/beta
 

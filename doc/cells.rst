@@ -212,8 +212,9 @@ The sign-off run gave these figures.
 
 ``stage`` is one latch stage of ``pump3`` as ``PumpStage(bypass=BypassSwitch())``
 draws it with ``segpump stage --cfly-pf 10 --stack``. It holds the two
-flying capacitors, the latch switches with their well bias devices, the two plate
-drivers with the enable inverter and the charge-sharing switch, and the
+flying capacitors, the latch switches with their well bias devices and
+top-plate clamps, the two plate drivers with the enable latch and the
+charge-sharing switch, and the
 bypass switch with its n-well pair, step-down guard and level shifter.
 doc/sizing.rst, sections 2 and 11, gives the sizes.
 
@@ -266,11 +267,14 @@ its source bus on met1 under the diffusion, its drains on a met2 bus and its
 gate bar on met1 above, and takes one met2 riser for each terminal. Each
 ring takes a riser from its top left corner.
 
-The islands fill rows of at most 125 um. The latch nMOS and pMOS islands
-lead the first row, the two plate drivers' nMOS islands the second and
-their pMOS islands the third, each under its nMOS island. The bypass path
-then fills the rows first fit, and an island wider than a row is split by
-its devices. The rows run in pairs back to back. The first row faces up
+The islands fill rows of at most 125 um. The latch pMOS and nMOS islands
+have the first row to themselves, the pMOS island leading, so that the
+plate drops find free columns in the first channel. The two plate drivers'
+nMOS islands lead the second row and their pMOS islands the third, each
+under its nMOS island, with the enable latch beside the first driver and
+the charge-sharing gate beside the second. The bypass path then fills the
+later rows first fit, and an island wider than a row is split by its
+devices. The rows run in pairs back to back. The first row faces up
 into the channel under the capacitors, and each later channel serves the
 row above it and the row below it. A row's risers end on met3 tracks of
 its channel, nets that do not overlap share a track, and a net rising from

@@ -516,8 +516,9 @@ After the stage's redraw left it at 18207 um2, the extracted stage 4.6 to
 6.2 points under its schematic and ``.ci/run`` at 64 to 69 minutes on eight
 cores, sections 7, 8, 10 and 11 of the plan were revised, and one reviewer
 read the revision with short transients of a simplified three-stage pump at
-five corners and budgets worked by hand. V1, V2 and V4 are built in this
-release. V3 and V5 belong to the stage's circuit and are not built yet.
+five corners and budgets worked by hand. V1, V2 and V4 were built in the
+release before, and V3 and V5, which belong to the stage's circuit, in
+this one (doc/sizing.rst, section 12).
 
 .. list-table::
    :header-rows: 1
@@ -573,9 +574,17 @@ release. V3 and V5 belong to the stage's circuit and are not built yet.
        under the 66 % that the plan's budget promised.
      - The budget is set in microwatts at ff_hot, with at least 42 uW of
        the plate drivers' excess removed (sections 7.2 and 8 of the plan).
-     - Stage bench extracted and schematic at five corners, and
-       ``make breakdown`` at tt and ff_hot.
-     - open, not built in this release. Listed in ``signoff/pending`` as
+     - ``make leakage`` and ``make breakdown`` at tt and ff_hot, the stage
+       bench at tt and ff_hot for each attempt, and the long full bench
+       at five corners (doc/sizing.rst, section 12.2).
+     - partly met. Leakage and the latch's conduction in the dead time
+       made the excess. Thin pMOS at 0.18 um, a larger sharing switch,
+       halved final driver devices and a dead time of 1.49 ns at tt took
+       the drivers' excess at ff_hot from 77.6 to 26.2 uW, 51.4 uW
+       removed. The long full bench reads 70.32 % at ff_hot and 73.67 to
+       76.93 % at the other corners. The extraction budget of 7 uW a
+       stage and 10 uW for the other cells waits for the stage's redraw
+       and the pump's layout. Listed in ``signoff/pending`` as
        ``segpumpkit:review:V3``.
    * - V4
      - serious
@@ -602,8 +611,16 @@ release. V3 and V5 belong to the stage's circuit and are not built yet.
      - A disabled stage holds A and B within about 4.5 V below its input
        node, and start-up benches in codes 10 and 01 join the benches
        (sections 3.3 and 6.1 of the plan).
-     - Start-up benches in codes 10 and 01 at five corners.
-     - open, not built in this release. Listed in ``signoff/pending`` as
+     - The startup10, startup01 and startup00 benches at five corners with
+       project rows on both stress figures and the settled level, and
+       the test of one disabled stage at power-up in
+       ``tests/test_circuits.py`` at tt and ss -40 C.
+     - built. Clamps from each stage's input node to A and B hold a
+       disabled stage's top plates a threshold under its input node. In
+       direct runs stage 3's MN1 read 3.99 V at tt and 4.19 V at ss -40 C
+       in the start-up into code 10, against 5.42 and 5.69 V before. The
+       new benches had not run at five corners on the final netlist at
+       submission. Listed in ``signoff/pending`` as
        ``segpumpkit:review:V5``.
 
 7 Findings of the project's own runs

@@ -42,9 +42,10 @@ release, run on ``Pump(bypass=False)`` with the latch pMOS at 20 um.
 2 Sizes
 =======
 
-The table gives every size of one stage. All lengths of the 01v8 logic are
-0.15 um unless the table says otherwise, and every width above 5 um is
-written as fingers of at most 5 um.
+The table gives every size of one stage. Every nfet_01v8 is at L = 0.15 um
+and every pfet_01v8 at L = 0.18 um unless the table says otherwise, and
+every width above 5 um is written as fingers of at most 5 um. A pfet_01v8
+at 0.15 um leaks about 80 times more at ff 125 C (section 12.2).
 
 .. list-table::
    :header-rows: 1
@@ -62,27 +63,39 @@ written as fingers of at most 5 um.
    * - p-well and n-well bias, four of each
      - nfet_g5v0d10v5, pfet_g5v0d10v5
      - 1 / 0.5
+   * - Top-plate clamps MK1, MK2, gate and drain on NIN
+     - nfet_g5v0d10v5
+     - 1 / 0.5
    * - Flying capacitors C1, C2
      - cap_mim_m3_2 over cap_mim_m3_1, four stacked units each
      - 25.165 / 25.165 under 24.685 / 24.385 a unit, 10.0014 pF
    * - Plate driver pull-up, final
      - pfet_01v8
-     - 24
+     - 12
    * - Plate driver pull-down, final
      - nfet_01v8
-     - 12
+     - 6
    * - Pull-up gate path
      - NAND2, two inverters
-     - 1.5 / 1.5, then 1.5 / 3 and 6 / 12 (n / p)
+     - 0.75 / 0.75, then 0.75 / 1.5 and 3 / 6 (n / p)
    * - Pull-down gate path
      - NOR2, one inverter
-     - 0.75 / 3, then 3 / 6 (n / p)
+     - 0.42 / 1.5, then 1.5 / 3 (n / p)
    * - Charge-sharing switch
      - nfet_01v8
-     - 5
+     - 10
    * - Charge-sharing gate
      - NOR2
      - 0.5 / 2 (n / p)
+   * - Enable latch, clocked inverters
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.42 (n / p)
+   * - Enable latch, output and late inverters
+     - nfet_01v8, pfet_01v8
+     - 0.5 / 1 (n / p)
+   * - Enable latch, clock complement
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.42 (n / p)
 
 The clock generator is shared by the three stages. Its dead time is set by
 the second of two non-inverting stages in each feedback chain.
@@ -100,9 +113,9 @@ the second of two non-inverting stages in each feedback chain.
    * - Phase buffers
      - 1 / 2, then 3 / 6
    * - Delay stage 1 of each chain
-     - 0.42 / 0.84, then 1 / 2
+     - 0.42 / 0.84 with the pMOS at L = 0.15, then 1 / 2
    * - Delay stage 2 of each chain
-     - 0.42 / 0.84 with the pMOS at L = 0.75, then 1 / 2
+     - 0.42 / 0.84 with the pMOS at L = 0.55, then 1 / 2
    * - Load on the middle node of stage 2
      - nfet_01v8 gate, 4 / 2
 
@@ -3103,3 +3116,396 @@ VIN takes back 0.378 pC at most, in run 1 at ss_cold, where M1's guard
 released with VHIGH 46 mV above VIN. The project rows hold 20 pC and 1 mA.
 The climb from code 00 misses the 5.0 V row at ss_cold and ff_cold, as in
 the release before (section 7).
+
+12 Stage circuit before its layout
+==================================
+
+This release mends three faults of the stage's circuit that the review of
+the fourth revision and the project's own runs left open: a disabled
+stage's top plates at power-up (V5 of doc/design_review.rst), the plate
+drivers' loss at ff_hot (V3) and the kick of a stage enabled in a dead time
+(P12). Every figure of this section comes from runs on the schematic. The
+attempts ran the stage bench (``benches/stage.sp``, read over 2 to 2.5 us
+of a 2.5 us run) or short decks at the corners named, with the kit's models
+included by section as ``make breakdown`` writes them. The kept netlist ran
+the benches of section 12.5 at five corners.
+
+12.1 Start-up in codes 10, 01 and 00
+------------------------------------
+
+At t = 0 the start-up benches' ideal 100 uA sink draws VHIGH to -0.71 V
+through the junctions of the unpowered block, so the operating point
+leaves every node under VSS, with A and B of each stage near -0.54 V at
+tt. While VIN ramps, a driver's plate follows VIN to about 0.4 V before
+the driver holds it, and its top plate rises and falls back with it. A
+running stage then recharges A and B from its input node. A disabled stage
+holds its plates at VSS and has no path that lifts A or B, so they stay
+near -0.54 V while its input node climbs. In a start-up into code 10 at tt
+(direct run on the release before's netlist), stage 3's A sat at -0.537 V
+from 0.5 us on while N2 climbed to 4.89 V, and its MN1 read 5.423 V from
+gate to source. At ss -40 C the same run read 5.687 V, past row 5.
+
+Each stage now has two clamps, an nfet_g5v0d10v5 of 1 / 0.5 um from NIN to
+A and one to B, each with its gate and drain on NIN and its body on the
+stage's p-well. A clamp conducts only while its plate is more than a
+threshold under NIN. In a running stage A and B never fall more than a few
+tens of millivolts under NIN, so both clamps stay off. In a disabled stage
+they hold A and B about a threshold under the input node while it climbs.
+The test of tests/test_circuits.py takes one disabled stage, ramps VIN in
+100 ns and its input node to 4.9 V in 3 us, and holds A and B above
+-0.3 V and within 4.5 V of the input node at tt and ss -40 C. The release
+before's stage fails it, its plates 4.90 V under the input node.
+
+The benches startup10, startup01 and startup00 start from 0 V as the
+startup bench does, straight into their code, and run 6, 4 and 2 us. In
+code 01 stage 3's input node N2 never rises, so its A and B keep the
+operating point's level, -0.52 V at tt, with N2 within 0.2 V of VSS. The
+table gives the sign-off figures of this release (section 12.5).
+
+The start-up benches' figures at five corners come from ``signoff sim
+signoff/pump3.toml startup10 startup01 startup00 modes`` on the final
+netlist, which had not ended when this release was submitted, so they are
+not given here. In direct runs on an earlier netlist of this release with
+the clamps in, stage 3's MN1 read 3.99 V at tt and 4.19 V at ss -40 C in
+the start-up into code 10, and the worst device was a shifter pMOS.
+
+12.2 Plate drivers' loss at ff_hot
+----------------------------------
+
+``make leakage`` (``benches/leakage.sp``) holds stage 2 of code 11 on
+sources with the clock stopped, in phase 1, phase 2 and the dead time, and
+prints the stage's VIN draw and the current of every thin pMOS. On the
+release before's netlist one stage drew 12.65, 12.90 and 6.61 uW at ff_hot
+in the three states, against 0.91 uW in each at tt. Weighted by the time a
+period spends in each state, leakage is 11.4 uW a stage of the 25.9 uW that
+ff_hot added to each stage's driver supply, 34.3 uW of the 77.6 uW over
+three stages. The other 43.3 uW is switching. The table gives the leakage
+of the largest pMOS in phase 1 at ff_hot. The nMOS are not listed, since a
+pfet_01v8 of 0.15 um leaks about 94 nA/um at ff 125 C against 0.39 nA/um
+for an nfet_01v8 (a DC operating point of one 5 um device at 1.8 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pMOS of stage 2, phase 1, ff_hot
+     - Release before (nA)
+     - D1, L = 0.18 um (nA)
+     - Kept (nA)
+   * - Pull-up of B, off (XMPDB)
+     - 2314.4
+     - 29.9
+     - 18.5
+   * - Pull-up buffer of A, off (XMPDAU2)
+     - 1277.8
+     - 18.5
+     - 14.4
+   * - Pull-down buffer of A, off (XMPDAD1)
+     - 779.6
+     - 14.4
+     - 7.2
+   * - Pull-up buffer of B (XMPDBU1)
+     - 389.8
+     - 7.2
+     - 0.8
+   * - Stage's VIN draw (uW)
+     - 12.65
+     - 1.28
+     - 1.22
+
+The switching part came from the latch in the dead time. In the stage bench
+at ff_hot the latch switches carried 57 to 59 uA each on average against 50
+to 52 uA at tt, for the same 100 uA out. While the bottom plates share
+their charge, A rises to about NIN + 0.95 V and B falls to about NIN +
+0.51 V, so MP1 sees 0.96 V from source to gate and passes charge from NOUT
+back onto A, and MN2 sees 0.95 V and passes charge from B into NIN. At
+ff_hot both thresholds of the thick devices are low enough for that, and
+both keep conducting until the pull-up has lifted its plate. The charge
+comes back through the drivers, which is why it showed as their loss. A
+shorter dead time and a faster sharing both shorten it.
+
+The attempts below ran the stage bench at tt and ff_hot. Each cell gives
+the stage's input power in uW. D1 and the rows after it include the clamps
+of section 12.1, which changed the input by under 0.05 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - No.
+     - Change
+     - tt (uW)
+     - ff_hot (uW)
+   * - D0
+     - Release before
+     - 390.07
+     - 416.27
+   * - D1
+     - Every thin pMOS of the stage at L = 0.18 um, widths kept
+     - 391.65
+     - 405.88
+   * - D2
+     - D1 with every thin pMOS 1.25 times wider
+     - 395.28
+     - 409.57
+   * - D3
+     - D1 with the final pull-up 30 um wide
+     - 393.20
+     - 407.55
+   * - D4
+     - D1 without charge sharing
+     - 398.39
+     - 401.07
+   * - D5
+     - D1 with the sharing switch at 2.5, 10 and 20 um
+     - 391.88, 390.60, 390.56
+     - 407.58, 403.58, 402.49
+   * - D6
+     - D1, sharing switch 10 um, its NOR doubled to 1 / 4 um
+     - 395.94
+     - 408.41
+   * - D7
+     - D1, sharing switch 20 um, enable latch of section 12.3, dead time
+       1.8 ns (the bench's own) and 1.3 and 0.8 ns
+     - 391.15, 390.70, 390.26
+     - 402.68, 399.33, 396.10
+   * - D8
+     - D7 at 1.8 ns with the sharing switch at 40 um
+     - 396.32
+     - 410.24
+   * - D9
+     - D7 at 1.8 ns with the final pull-up and pull-down 30 / 15, 18 / 9
+       and 12 / 6 um, taper kept
+     - 395.35, 386.75, 382.59
+     - 407.36, 397.74, 392.83
+   * - D10
+     - D9 at 12 / 6 um with the sharing switch at 10 um (kept)
+     - 381.45
+     - 392.68
+
+D1 removed the leakage and slowed the pull-ups, which cost 1.6 uW at tt. A
+wider pMOS (D2, D3) gave the drive back but cost more gate charge than it
+saved. Without sharing (D4) ff_hot gained 4.8 uW but tt lost 6.7 uW. A
+larger sharing switch shortens the shared interval up to about 20 um, and
+at 40 um its slower gate lost it again (D8), as did a stronger sharing gate
+that turned the switch on while a driver still conducted (D6). Halving the
+final devices (D9, D10) saved about 9 to 10 uW a stage at every corner for
+10 to 14 mV of stage output, and it halved the charge that a pull-up
+injects into its plate when it turns off. With the sharing switch at 20 um
+that charge had lifted a plate to 2.00 V at ss -40 C in the first cycles
+of the startup bench, past the 1.95 V row, and at 10 um with the halved
+driver the first 0.4 us of that bench read 1.920 V at most.
+
+The dead time of D7 is set by the clock generator. With the pMOS of its
+long delay stage at 0.75, 0.55, 0.45 and 0.35 um, the first 0.4 us of the
+full bench read 1.680, 1.340, 1.168 and 0.968 ns at ff -40 C, 1.916, 1.521,
+1.321 and 1.136 ns at tt, and 2.144, 1.717, 1.491 and 1.280 ns at ss 125 C.
+0.55 um keeps 0.34 ns over row 4 at its fastest corner and is kept. The
+pMOS at 0.18 um of its other stages had lengthened the tt dead time from
+1.845 to 1.924 ns.
+
+``make breakdown`` gives the block at tt and ff_hot before and after. The
+first kept set (D1, the sharing switch at 20 um, the latch and the clock at
+0.55 um) is the middle column of each corner, the kept design with D10 the
+last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Source (uW)
+     - tt, before
+     - tt, first set
+     - tt, kept
+     - ff_hot, before
+     - ff_hot, first set
+     - ff_hot, kept
+   * - Charge path into stage 1 and M1
+     - 200.78
+     - 200.94
+     - 202.99
+     - 202.37
+     - 202.70
+     - 204.15
+   * - Stage 1 plate drivers and logic
+     - 231.51
+     - 232.64
+     - 224.43
+     - 257.77
+     - 243.18
+     - 233.31
+   * - Stage 2 plate drivers and logic
+     - 228.92
+     - 229.96
+     - 222.09
+     - 254.86
+     - 240.12
+     - 230.86
+   * - Stage 3 plate drivers and logic
+     - 225.61
+     - 226.59
+     - 218.82
+     - 251.03
+     - 236.16
+     - 227.35
+   * - Clock generator
+     - 21.30
+     - 21.02
+     - 19.26
+     - 32.93
+     - 24.34
+     - 22.42
+   * - Decoder, rail and M1's shifter
+     - 0.00
+     - 0.00
+     - 0.00
+     - 2.22
+     - 0.09
+     - 0.09
+   * - Total
+     - 908.15
+     - 911.18
+     - 887.61
+     - 1001.22
+     - 946.62
+     - 918.21
+   * - Efficiency (%)
+     - 72.77
+     - 72.52
+     - 74.56
+     - 64.59
+     - 68.38
+     - 70.47
+
+The plate drivers' excess at ff_hot over tt falls from 77.6 uW to 30.3 uW
+in the first set and to 26.2 uW in the kept design, so 51.4 uW of it is
+removed, 33.3 uW of leakage and 18.1 uW of switching. The kept drivers
+also draw 20.7 uW less at tt. The clock generator's excess falls from 11.6
+to 3.2 uW. The output reads 6.213 V at tt and 6.077 V at ff_hot over 3 to
+4 us, 44 and 36 mV under the release before, from the halved drivers.
+
+12.3 A stage enabled in a dead time (P12)
+-----------------------------------------
+
+At the step from code 00 to 11 of the modes chain the bit edge fell 0.4 ns
+after phase 2 did, so stages 1 and 2 were enabled inside a dead time with
+both plates at VSS. Enabling released both pull-downs at once, the sharing
+switch joined the two plates, and nothing drove them. The pull-downs'
+channel and overlap charge took both plates, their top plates and the
+stage's wells down together by 0.208 V at tt (direct run of the modes bench
+on the release before's netlist, 11.5008 to 11.5010 us), since the group
+has little capacitance to any fixed node, and the final pull-up of stage 2
+then read 2.079 V from gate to drain. In a running stage the same release
+is met by the other plate's pull-up turning off, which lifts it, and the
+sharing evens the two.
+
+The enable now passes a latch in each stage that is open only while a
+phase is high, so an enable that arrives in a dead time waits for the next
+phase. The latch is two clocked inverters on SHARE and its complement with
+an output inverter, and the drivers' pull-down gates take its disable
+through one further inverter, so that the pull-down of the plate that
+rises lets go no sooner than its pull-up takes over. A stage bench with
+EN rising 0.4 ns into a dead time (a direct deck, plates and top plates as
+in the chain) gave the lowest plate voltage below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Stage
+     - tt (V)
+     - ss -40 C (V)
+   * - Release before
+     - -0.153
+     - -0.177
+   * - E1, the latch, its disable from its own storage node
+     - -0.095
+     - -0.080
+   * - E2, the latch with the late disable (kept)
+     - -0.004
+     - -0.004
+
+In E1 the latch let the enable through as phase 1 rose, and the pull-down
+of the rising plate let go one inverter before its pull-up took over. The
+test of tests/test_circuits.py runs E2's case at tt and ss -40 C and holds
+both plates above -0.05 V. It fails on the release before's stage, at
+-0.153 and -0.177 V. Section 12.5 gives the modes chain with the latch.
+
+12.4 Stage layout
+-----------------
+
+The latch adds 12 devices and the clamps 2, and the first row of the
+floor, which had held the latch switches, their wells and the guard's n-well
+island, left no free column under the plates for their drops. The row then
+stepped round the drops and the stage grew to 29012 um2. The floor now
+keeps the first row for the latch switches alone, their n-well island
+first, and lets the other islands fill the rows after it. The stage is
+19642 um2 against 18207 um2 before, in five rows against four.
+
+12.5 Pump at five corners
+-------------------------
+
+The long forms ran with ``signoff sim signoff/corners.toml modes startup
+full single`` at five corners on the netlist before the enable latch's
+keeper of section 12.3, which changes nothing while the enable holds. The
+long full bench read the figures below. The release before's stand in
+section 10.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - Efficiency (%)
+     - dead_ns
+     - ripple_mv
+     - vstress_v (V)
+     - vstress_lv_v (V)
+   * - tt
+     - 74.49
+     - 1.489
+     - 13.28
+     - 4.690
+     - 1.904
+   * - ss_cold
+     - 76.93
+     - 1.727
+     - 13.27
+     - 5.042
+     - 1.931
+   * - ss_hot
+     - 73.67
+     - 1.684
+     - 12.26
+     - 4.514
+     - 1.899
+   * - ff_cold
+     - 73.73
+     - 1.321
+     - 15.25
+     - 4.839
+     - 1.910
+   * - ff_hot
+     - 70.32
+     - 1.383
+     - 14.62
+     - 4.604
+     - 1.902
+
+Every corner holds the plan's 69 %. The long startup bench read 3.50 to
+4.80 us and 6.131 to 6.335 V at its end over five corners, 4.80 us at
+ss_cold against 4.40 us before, from the halved drivers. The long modes
+bench on that netlist still read 1.920 to 2.010 V on its 01v8 devices, the
+enable latch's clocked feedback inverter at tt and the decoder's EN1
+output inverter at ss_cold (P13). The keeper of section 12.3 replaced that
+feedback inverter, and a stage alone with its enable switched at five
+phase offsets then read 1.895 to 1.902 V at five corners on its 01v8
+devices, against 1.982 V at tt and 2.006 V at ss -40 C with the clocked
+feedback. The short forms of this release's final netlist at five corners
+had not ended at submission.
+
+12.6 CI time
+------------
+
+``.ci/run`` was not timed on this release. The three start-up benches add
+12 us of simulated time at each corner, about 60 us in all.

@@ -10,6 +10,11 @@ from .tech import KIT, check_kit, snap
 
 FINGER_MAX = 5.0     # widest single finger the netlists write, um
 
+# At 0.15 um a pfet_01v8 leaks about 94 nA/um at ff 125 C, 80 times what it
+# leaks at 0.18 um (doc/sizing.rst, section 12.2). Gates and inverters take
+# their thin pMOS no shorter unless they are given a length of their own.
+PMOS_L     = 0.18
+
 
 def fingered(kind, w, l, kit=KIT):
     """A Mosfet of about width w in the fewest fingers of at most FINGER_MAX.
@@ -42,7 +47,7 @@ class Inverter:
     def __post_init__(self):
         check_kit(self.kit)
         self.nmos = fingered(thin("n"), self.wn, self.l, self.kit)
-        self.pmos = fingered(thin("p"), self.wp, self.lp or self.l, self.kit)
+        self.pmos = fingered(thin("p"), self.wp, self.lp or max(self.l, PMOS_L), self.kit)
 
     def devices(self, name, a, y, vdd, vss):
         return [self.nmos.spice(f"XMN{name}", y, a, vss, vss),
@@ -63,7 +68,7 @@ class Gate:
         check_kit(self.kit)
         kind = "{}fet_g5v0d10v5" if self.thick else "{}fet_01v8"
         self.nmos = fingered(kind.format("n"), self.wn, self.l, self.kit)
-        self.pmos = fingered(kind.format("p"), self.wp, self.l, self.kit)
+        self.pmos = fingered(kind.format("p"), self.wp, self.l if self.thick else max(self.l, PMOS_L), self.kit)
 
     @staticmethod
     def middle(name):
@@ -105,8 +110,8 @@ class Driver:
     cannot kick either past a rail.
     """
 
-    wn:         float = 12.0      # final pull-down
-    wp:         float = 24.0      # final pull-up
+    wn:         float = 6.0       # final pull-down
+    wp:         float = 12.0      # final pull-up
     taper:      float = 4.0
     kit:        str = KIT
 
@@ -115,7 +120,7 @@ class Driver:
         if not 1.5 <= self.taper <= 10:
             raise ValueError(f"taper: {self.taper} is outside 1.5 to 10")
         self.pull_down = fingered(thin("n"), self.wn, 0.15, self.kit)
-        self.pull_up = fingered(thin("p"), self.wp, 0.15, self.kit)
+        self.pull_up = fingered(thin("p"), self.wp, PMOS_L, self.kit)
 
         # pull-up gate: NAND, then two inverters
         up_last = self.scaled(self.wp / self.taper)
@@ -131,7 +136,7 @@ class Driver:
         self.down_buffer = Inverter(down_last, 2 * down_last, kit=self.kit)
 
         # middle-node keepers
-        self.up_keeper = fingered(thin("p"), 1.5, 0.15, self.kit)
+        self.up_keeper = fingered(thin("p"), 1.5, PMOS_L, self.kit)
         self.up_follower = fingered(thin("n"), 1.5, 0.15, self.kit)
         self.down_keeper = fingered(thin("n"), 1.0, 0.15, self.kit)
 
@@ -156,6 +161,52 @@ class Driver:
         lines += self.down_buffer.devices(f"{name}D1", down[0], down[1], vdd, vss)
         lines.append(self.pull_up.spice(f"XMP{name}", plate, up[2], vdd, vdd))
         lines.append(self.pull_down.spice(f"XMN{name}", plate, down[1], vss, vss))
+        return lines
+
+
+# ------------------------------------------------------------------------------
+# Enable latch
+# ------------------------------------------------------------------------------
+
+@dataclass
+class EnableLatch:
+    """Stage enable that changes only while a phase is high.
+
+    An enable that arrived in a dead time released both pull-downs at once,
+    and their channel charge took both floating plates about 0.2 V under
+    VSS (doc/sizing.rst, section 12.3). The disable output follows the
+    enable by one inverter, so that the pull-down of the plate that rises
+    lets go no sooner than its pull-up takes over. A weak inverter holds
+    the stored node in the dead time, since the middle node of a clocked
+    feedback inverter was kicked 2.0 V from its neighbour at an enable edge.
+    """
+
+    kit:    str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        self.output = Inverter(0.5, 1.0, kit=self.kit)
+        self.late = Inverter(0.5, 1.0, kit=self.kit)
+        self.complement = Inverter(0.42, 0.42, kit=self.kit)
+        self.keeper = Inverter(0.42, 0.42, l=4.0, lp=2.0, kit=self.kit)
+        self.clocked_n = fingered(thin("n"), 0.42, 0.15, self.kit)
+        self.clocked_p = fingered(thin("p"), 0.42, PMOS_L, self.kit)
+
+    def clocked(self, name, a, y, on_low, on_high, vdd, vss):
+        """Inverter from a to y while on_low is low and on_high high, its clocked devices next to y."""
+        upper, lower = f"{name}_P", f"{name}_N"
+        return [self.clocked_p.spice(f"XMP{name}A", upper, a, vdd, vdd),
+                self.clocked_p.spice(f"XMP{name}B", y, on_low, upper, vdd),
+                self.clocked_n.spice(f"XMN{name}B", y, on_high, lower, vss),
+                self.clocked_n.spice(f"XMN{name}A", lower, a, vss, vss)]
+
+    def devices(self, name, enable, dead, out, outb, vdd, vss):
+        stored, alive = f"{name}_X", f"{name}_DB"
+        lines = self.output.devices(name, stored, out, vdd, vss)
+        lines += self.late.devices(f"{name}L", out, outb, vdd, vss)
+        lines += self.complement.devices(f"{name}C", dead, alive, vdd, vss)
+        lines += self.clocked(f"{name}I", enable, stored, dead, alive, vdd, vss)
+        lines += self.keeper.devices(f"{name}K", out, stored, vdd, vss)
         return lines
 
 

@@ -23,7 +23,7 @@ class NonOverlapClock:
     that node past the supply.
     """
 
-    delay:      tuple = (0.15, 0.75)
+    delay:      tuple = (0.15, 0.55)
     load_w:     float = 4.0
     load_l:     float = 2.0
     name:       str = "noc"

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from .draw import Canvas, cuts
 from .guard import StepGuard
 from .island import RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks, facing, net_of
-from .logic import Driver, Inverter, LevelShifter, Nor, fingered
+from .logic import Driver, EnableLatch, LevelShifter, Nor, fingered
 from .mim import PLATE_MARGIN, MimArray
 from .mos import Mosfet
 from .rings import Rect
@@ -74,7 +74,8 @@ class PumpStage(Part):
     switch_n:   float = 10.0      # each latch nMOS, um
     switch_p:   float = 40.0      # each latch pMOS, um
     bias_w:     float = 1.0       # well bias devices
-    share_w:    float = 5.0       # bottom-plate charge-sharing switch
+    clamp_w:    float = 1.0       # top plates to a threshold under NIN while disabled
+    share_w:    float = 10.0      # bottom-plate charge-sharing switch
     driver:     Driver = field(default_factory=Driver)
     bypass:     BypassSwitch = None
     floor_width: float = FLOOR_WIDTH
@@ -99,9 +100,10 @@ class PumpStage(Part):
         self.latch_p = fingered("pfet_g5v0d10v5", self.switch_p, SWITCH_L, self.kit)
         self.bias_n = fingered("nfet_g5v0d10v5", self.bias_w, SWITCH_L, self.kit)
         self.bias_p = fingered("pfet_g5v0d10v5", self.bias_w, SWITCH_L, self.kit)
+        self.clamp = fingered("nfet_g5v0d10v5", self.clamp_w, SWITCH_L, self.kit)
         self.share = fingered("nfet_01v8", self.share_w, 0.15, self.kit)
         self.share_gate = Nor(0.5, 2.0, kit=self.kit)
-        self.enable = Inverter(0.5, 1.0, kit=self.kit)
+        self.enable = EnableLatch(kit=self.kit)
 
     @property
     def ports(self):
@@ -129,6 +131,10 @@ class PumpStage(Part):
                   self.bias_n.spice("XMBN3", "PW", "A", "NIN", "PW"),
                   self.bias_n.spice("XMBN4", "PW", "B", "NIN", "PW")]
 
+        # A and B a threshold under NIN at most, reverse-biased while the stage runs
+        lines += [self.clamp.spice("XMK1", "NIN", "NIN", "A", "PW"),
+                  self.clamp.spice("XMK2", "NIN", "NIN", "B", "PW")]
+
         # n-well to the highest of NOUT, A and B
         lines += [self.bias_p.spice("XMBP1", "NW", "B", "A", "NW"),
                   self.bias_p.spice("XMBP2", "NW", "A", "B", "NW"),
@@ -136,9 +142,9 @@ class PumpStage(Part):
                   self.bias_p.spice("XMBP4", "NW", "B", "NOUT", "NW")]
 
         # plate drivers
-        lines += self.enable.devices("E", "EN", "ENB", "VIN", "VSS")
-        lines += self.driver.devices("DA", "P1", "P2", "EN", "ENB", "PA", "VIN", "VSS")
-        lines += self.driver.devices("DB", "P2", "P1", "EN", "ENB", "PB", "VIN", "VSS")
+        lines += self.enable.devices("E", "EN", "SHARE", "ENL", "ENB", "VIN", "VSS")
+        lines += self.driver.devices("DA", "P1", "P2", "ENL", "ENB", "PA", "VIN", "VSS")
+        lines += self.driver.devices("DB", "P2", "P1", "ENL", "ENB", "PB", "VIN", "VSS")
 
         # charge sharing in the dead time
         lines += self.share_gate.devices("S", "P1", "P2", "SHARE", "VIN", "VSS")
@@ -185,8 +191,8 @@ class PumpStage(Part):
         return devices
 
     def halves(self):
-        """Each plate driver's devices, with the enable inverter on one side and charge sharing on the other."""
-        side_a = self.enable.devices("E", "", "", "", "") + self.driver.devices("DA", *[""] * 7)
+        """Each plate driver's devices, with the enable latch on one side and charge sharing on the other."""
+        side_a = self.enable.devices("E", *[""] * 6) + self.driver.devices("DA", *[""] * 7)
         side_b = (self.driver.devices("DB", *[""] * 7) + self.share_gate.devices("S", *[""] * 5)
                   + [self.share.spice("XMS", "", "", "", "")])
         return {line.split()[0]: half for half, lines in (("A", side_a), ("B", side_b)) for line in lines}
@@ -225,9 +231,12 @@ class PumpStage(Part):
     def floor(self, width):
         """Islands packed first fit into rows no wider than width, an island too wide split by its devices.
 
-        The latch leads the first row. The plate drivers' nMOS islands lead the
-        second row and their pMOS islands the third, which faces it across a
-        shared channel, so that the nets inside a driver cross it short.
+        The latch has the first row to itself, its n-well island leading, so
+        that the plate drops under the capacitors find free columns in its
+        channel. The plate drivers'
+        nMOS islands lead the second row and their pMOS islands the third,
+        which faces it across a shared channel, so that the nets inside a
+        driver cross it short.
         """
         halves = self.halves()
         seeds = [[], [], []]
@@ -239,6 +248,8 @@ class PumpStage(Part):
                 seeds[1 if island.kind == "psub" else 2].append(island)
             else:
                 rest.append(island)
+        # the latch's n-well island first, which leaves the plate drops free columns
+        seeds[0].sort(key=lambda island: island.kind != "nwell")
         rows, ends = [], []
         for seed in seeds:
             if not seed:
@@ -253,7 +264,7 @@ class PumpStage(Part):
         for piece in rest:
             for island in split(piece, width):
                 size = extent(island).width
-                for index, row in enumerate(rows):
+                for index, row in enumerate(rows[1:], start=1):
                     start = ends[index] + max(row[-1].gap, island.gap)
                     if start + size <= width + 1e-9:
                         row.append(island)

@@ -125,6 +125,14 @@ def presets(path):
     return [nodes for nodes, _ in runs(path)]
 
 
+def source_points(path, name):
+    """(time, volts) corners of the named source of a deck."""
+    for line in logical_lines(read_text(path).partition("\n")[2]):
+        if line.split()[0].lower() == name:
+            return bit_points(line, {"vdd": str(VIN)}, path)
+    raise ValueError(f"{path}: no source {name}")
+
+
 def settled_levels(path):
     """Settled VHIGH of each code over the corners, from the titled table of the sizing notes."""
     lines = read_text(path).split("\n")
@@ -215,6 +223,21 @@ def test_releases_start_above_every_settled_level(settled):
     assert released == ["10", "00", "01", "00", "01"]
 
 
+@pytest.mark.parametrize("deck, code", [
+    ("startup.sp",   "11"),
+    ("startup10.sp", "10"),
+    ("startup01.sp", "01"),
+    ("startup00.sp", "00"),
+])
+def test_startup_enters_its_code_from_0_v(deck, code):
+    path = BENCHES / deck
+    assert presets(path) == [{}]
+    assert source_points(path, "vin")[0] == (0.0, 0.0)
+    [sequence] = codes_of(path)
+    assert sequence[-1] == code
+    assert set(sequence) <= {"00", code}
+
+
 def test_settled_table_covers_five_corners(settled):
     assert sorted(settled) == ["00", "01", "10", "11"]
     assert all(len(levels) == 5 for levels in settled.values())
@@ -243,6 +266,11 @@ def test_inner_node_above_vhigh_is_seen(cases):
 def test_deck_that_cannot_be_read_fails(cases, case, says):
     with pytest.raises(ValueError, match=says):
         presets(cases / case)
+
+
+def test_missing_source_fails(cases):
+    with pytest.raises(ValueError, match="no source vin"):
+        source_points(cases / "deck_no_bits.sp", "vin")
 
 
 def test_missing_deck_fails(tmp_path):

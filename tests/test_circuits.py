@@ -19,7 +19,7 @@ HALF    = VIN / 2
 EDGE    = 0.1       # ns, every bit and input edge
 
 
-def simulate(body, folder, pump=None):
+def simulate(body, folder, pump=None, corner="tt", temp=27):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if not LIBRARY.is_file():
@@ -27,7 +27,7 @@ def simulate(body, folder, pump=None):
     netlist = folder / "pump.spice"
     netlist.write_text((pump or Pump(bypass=False)).spice())
     deck = folder / "deck.sp"
-    deck.write_text(f"circuit test\n.lib {LIBRARY} tt\n.include {netlist}\n{body}\n.end\n")
+    deck.write_text(f"circuit test\n.lib {LIBRARY} {corner}\n.temp {temp}\n.include {netlist}\n{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
@@ -228,6 +228,75 @@ def test_enabled_stage_swings_both_plates(tmp_path):
         assert figures[name] < 0.1, name
     # halfway through the dead time after phase 1 the shared plate sits in between
     assert 0.3 < figures["share_mid"] < 1.5
+
+
+# A disabled stage 3 while N2 climbs at power-up, as a start-up straight into
+# code 10 (doc/design_review.rst, V5)
+POWER_UP = """
+xs nin nout p1 p2 0 vin 0 stage
+vin  vin  0 pwl(0 0 100n 1.8)
+vnin nin  0 pwl(0 0 100n 1.8 3u 4.9)
+cout nout 0 1p
+rout nout 0 100meg
+vp1  p1   0 pulse(0 1.8 1.5n 0.2n 0.2n 23.1n 50n)
+vp2  p2   0 pulse(0 1.8 26.5n 0.2n 0.2n 23.1n 50n)
+.control
+set num_threads=1
+option method=gear
+tran 0.5n 4u 0 2n
+let under_a = v(nin) - v(xs.a)
+let under_b = v(nin) - v(xs.b)
+meas tran a_min min v(xs.a)
+meas tran b_min min v(xs.b)
+meas tran a_under max under_a
+meas tran b_under max under_b
+meas tran pa_high max v(xs.pa) from=200n to=4u
+meas tran pb_high max v(xs.pb) from=200n to=4u
+quit
+.endc
+"""
+
+
+@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", -40)])
+def test_disabled_stage_keeps_its_plates_near_its_input_at_power_up(corner, temp, tmp_path):
+    figures = simulate(POWER_UP, tmp_path, corner=corner, temp=temp)
+    for plate in ("a", "b"):
+        assert figures[f"{plate}_min"] > -0.3, plate
+        assert figures[f"{plate}_under"] < 4.5, plate
+        assert figures[f"p{plate}_high"] < 0.05, plate
+
+
+# Enabled inside a dead time with both plates held at VSS, as at the step from
+# code 00 to 11 (doc/design_review.rst, P12). Phase 2 falls at 310 ns and
+# phase 1 rises at 311.8 ns.
+DEAD_ENABLE = """
+xs nin nout p1 p2 en vin 0 stage
+vin  vin  0 1.8
+vnin nin  0 2.56
+cout nout 0 100p
+ven  en   0 pwl(0 0 310.4n 0 310.6n 1.8)
+vp1  p1   0 pulse(0 1.8 11.8n 0.2n 0.2n 23n 50n)
+vp2  p2   0 pulse(1.8 0 10n 0.2n 0.2n 26.6n 50n)
+.ic v(nout)=2.58 v(xs.a)=3.36 v(xs.b)=2.56
+.control
+set num_threads=1
+option method=gear
+tran 0.05n 400n 0 0.25n
+meas tran pa_min min v(xs.pa) from=300n to=400n
+meas tran pb_min min v(xs.pb) from=300n to=400n
+meas tran pa_high max v(xs.pa) from=300n to=400n
+quit
+.endc
+"""
+
+
+@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", -40)])
+def test_stage_enabled_in_a_dead_time_keeps_its_plates_above_vss(corner, temp, tmp_path):
+    figures = simulate(DEAD_ENABLE, tmp_path, corner=corner, temp=temp)
+    assert figures["pa_min"] > -0.05
+    assert figures["pb_min"] > -0.05
+    # and the stage then pumps
+    assert figures["pa_high"] > 1.7
 
 
 # ------------------------------------------------------------------------------

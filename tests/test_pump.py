@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from segpumpkit import MimArray
-from segpumpkit.logic import Driver, Inverter, Nand, Nor, fingered
+from segpumpkit.logic import PMOS_L, Driver, EnableLatch, Inverter, Nand, Nor, fingered
 from segpumpkit.noc import LONG_MAX, NonOverlapClock
 from segpumpkit.pump import Pump
 from segpumpkit.stage import BypassSwitch, PumpStage
@@ -48,6 +48,16 @@ def test_gates_refuse_short_channel_and_wrong_kit():
     fails("l", lambda: Inverter(0.42, 0.84, l=0.14))
     fails("kit", lambda: Nand(0.5, 0.5, kit="nokit"))
     fails("kit", lambda: Nor(0.5, 1.0, kit="nokit"))
+    fails("kit", lambda: EnableLatch(kit="nokit"))
+
+
+def test_thin_pmos_no_shorter_than_the_leakage_length():
+    assert Inverter(0.42, 0.84).pmos.l == PMOS_L
+    assert Inverter(0.42, 0.84, l=0.5).pmos.l == 0.5
+    assert Inverter(0.42, 0.84, lp=0.15).pmos.l == 0.15
+    assert Nor(0.5, 2.0).pmos.l == PMOS_L
+    assert Nand(1.0, 1.0, l=0.5, thick=True).pmos.l == 0.5
+    assert Driver().pull_up.l == PMOS_L
 
 
 def test_driver_taper_bounds():
@@ -55,6 +65,19 @@ def test_driver_taper_bounds():
     Driver(taper=10)
     fails("taper", lambda: Driver(taper=1.49))
     fails("taper", lambda: Driver(taper=10.01))
+
+
+def test_enable_latch_opens_while_a_phase_is_high():
+    lines = EnableLatch().devices("E", "EN", "SHARE", "ENL", "ENB", "VIN", "VSS")
+    gates = {line.split()[0]: line.split()[2] for line in lines}
+    # the input's clocked pMOS on SHARE and nMOS on its complement
+    assert gates["XMPEIB"] == "SHARE" and gates["XMNEIB"] == "E_DB"
+    # a weak keeper, no clocked stack, holds the stored node
+    assert gates["XMNEK"] == "ENL" and gates["XMPEK"] == "ENL"
+    assert not any(name.startswith(("XMPEF", "XMNEF")) for name in gates)
+    # the disable follows the enable through one more inverter
+    late = [line.split() for line in lines if line.split()[0] in ("XMNEL", "XMPEL")]
+    assert [(words[1], words[2]) for words in late] == [("ENB", "ENL"), ("ENB", "ENL")]
 
 
 def test_driver_holds_plate_low_when_disabled():

@@ -56,19 +56,28 @@ def case(path, name):
 # The project's table
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["V1", "V2", "V4"])
+@pytest.mark.parametrize("name", ["V1", "V2", "V3", "V4", "V5"])
 def test_fourth_review_case_names_its_test_and_status(name):
     row = case(REVIEW, name)
     assert len(row["Test or run that covers it"].split()) >= 3
     assert re.match(r"(built|closed|fixed|held|met|not met|open|partly)", row["Status"]), row["Status"]
 
 
-@pytest.mark.parametrize("name", ["V3", "V5"])
-def test_fourth_review_case_not_built_is_listed_pending(name):
-    row = case(REVIEW, name)
-    assert f"segpumpkit:review:{name}" in row["Status"]
+@pytest.mark.parametrize("name, runs", [
+    ("V3", ["make leakage", "make breakdown", "long full bench"]),
+    ("V5", ["startup10", "startup01", "disabled stage"]),
+])
+def test_stage_circuit_cases_name_their_runs(name, runs):
+    covered = case(REVIEW, name)["Test or run that covers it"]
+    for run in runs:
+        assert run in covered, run
+
+
+def test_fourth_review_case_partly_met_is_listed_pending():
+    row = case(REVIEW, "V3")
+    assert "segpumpkit:review:V3" in row["Status"]
     pending = read_text(ROOT / "signoff" / "pending")
-    assert re.search(rf"^segpumpkit:review:{name}\s", pending, re.M)
+    assert re.search(r"^segpumpkit:review:V3\s", pending, re.M)
 
 
 # ------------------------------------------------------------------------------

@@ -159,7 +159,7 @@ def test_stage_passes_the_guard_ring_check(stage_views):
     stage, folder, area = stage_views
     findings, counts = rules.check(str(folder / "stage.gds"))
     assert findings == []
-    assert counts == {"devices": 61, "deep n-wells": 1, "capm": 8, "capm2": 0}
+    assert counts == {"devices": 63, "deep n-wells": 1, "capm": 8, "capm2": 0}
 
 
 def test_stage_schematic_holds_its_subcircuits(stage_views):
@@ -208,8 +208,10 @@ def test_plate_drops_keep_apart():
 def test_floor_rows_hold_their_width():
     stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4, stack=True), bypass=BypassSwitch())
     rows = stage.floor(125.0)
-    assert len(rows) == 4
-    assert {(island.kind, island.body) for island in rows[0][:2]} == {("pwell", "PW"), ("nwell", "NW")}
+    assert len(rows) == 5
+
+    # the latch alone in the first row, its n-well island leading
+    assert [(island.kind, island.body) for island in rows[0]] == [("nwell", "NW"), ("pwell", "PW")]
 
     # each driver's nMOS over its pMOS, across the shared channel
     assert [(island.kind, island.devices[0].name[:5]) for island in rows[1][:2]] == [("psub", "XMNE"),
@@ -272,7 +274,7 @@ def test_stacked_stage_passes_the_library_rules(stacked_views):
     stage, folder, area = stacked_views
     findings, counts = rules.check(str(folder / "stage.gds"))
     assert findings == []
-    assert counts == {"devices": 61, "deep n-wells": 1, "capm": 8, "capm2": 8}
+    assert counts == {"devices": 63, "deep n-wells": 1, "capm": 8, "capm2": 8}
 
 
 # a draw of parameters at review failed with no free column for a plate drop

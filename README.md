@@ -8,7 +8,7 @@
 
 SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. The pump stage is the exception: its layout takes its devices and their nets from the lines of its own netlist (doc/cells.rst, section 4.2). Every device is drawn by the library itself with klayout.db.
 
-This release holds the primitives, four signed-off cells with the laid-out pump stage among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their step-down guards and level shifters. The block runs on the full, single, startup, modes, step, release, guard and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own bench. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
+This release holds the primitives, four signed-off cells with the laid-out pump stage among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their step-down guards and level shifters. The block runs on the full, single, startup, startup10, startup01, startup00, modes, step, release, guard and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own bench. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
 
 ## 2 Cells
 
@@ -19,7 +19,7 @@ The table lists the cells that sign-off judges now, each built by the command be
 | cfly | 10 pF flying capacitor, 2 x 2 units of 2.5 pF cap_mim_m3_1 on one met3 bottom plate, met4 top straps | `segpump mim-array --unit-pf 2.5 --count 4 --out build/cfly` |
 | nswitch | Cross-coupled nfet_g5v0d10v5 pair, 20 um each in 4 fingers, L 0.5 um, isolated p-well in a deep n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw` |
 | pswitch | Cross-coupled pfet_g5v0d10v5 pair, 40 um each in 8 fingers, L 0.5 um, n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap` |
-| stage | One pump stage: two 10 pF flying capacitors of stacked units, latch switches with their well bias, plate drivers with charge sharing, bypass switch with its n-well pair, step-down guard and level shifter | `segpump stage --cfly-pf 10 --stack --out build/stage` |
+| stage | One pump stage: two 10 pF flying capacitors of stacked units, latch switches with their well bias and top-plate clamps, plate drivers with charge sharing and an enable latch, bypass switch with its n-well pair, step-down guard and level shifter | `segpump stage --cfly-pf 10 --stack --out build/stage` |
 
 `segpump mim-array ... --stack` draws each unit as a cap_mim_m3_2 over a cap_mim_m3_1 in parallel, in about 56 % of the plain array's area, and the sweep signs it off as `mim_stacked` (doc/cells.rst, section 2.1). The plain array stays the default.
 
@@ -43,7 +43,7 @@ python3 -m pip install -e ".[test]" && make views
 python3 -m pytest -q -n auto
 ```
 
-`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own rule check, `segpump check`, on every cell of both sets: the guard rings, capm.10 as the kit's KLayout deck writes it (nwell, diff, tap, poly, li and met1 each clear of a capm shape or covering it whole, so that no edge of theirs lies inside it) and cap2m.8 (no via3 cut under cap2m or within 0.14 um of it), two rules that neither deck of sign-off runs. `make breakdown` runs the block in code 11 with each part on a supply of its own and prints where the input power goes, at tt or at a corner given as `CORNER=ff TEMP=125 RC=low` (ff_hot, whose capacitors follow the cap corner). `make power` runs the stage bench at tt on the extracted stage and on its schematic and breaks the extracted stage's wiring power down by net class with `python3 -m segpumpkit.measure power`. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `make corners` runs the long forms of the full, single, startup and modes benches at five corners, and `make mc` the long full bench at 300 mismatch samples, both with `signoff sim` and for the datasheet's settled figures. `.ci/run` does all of this but the studies, `make corners` and `make mc` on a clean clone, then runs sign-off and prints the wall time of each step.
+`make views` writes NAME.spice, NAME.gds and NAME.lef of each cell under build/, and pump3.spice, and `make update-views` copies the SPICE and LEF files into views/, where they are committed. `make sweep` draws the primitives at further sizes, and `make check` runs the library's own rule check, `segpump check`, on every cell of both sets: the guard rings, capm.10 as the kit's KLayout deck writes it (nwell, diff, tap, poly, li and met1 each clear of a capm shape or covering it whole, so that no edge of theirs lies inside it) and cap2m.8 (no via3 cut under cap2m or within 0.14 um of it), two rules that neither deck of sign-off runs. `make breakdown` runs the block in code 11 with each part on a supply of its own and prints where the input power goes, at tt or at a corner given as `CORNER=ff TEMP=125 RC=low` (ff_hot, whose capacitors follow the cap corner). `make leakage` prints one stage's VIN draw with the clock stopped in phase 1, phase 2 and the dead time, and the current of each of its thin pMOS, at the same corners. `make power` runs the stage bench at tt on the extracted stage and on its schematic and breaks the extracted stage's wiring power down by net class with `python3 -m segpumpkit.measure power`. `make beta-drop` runs the stage bench at tt on the extracted stage with and without the capacitance that beta counts, and prints the drop beside the one sizing.py gives. `python3 -m segpumpkit.sizing` prints the hand figures of the plan. `make corners` runs the long forms of the full, single, startup and modes benches at five corners, and `make mc` the long full bench at 300 mismatch samples, both with `signoff sim` and for the datasheet's settled figures. `.ci/run` does all of this but the studies, `make corners` and `make mc` on a clean clone, then runs sign-off and prints the wall time of each step.
 
 ## 4 Tools
 
@@ -69,6 +69,7 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3` or `
 | single | code 01 from VHIGH 3.05 V for 1.5 us, window 1.0 to 1.5 us | vout_v, vstress_v, vstress_lv_v |
 | singlestress | code 01 from VHIGH 3.55 V for 0.5 us | vstress_v, vstress_lv_v |
 | startup | every node at 0 V, VIN ramped in 100 ns, 8 us | startup_us, vhigh_end_v, pwell_fwd_v, vstress_v, vstress_lv_v |
+| startup10, startup01, startup00 | as startup in codes 10, 01 and 00, for 6, 4 and 2 us | startup_us, vhigh_end_v, vstress_v, vstress_lv_v |
 | modes | one chain through codes 11, 10, 01, 00 and 11 from code 11's settled level, with every wait for the load's discharge, 13.5 us | vhigh_00_v to vhigh_11_v, vhigh_up_v, drift_mv, reverse_pc, reverse_ma, vstress_v, vstress_lv_v |
 | step_11_01, step_11_00, step_10_00 | one step down from its old code's settled level, held 2 us (1.5 us in code 10) and followed for 0.3 us | drift_mv, reverse_pc, reverse_ma, vstress_v, vstress_lv_v |
 | release | five runs of 0.6 or 0.8 us from just above the new node, through a guard's release and its switch's closing, into 10 and 00 after 11, into 01 and 00 after 10, and into 01 after 11 | reverse_pc, reverse_ma, vstress_v, vstress_lv_v |
@@ -77,7 +78,7 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3` or `
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
 | plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
 
-The step benches and the release bench are split off from the modes chain, and fullstress and singlestress from full and single, so that sign-off spreads them over the cores and the mismatch samples and faults that read full and single do not repeat the stress runs. Every figure of a split-off bench is held by a project row with the bound that the locked rows and the plan give the same figure elsewhere (5.5 V, 1.95 V, 20 mV either way, 20 pC and 1 mA). The planted fault step_guard_removed fails the row stress_step of the step_11_01 bench. The efficiency measurement refuses a window over which the period-averaged VHIGH falls by more than 10 mV, since a pump read while its output falls reads high (doc/design_review.rst, V1). The refusal voids the run, and sign-off then reports the row as an error.
+The step benches and the release bench are split off from the modes chain, and fullstress and singlestress from full and single, so that sign-off spreads them over the cores and the mismatch samples and faults that read full and single do not repeat the stress runs. The start-up benches in codes 10, 01 and 00 have project rows on both stress figures and on vhigh_end_v, with the bounds of the settled rows of their codes (4.3, 3.1 and 1.7 V). Every figure of a split-off bench is held by a project row with the bound that the locked rows and the plan give the same figure elsewhere (5.5 V, 1.95 V, 20 mV either way, 20 pC and 1 mA). The planted fault step_guard_removed fails the row stress_step of the step_11_01 bench. The efficiency measurement refuses a window over which the period-averaged VHIGH falls by more than 10 mV, since a pump read while its output falls reads high (doc/design_review.rst, V1). The refusal voids the run, and sign-off then reports the row as an error.
 
 The rows stage_alpha, stage_alpha_all and stage_beta hold the stage's alpha, alpha_all and beta to the plan's 0.01, 0.012 and 0.02, and stage_area its bounding box to the plan's 14000 um2. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
 
