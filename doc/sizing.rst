@@ -3501,8 +3501,12 @@ output inverter at ss_cold (P13). The keeper of section 12.3 replaced that
 feedback inverter, and a stage alone with its enable switched at five
 phase offsets then read 1.895 to 1.902 V at five corners on its 01v8
 devices, against 1.982 V at tt and 2.006 V at ss -40 C with the clocked
-feedback. The short forms of this release's final netlist at five corners
-had not ended at submission.
+feedback. The short modes bench on the final netlist at five
+corners (``signoff sim``) read 1.916 to 2.011 V on its 01v8 devices, every
+one of them the decoder's EN1 output inverter at the step from 00 to 11
+(P13), and no stage device leads any more. Its drift before a step read
+-12.59 to 5.44 mV. The other short forms of the final netlist had not
+ended at submission.
 
 12.6 CI time
 ------------
