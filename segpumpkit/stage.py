@@ -233,10 +233,9 @@ class PumpStage(Part):
 
         The latch has the first row to itself, its n-well island leading, so
         that the plate drops under the capacitors find free columns in its
-        channel. The plate drivers'
-        nMOS islands lead the second row and their pMOS islands the third,
-        which faces it across a shared channel, so that the nets inside a
-        driver cross it short.
+        channel. The plate drivers' nMOS islands lead the second row and their
+        pMOS islands the third, which faces it across a shared channel, so
+        that the nets inside a driver cross it short.
         """
         halves = self.halves()
         seeds = [[], [], []]

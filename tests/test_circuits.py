@@ -230,6 +230,8 @@ def test_enabled_stage_swings_both_plates(tmp_path):
     assert 0.3 < figures["share_mid"] < 1.5
 
 
+CORNERS = [("tt", 27), ("ss", -40)]     # nominal and the slow cold corner of the stage tests
+
 # A disabled stage 3 while N2 climbs at power-up, as a start-up straight into
 # code 10 (doc/design_review.rst, V5)
 POWER_UP = """
@@ -257,7 +259,7 @@ quit
 """
 
 
-@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", -40)])
+@pytest.mark.parametrize("corner, temp", CORNERS)
 def test_disabled_stage_keeps_its_plates_near_its_input_at_power_up(corner, temp, tmp_path):
     figures = simulate(POWER_UP, tmp_path, corner=corner, temp=temp)
     for plate in ("a", "b"):
@@ -290,7 +292,7 @@ quit
 """
 
 
-@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", -40)])
+@pytest.mark.parametrize("corner, temp", CORNERS)
 def test_stage_enabled_in_a_dead_time_keeps_its_plates_above_vss(corner, temp, tmp_path):
     figures = simulate(DEAD_ENABLE, tmp_path, corner=corner, temp=temp)
     assert figures["pa_min"] > -0.05
