@@ -42,6 +42,9 @@ iload   vhigh 0  100u
 .ic v(xdut.xs2.a)={n1}  v(xdut.xs2.b)={n2}
 .ic v(xdut.xs3.a)={n2}  v(xdut.xs3.b)={top}
 
+* enable latch of each stage, at VIN where its code holds it disabled
+.ic v(xdut.xs1.e_x)=0  v(xdut.xs2.e_x)=0  v(xdut.xs3.e_x)=0
+
 .control
 set num_threads=1
 

@@ -47,12 +47,16 @@ iload   vhigh 0  100u
 * release latch of each guard, at VIN while held
 .param q1=1.8  q2=1.8  q3=1.8  q4=1.8
 
+* enable latch of each stage, at VIN where the new code holds it disabled
+.param e1=0  e2=0  e3=1.8
+
 .ic v(vhigh)={top}     v(xdut.n1)={n1}    v(xdut.n2)={n2}    v(xdut.n3)={n3}
 .ic v(xdut.xs1.a)={a1} v(xdut.xs1.b)={b1}
 .ic v(xdut.xs2.a)={a2} v(xdut.xs2.b)={b2}
 .ic v(xdut.xs3.a)={a3} v(xdut.xs3.b)={b3}
 .ic v(xdut.xb1gd.qb)={q1}      v(xdut.xs1.xbgd.qb)={q2}
 .ic v(xdut.xs2.xbgd.qb)={q3}   v(xdut.xs3.xbgd.qb)={q4}
+.ic v(xdut.xs1.e_x)={e1}       v(xdut.xs2.e_x)={e2}       v(xdut.xs3.e_x)={e3}
 
 .control
 set num_threads=1
@@ -78,6 +82,8 @@ alterparam a2=3.22
 alterparam b2=2.40
 alterparam a3=3.60
 alterparam b3=2.68
+alterparam e1=1.8
+alterparam e2=1.8
 reset
 save nointernals
 tran 0.1n 0.6u 0 0.5n
@@ -98,6 +104,7 @@ alterparam a2=3.81
 alterparam b2=3.13
 alterparam a3=4.61
 alterparam b3=4.61
+alterparam e1=0
 reset
 save nointernals
 tran 0.1n 0.6u 0 0.5n
@@ -118,6 +125,7 @@ alterparam a2=3.26
 alterparam b2=2.43
 alterparam a3=3.67
 alterparam b3=3.72
+alterparam e1=1.8
 reset
 save nointernals
 tran 0.1n 0.6u 0 0.5n
@@ -139,6 +147,7 @@ alterparam a2=3.92
 alterparam b2=3.28
 alterparam a3=4.82
 alterparam b3=3.94
+alterparam e1=0
 reset
 save nointernals
 tran 0.1n 0.8u 0 0.5n

@@ -35,6 +35,9 @@ iload   vhigh 0  100u
 .ic v(vhigh)={top}      v(xdut.n1)={top}
 .ic v(xdut.xs1.a)={vdd} v(xdut.xs1.b)={top}
 
+* enable latch of each stage, at VIN where its code holds it disabled
+.ic v(xdut.xs1.e_x)=0  v(xdut.xs2.e_x)={vdd}  v(xdut.xs3.e_x)={vdd}
+
 .control
 set num_threads=1
 

@@ -2,7 +2,8 @@
 * ------------------------------------------------------------------------------
 * startup10.sp    every node at 0 V, VIN ramped in 100 ns, 6 us
 * ------------------------------------------------------------------------------
-RUNTIME
+* One run takes about 120 s at tt on the schematic, as one of eight jobs
+* side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Stage 3 stays disabled while N2 climbs to code 10's level, so this bench
 * holds the clamps that keep its top plates a threshold under N2

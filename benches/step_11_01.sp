@@ -48,6 +48,9 @@ iload   vhigh 0  100u
 .ic v(xdut.xb1gd.qb)={q1}      v(xdut.xs1.xbgd.qb)={q2}
 .ic v(xdut.xs2.xbgd.qb)={q3}   v(xdut.xs3.xbgd.qb)={q4}
 
+* enable latch of each stage, at VIN where its code holds it disabled
+.ic v(xdut.xs1.e_x)=0  v(xdut.xs2.e_x)=0  v(xdut.xs3.e_x)=0
+
 .control
 set num_threads=1
 

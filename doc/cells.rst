@@ -296,7 +296,10 @@ plate tabs at their columns, a side under 9 um in a one-column array and
 under 3.5 um otherwise, with the field, the value and the bound. The table
 gives the parameter sets that ran ``signoff run --only drc,lvs,pex,lef`` on
 their own views and ``segpump check``, and passed both. No other set was
-drawn through sign-off.
+drawn through sign-off. These runs and their areas come from releases
+before the enable latch's middle-node holds, and this release did not
+draw the sets through sign-off again. The pytest cases named draw them on
+every run.
 
 .. list-table::
    :header-rows: 1
@@ -350,34 +353,34 @@ from ``signoff sim signoff/pump3.toml plates`` on the extracted netlist
      - Value
      - Source
    * - Devices
-     - 118
-     - lvs check, after parallel devices merge
+     - 145
+     - lvs check, netgen's count on either side
    * - Cell size
-     - 122.665 x 148.43 um
+     - 124.085 x 163.36 um
      - lef check
    * - Area
-     - 18207 um2
+     - 20271 um2
      - ``stage.area_um2``, row stage_area, target 14000 um2 of the plan's
        section 7, missed
    * - Wiring capacitance
-     - 2320.6 fF
+     - 2368.1 fF
      - ``stage.wiring_fF``
    * - alpha, bottom plate to the substrate
-     - 0.00601
+     - 0.0062
      - row stage_alpha, target 0.01
    * - alpha_all, bottom plate to every other net
-     - 0.00878
+     - 0.00812
      - row stage_alpha_all, target 0.012
    * - beta, top plate to every other net
-     - 0.00511
+     - 0.0053
      - row stage_beta, target 0.02
 
 The flying capacitance of each pair, 10.416 pF, is the eight MIM devices
 with the wiring capacitance that Magic puts between the two plates, since
 that part is in parallel and pumps charge. Alpha counts the bottom plate's
-capacitance to VSS, the net of the substrate taps, 62.6 fF on A's pair.
+capacitance to VSS, the net of the substrate taps, 64.6 fF on B's pair.
 alpha_all also counts the bottom plate's coupling to VIN, to the other
-bottom plate and to driver nets, 91.5 fF. doc/sizing.rst, section 9, gives
+bottom plate and to driver nets, 84.6 fF. doc/sizing.rst, section 9, gives
 the stage bench on the extracted netlist, the attempts at the area and
 where the extracted stage loses its power.
 

@@ -297,9 +297,9 @@ and the bench that will show it.
        row in every bench holds it to 1.95 V.
      - Every bench, with the 01v8 stress figure against 1.95 V.
      - partly held. The shifter pull-downs are nfet_g5v0d10v5, and every
-       bench's vstress_lv_v has its row. Full, single and startup hold
-       (1.931 V at most). The modes bench reads 2.002 to 2.094 V, at the
-       step from 00 to 11 (P12) and at ss_cold in the decoder (P13).
+       bench's vstress_lv_v has its row. Every bench but two holds (1.932
+       V at most). The modes bench reads 1.915 to 2.011 V and the
+       step_11_00 bench 1.978 V at ss_cold, both on the decoder (P13).
        Listed in ``signoff/pending`` as ``segpumpkit:review:S4``.
    * - S5
      - serious
@@ -393,10 +393,10 @@ that shows it.
      - A disabled stage holds both bottom plates at VSS through its driver
        nMOS (section 3.2 of the plan).
      - Modes bench vstress_lv_v at five corners.
-     - partly held. A disabled stage holds its plates at VSS, and no plate of
-       a disabled stage is named in the modes bench. The bench's
-       vstress_lv_v still reads 2.002 to 2.094 V, from the plate driver of
-       a stage enabled again at the step from 00 to 11 (P12). Listed in
+     - partly held. A disabled stage holds its plates at VSS, and since
+       the enable latch of P12 no plate driver leads any bench's
+       vstress_lv_v. The modes bench still reads 1.915 to 2.011 V at the
+       step from 00 to 11, on the decoder (P13). Listed in
        ``signoff/pending`` as ``segpumpkit:review:T4``.
    * - T5
      - minor
@@ -615,13 +615,13 @@ this one (doc/sizing.rst, section 12).
        project rows on both stress figures and the settled level, and
        the test of one disabled stage at power-up in
        ``tests/test_circuits.py`` at tt and ss -40 C.
-     - built. Clamps from each stage's input node to A and B hold a
-       disabled stage's top plates a threshold under its input node. In
-       direct runs stage 3's MN1 read 3.99 V at tt and 4.19 V at ss -40 C
-       in the start-up into code 10, against 5.42 and 5.69 V before. The
-       new benches had not run at five corners on the final netlist at
-       submission. Listed in ``signoff/pending`` as
-       ``segpumpkit:review:V5``.
+     - met on the schematic. Clamps from each stage's input node to A and
+       B hold a disabled stage's top plates a threshold under its input
+       node. In the start-up into code 10 stage 3's MN1 and MN2 read 1.697
+       to 1.844 V at five corners, against 5.42 and 5.69 V before, and
+       the three start-up benches read 4.155 V at most on any device and
+       1.932 V on 01v8 devices (doc/sizing.rst, section 12.1). Their rows
+       wait for the pump's layout in ``signoff/pending``.
 
 7 Findings of the project's own runs
 ====================================
@@ -797,18 +797,25 @@ The bypass path's runs showed the further findings below.
      - Step from code 00 to 11 in run 1 of the modes bench. About 2 ns
        after the bit edge, the final pfet_01v8 of a plate driver in a
        stage that is just enabled reads 2.002 to 2.094 V from gate to
-       drain over five corners, past the 1.95 V row. The mechanism was not
-       traced in this release.
-     - None tried in this release.
-     - open. ``pump3:spec:stress_lv_modes`` and ``segpumpkit:review:P12``
-       stand in ``signoff/pending``.
+       drain over five corners, past the 1.95 V row.
+     - An enable latch in each stage that passes an enable only while a
+       phase is high and a disable only in a dead time, its disable to the
+       pull-downs one inverter late (doc/sizing.rst, section 12.3).
+     - fixed for the stage on the schematic. Two tests of
+       ``tests/test_circuits.py`` enable a stage in a dead time and
+       disable one in a phase, at tt and ss -40 C. No stage device leads
+       any bench's vstress_lv_v. The modes bench's maximum at that step is
+       now the decoder's (P13), so ``pump3:spec:stress_lv_modes`` and
+       ``segpumpkit:review:P12`` stay in ``signoff/pending``.
    * - P13
      - minor
      - Step from code 11 to 00 at ss -40 C. With the decoder's gates made
        g5v0d10v5 devices for the kick on its NAND (doc/sizing.rst,
        section 11.6), the 01v8 output inverter of EN1 reads 1.988 V from
-       gate to source, against 2.018 V on the NAND before.
-     - None tried in this release.
+       gate to source, against 2.018 V on the NAND before. With the enable
+       latch of P12 it reads 1.978 V there and leads the modes bench at
+       the step from 00 to 11, 1.915 to 2.011 V.
+     - None tried.
      - open. Listed in ``signoff/pending`` as ``segpumpkit:review:P13``.
 
 8 Not examined

@@ -87,8 +87,11 @@ at 0.15 um leaks about 80 times more at ff 125 C (section 12.2).
    * - Charge-sharing gate
      - NOR2
      - 0.5 / 2 (n / p)
-   * - Enable latch, clocked inverters
+   * - Enable latch, input inverter and its middle-node holds
      - nfet_01v8, pfet_01v8
+     - 0.42 / 0.42 (n / p)
+   * - Enable latch, keeper
+     - nfet_01v8 of L 4 um, pfet_01v8 of L 2 um
      - 0.42 / 0.42 (n / p)
    * - Enable latch, output and late inverters
      - nfet_01v8, pfet_01v8
@@ -3157,17 +3160,70 @@ The test of tests/test_circuits.py takes one disabled stage, ramps VIN in
 before's stage fails it, its plates 4.90 V under the input node.
 
 The benches startup10, startup01 and startup00 start from 0 V as the
-startup bench does, straight into their code, and run 6, 4 and 2 us. In
-code 01 stage 3's input node N2 never rises, so its A and B keep the
-operating point's level, -0.52 V at tt, with N2 within 0.2 V of VSS. The
-table gives the sign-off figures of this release (section 12.5).
+startup bench does, straight into their code, and run 6, 4 and 2 us. The
+table gives the sign-off run of the kept netlist (``signoff run --only
+spec``, section 12.5) for codes 10 and 01. vhigh_end_v is VHIGH over the
+last microsecond.
 
-The start-up benches' figures at five corners come from ``signoff sim
-signoff/pump3.toml startup10 startup01 startup00 modes`` on the final
-netlist, which had not ended when this release was submitted, so they are
-not given here. In direct runs on an earlier netlist of this release with
-the clamps in, stage 3's MN1 read 3.99 V at tt and 4.19 V at ss -40 C in
-the start-up into code 10, and the worst device was a shifter pMOS.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - startup10 vstress_v (V)
+     - startup10 vstress_lv_v (V)
+     - startup10 vhigh_end_v (V)
+     - startup01 vstress_v (V)
+     - startup01 vstress_lv_v (V)
+     - startup01 vhigh_end_v (V)
+   * - tt
+     - 3.954
+     - 1.904
+     - 4.769
+     - 3.417
+     - 1.898
+     - 3.281
+   * - ss_cold
+     - 4.155
+     - 1.930
+     - 4.799
+     - 3.439
+     - 1.932
+     - 3.303
+   * - ss_hot
+     - 3.790
+     - 1.898
+     - 4.752
+     - 3.314
+     - 1.898
+     - 3.266
+   * - ff_cold
+     - 3.983
+     - 1.912
+     - 4.717
+     - 3.463
+     - 1.912
+     - 3.264
+   * - ff_hot
+     - 3.646
+     - 1.901
+     - 4.685
+     - 3.360
+     - 1.902
+     - 3.241
+
+In startup10 the worst device is stage 1's shifter pMOS at every corner,
+from gate to source, and in startup01 the bypass switch pMOS of stage 3
+(stage 2 at ff_cold), from drain to source. The worst 01v8 device of both
+is a delay device of the clock generator. Stage 3's MN1 and MN2 in
+startup10 read 1.697 to 1.844 V at most, against the 5.42 V at tt and 5.69
+V at ss -40 C of the review's case, and its A and B end 0.59 to 0.90 V
+under N2 (4.697 to 4.809 V). They still start at -0.26 to -0.74 V, the
+operating point that the bench's sink leaves. In code 01 stage 3's input
+node N2 never rises, so its A and B keep that level, -0.52 V at tt, with
+N2 within 0.2 V of VSS. startup00 reads 2.140 to 2.551 V, M1's switch at
+the end of the VIN ramp, and 1.898 to 1.932 V on 01v8 devices, with
+VHIGH at 1.748 to 1.766 V.
 
 12.2 Plate drivers' loss at ff_hot
 ----------------------------------
@@ -3384,8 +3440,8 @@ also draw 20.7 uW less at tt. The clock generator's excess falls from 11.6
 to 3.2 uW. The output reads 6.213 V at tt and 6.077 V at ff_hot over 3 to
 4 us, 44 and 36 mV under the release before, from the halved drivers.
 
-12.3 A stage enabled in a dead time (P12)
------------------------------------------
+12.3 Enable and disable at a phase edge (P12)
+---------------------------------------------
 
 At the step from code 00 to 11 of the modes chain the bit edge fell 0.4 ns
 after phase 2 did, so stages 1 and 2 were enabled inside a dead time with
@@ -3399,14 +3455,15 @@ then read 2.079 V from gate to drain. In a running stage the same release
 is met by the other plate's pull-up turning off, which lifts it, and the
 sharing evens the two.
 
-The enable now passes a latch in each stage that is open only while a
-phase is high, so an enable that arrives in a dead time waits for the next
-phase. The latch is two clocked inverters on SHARE and its complement with
-an output inverter, and the drivers' pull-down gates take its disable
-through one further inverter, so that the pull-down of the plate that
-rises lets go no sooner than its pull-up takes over. A stage bench with
-EN rising 0.4 ns into a dead time (a direct deck, plates and top plates as
-in the chain) gave the lowest plate voltage below.
+The enable now passes a latch in each stage. Its input inverter passes an
+enable only while a phase is high and, in the kept design, a disable only
+in a dead time (below). An output inverter drives the drivers' enable, a
+weak inverter holds the stored node between its windows, and the drivers'
+pull-down gates take the disable through one further inverter, so that the
+pull-down of the plate that rises lets go no sooner than its pull-up takes
+over. A stage bench with EN rising 0.4 ns into a dead time (a direct deck,
+plates and top plates as in the chain) gave the lowest plate voltage below.
+E1 and E2 passed the disable in a phase as well.
 
 .. list-table::
    :header-rows: 1
@@ -3431,16 +3488,113 @@ test of tests/test_circuits.py runs E2's case at tt and ss -40 C and holds
 both plates above -0.05 V. It fails on the release before's stage, at
 -0.153 and -0.177 V. Section 12.5 gives the modes chain with the latch.
 
+The sign-off run of E2 (``signoff run --only spec`` on commit 8323a0f)
+found the same fault at a disable. At the steps down from codes 11 and 10
+the bit edge fell inside a phase and E2 passed it at once. The high plate
+of each stopping stage was pulled down alone while its top plate still
+joined the stage's output through the output switch, whose gate, the other
+top plate, stayed low. In the step from 10 to 00 at ff_hot, stage 1 drew
+N1 down from 3.25 to 2.54 V within 0.25 ns (1.5025 to 1.5028 us), and stage
+2's B, joined to N1 through MN2, took PB to -0.16 V through its flying
+capacitor against its pull-down. The final pull-up of PB then read 1.961 V
+from drain to source. The steps from 11 to 01, 11 to 00 and 10 to 00 read
+1.958, 2.007 and 1.961 V at ff_hot against the project's 1.95 V.
+
+In the kept design the latch's input pMOS takes the complement of SHARE
+as its input nMOS does, so a disable waits for the next dead time. Both
+plates of a stopping stage are then shared at about 0.9 V when both
+pull-downs take them, and its top plates commute as at any phase edge.
+Two more devices hold the input's middle nodes at their rails on SHARE
+while their side is shut. The attempts below ran the step benches on the
+schematic, E2 and the wider pull-downs at ff_hot and ss_hot, the others at
+the corners named. Each cell gives the largest 01v8 stress of step_11_00
+and its device, and the lowest plate of any stage in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 24 24
+
+   * - No.
+     - Change
+     - ff_hot
+     - ss_hot
+   * - E2
+     - First latch, final pull-down 6 um
+     - 2.007 V, stage 2's PB pull-up, -0.207 V
+     - 1.994 V, the same device
+   * - K1
+     - E2 with the final pull-down at 9 um
+     - 1.967 V, the same device, -0.167 V
+     - 1.964 V, the same device
+   * - K2
+     - E2 with the final pull-down at 12 um
+     - 1.9495 V, the same device, -0.150 V
+     - 1.929 V, the same device
+   * - K3
+     - E2 with the final pull-down at 15 um
+     - 1.946 V, the same device, -0.145 V
+     - 1.919 V, the latch's complement pMOS
+   * - K4
+     - E2 with the final pull-down at 18 um
+     - 1.922 V, the latch's complement pMOS, -0.111 V
+     - 1.925 V, the same device
+   * - E3
+     - Disable only in a dead time, middle nodes left floating
+     - 2.0285 V, the input's clocked nMOS, -0.033 V
+     - 2.032 V, the same device
+   * - E3a
+     - E3 with the late inverter's pMOS at 0.42 / 1 um
+     - 2.029 V, the same device, -0.146 V
+     - 2.028 V, the same device
+   * - E3b
+     - E3 with the late inverter's pMOS at 0.42 / 2 um
+     - 2.028 V, the same device, -0.165 V
+     - 2.026 V, the same device
+   * - E4
+     - E3 with the middle-node holds on SHARE (kept)
+     - 1.897 V, a delay pMOS of the clock generator, -0.033 V
+     - 1.899 V, the same device
+
+A wider pull-down (K1 to K4) only resists the kick, and it puts back the
+gate charge that section 12.2 removed, so none was kept and its power was
+not measured. In E3 the input's floating middle node fell 0.35 V under VSS
+as the enable and the clock complement fell together (stage 2 at tt,
+2.0005 to 2.0010 us), and the stored node's rise then put 2.00 to 2.11 V
+across the clocked nMOS at five corners. A slower late inverter (E3a, E3b)
+brought the plates' kick back. Holds gated by the stored
+node rather than SHARE joined the stored node to VSS through the open input
+nMOS in each phase, so a disabled stage came back on (a stage alone at tt),
+and were not run further.
+
+With E4 the lowest plate of step_11_00 reads -0.031 to -0.095 V over five
+corners (``signoff sim signoff/pump3.toml step_11_00``), and no stage
+device leads the 01v8 stress of any bench. The sign-off run of section
+12.5 gives every bench.
+
+A disable that waits for a dead time leaves the latch no state of its own
+at a bench's operating point. In the first sign-off run of E4, single,
+singlestress and release read 2.21 to 2.59 V on their 01v8 devices in the
+first 2 ns, a disabled stage driving its plates until its first dead time.
+Every bench with presets now presets each stage's latch to its first code,
+and tests/test_benches.py reads them against the codes. A second test of
+tests/test_circuits.py disables a stage 8.3 ns into phase 1 and holds the
+high plate above 1.7 V to the phase's end, both plates under 0.05 V from
+270 ns and above -0.05 V throughout, at tt and ss -40 C. E2 fails it, its
+high plate at 0.003 V.
+
 12.4 Stage layout
 -----------------
 
-The latch adds 12 devices and the clamps 2, and the first row of the
-floor, which had held the latch switches, their wells and the guard's n-well
-island, left no free column under the plates for their drops. The row then
-stepped round the drops and the stage grew to 29012 um2. The floor now
-keeps the first row for the latch switches alone, their n-well island
-first, and lets the other islands fill the rows after it. The stage is
-19642 um2 against 18207 um2 before, in five rows against four.
+The enable latch adds 14 devices and the clamps 2, and the first row of
+the floor, which had held the latch switches, their wells and the guard's
+n-well island, left no free column under the plates for their drops. The
+row then stepped round the drops and the stage grew to 29012 um2. The
+floor now keeps the first row for the latch switches alone, their n-well
+island first, and lets the other islands fill the rows after it. The
+stage is 20271 um2 against 18207 um2 before, in five rows against four,
+and 124.085 x 163.36 um. The latch's middle-node holds took it from 19825
+um2, since they widen the second and third rows by 2.1 um each. The
+drawn checks pass on it (doc/cells.rst, section 4.3).
 
 12.5 Pump at five corners
 -------------------------

@@ -170,15 +170,16 @@ class Driver:
 
 @dataclass
 class EnableLatch:
-    """Stage enable that changes only while a phase is high.
+    """Stage enable that turns on only while a phase is high and off only in a dead time.
 
     An enable that arrived in a dead time released both pull-downs at once,
     and their channel charge took both floating plates about 0.2 V under
-    VSS (doc/sizing.rst, section 12.3). The disable output follows the
-    enable by one inverter, so that the pull-down of the plate that rises
-    lets go no sooner than its pull-up takes over. A weak inverter holds
-    the stored node in the dead time, since the middle node of a clocked
-    feedback inverter was kicked 2.0 V from its neighbour at an enable edge.
+    VSS. A disable inside a phase pulled the high plate down alone, and its
+    top plate drew the stage's output node down through the output switch
+    (doc/sizing.rst, section 12.3). The disable output follows the enable by
+    one inverter, so that the pull-down of the plate that rises lets go no
+    sooner than its pull-up takes over. A weak inverter holds the stored
+    node between its windows.
     """
 
     kit:    str = KIT
@@ -192,20 +193,24 @@ class EnableLatch:
         self.clocked_n = fingered(thin("n"), 0.42, 0.15, self.kit)
         self.clocked_p = fingered(thin("p"), 0.42, PMOS_L, self.kit)
 
-    def clocked(self, name, a, y, on_low, on_high, vdd, vss):
-        """Inverter from a to y while on_low is low and on_high high, its clocked devices next to y."""
+    def input(self, name, a, y, dead, alive, vdd, vss):
+        """Inverter from a to y that falls while alive is high and rises while dead is high."""
         upper, lower = f"{name}_P", f"{name}_N"
+        # each middle node is held at its rail while its side is shut, since a
+        # floating one was kicked past the rail by the input edge
         return [self.clocked_p.spice(f"XMP{name}A", upper, a, vdd, vdd),
-                self.clocked_p.spice(f"XMP{name}B", y, on_low, upper, vdd),
-                self.clocked_n.spice(f"XMN{name}B", y, on_high, lower, vss),
-                self.clocked_n.spice(f"XMN{name}A", lower, a, vss, vss)]
+                self.clocked_p.spice(f"XMP{name}B", y, alive, upper, vdd),
+                self.clocked_n.spice(f"XMN{name}B", y, alive, lower, vss),
+                self.clocked_n.spice(f"XMN{name}A", lower, a, vss, vss),
+                self.clocked_p.spice(f"XMP{name}K", upper, dead, vdd, vdd),
+                self.clocked_n.spice(f"XMN{name}K", lower, dead, vss, vss)]
 
     def devices(self, name, enable, dead, out, outb, vdd, vss):
         stored, alive = f"{name}_X", f"{name}_DB"
         lines = self.output.devices(name, stored, out, vdd, vss)
         lines += self.late.devices(f"{name}L", out, outb, vdd, vss)
         lines += self.complement.devices(f"{name}C", dead, alive, vdd, vss)
-        lines += self.clocked(f"{name}I", enable, stored, dead, alive, vdd, vss)
+        lines += self.input(f"{name}I", enable, stored, dead, alive, vdd, vss)
         lines += self.keeper.devices(f"{name}K", out, stored, vdd, vss)
         return lines
 

@@ -171,6 +171,20 @@ def settled():
     return settled_levels(SIZING)
 
 
+def latch_mismatches(path):
+    """(run, stage, volts) of each enable latch preset that disagrees with its run's first code."""
+    found = []
+    for number, ((nodes, _), sequence) in enumerate(zip(runs(path), codes_of(path)), start=1):
+        running = int(sequence[0], 2)
+        for stage in (1, 2, 3):
+            node = f"xdut.xs{stage}.e_x"
+            if node not in nodes:
+                raise ValueError(f"{path}: run {number} presets no enable latch of stage {stage}")
+            if (nodes[node] > VIN / 2) != (stage > running):
+                found.append((number, stage, nodes[node]))
+    return found
+
+
 @pytest.mark.parametrize("deck, limit", [("full.sp", 5.5), ("single.sp", 3.1)])
 def test_output_run_starts_under_row(deck, limit):
     runs = presets(BENCHES / deck)
@@ -238,6 +252,16 @@ def test_startup_enters_its_code_from_0_v(deck, code):
     assert set(sequence) <= {"00", code}
 
 
+# A preset stage's enable latch has no state of its own at the operating
+# point, and a disabled stage that starts enabled drives its plates until the
+# first dead time (doc/sizing.rst, section 12.3).
+@pytest.mark.parametrize("deck", ["full.sp", "fullstress.sp", "single.sp", "singlestress.sp", "modes.sp",
+                                  "step_11_01.sp", "step_11_00.sp", "step_10_00.sp", "release.sp",
+                                  "long/full.sp", "long/single.sp", "long/modes.sp"])
+def test_enable_latches_start_in_the_first_code(deck):
+    assert latch_mismatches(BENCHES / deck) == []
+
+
 def test_settled_table_covers_five_corners(settled):
     assert sorted(settled) == ["00", "01", "10", "11"]
     assert all(len(levels) == 5 for levels in settled.values())
@@ -286,6 +310,16 @@ def test_missing_deck_fails(tmp_path):
 def test_settled_table_that_cannot_be_read_fails(cases, case, says):
     with pytest.raises(ValueError, match=says):
         settled_levels(cases / case)
+
+
+def test_enable_latch_against_the_code_is_seen(cases):
+    # code 01, then code 11 by alterparam with the latches left as they were
+    assert latch_mismatches(cases / "deck_latch_wrong.sp") == [(1, 2, 0.0), (2, 2, VIN), (2, 3, VIN)]
+
+
+def test_enable_latch_not_preset_fails(cases):
+    with pytest.raises(ValueError, match="no enable latch of stage 3"):
+        latch_mismatches(cases / "deck_latch_missing.sp")
 
 
 def test_codes_follow_pwl_and_alterparam(cases):

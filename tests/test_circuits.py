@@ -301,6 +301,40 @@ def test_stage_enabled_in_a_dead_time_keeps_its_plates_above_vss(corner, temp, t
     assert figures["pa_high"] > 1.7
 
 
+# Disabled inside phase 1, which runs from 201.7 to 224.8 ns. The high plate
+# keeps its phase and both plates go to VSS from the dead time on, as at the
+# steps down from code 11 (doc/sizing.rst, section 12.3). B then charges from
+# the output source through MP2 for about 40 ns, which lifts PB by 0.08 V
+# through its pull-down, so the end is read from 270 ns.
+PHASE_DISABLE = """
+xs nin nout p1 p2 en vin 0 stage
+vin  vin  0 1.8
+vnin nin  0 1.8
+vout nout 0 3.5
+ven  en   0 pwl(0 1.8 210n 1.8 210.2n 0)
+vp1  p1   0 pulse(0 1.8 1.5n 0.2n 0.2n 23.1n 50n)
+vp2  p2   0 pulse(0 1.8 26.5n 0.2n 0.2n 23.1n 50n)
+.control
+set num_threads=1
+tran 0.05n 300n 0 0.25n
+meas tran pa_kept min v(xs.pa) from=211n to=224n
+meas tran pa_end max v(xs.pa) from=270n to=300n
+meas tran pb_end max v(xs.pb) from=270n to=300n
+meas tran pa_min min v(xs.pa) from=200n to=300n
+meas tran pb_min min v(xs.pb) from=200n to=300n
+quit
+.endc
+"""
+
+
+@pytest.mark.parametrize("corner, temp", CORNERS)
+def test_stage_disabled_in_a_phase_waits_for_the_dead_time(corner, temp, tmp_path):
+    figures = simulate(PHASE_DISABLE, tmp_path, corner=corner, temp=temp)
+    assert figures["pa_kept"] > 1.7
+    assert figures["pa_end"] < 0.05 and figures["pb_end"] < 0.05
+    assert figures["pa_min"] > -0.05 and figures["pb_min"] > -0.05
+
+
 # ------------------------------------------------------------------------------
 # VLOW rail
 # ------------------------------------------------------------------------------

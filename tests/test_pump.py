@@ -67,17 +67,21 @@ def test_driver_taper_bounds():
     fails("taper", lambda: Driver(taper=10.01))
 
 
-def test_enable_latch_opens_while_a_phase_is_high():
+def test_enable_latch_enables_in_a_phase_and_disables_in_a_dead_time():
     lines = EnableLatch().devices("E", "EN", "SHARE", "ENL", "ENB", "VIN", "VSS")
-    gates = {line.split()[0]: line.split()[2] for line in lines}
-    # the input's clocked pMOS on SHARE and nMOS on its complement
-    assert gates["XMPEIB"] == "SHARE" and gates["XMNEIB"] == "E_DB"
+    devices = {line.split()[0]: line.split()[1:5] for line in lines}
+    # both input devices next to the stored node on the complement of SHARE,
+    # so the nMOS passes an enable in a phase and the pMOS a disable in a dead time
+    assert devices["XMNEIB"][:2] == ["E_X", "E_DB"] and devices["XMPEIB"][:2] == ["E_X", "E_DB"]
+    assert devices["XMNEC"][:2] == ["E_DB", "SHARE"]
+    # each middle node held at its rail while its side is shut
+    assert devices["XMNEIK"] == ["EI_N", "SHARE", "VSS", "VSS"]
+    assert devices["XMPEIK"] == ["EI_P", "SHARE", "VIN", "VIN"]
     # a weak keeper, no clocked stack, holds the stored node
-    assert gates["XMNEK"] == "ENL" and gates["XMPEK"] == "ENL"
-    assert not any(name.startswith(("XMPEF", "XMNEF")) for name in gates)
+    assert devices["XMNEK"][1] == "ENL" and devices["XMPEK"][1] == "ENL"
+    assert not any(name.startswith(("XMPEF", "XMNEF")) for name in devices)
     # the disable follows the enable through one more inverter
-    late = [line.split() for line in lines if line.split()[0] in ("XMNEL", "XMPEL")]
-    assert [(words[1], words[2]) for words in late] == [("ENB", "ENL"), ("ENB", "ENL")]
+    assert devices["XMNEL"][:2] == ["ENB", "ENL"] and devices["XMPEL"][:2] == ["ENB", "ENL"]
 
 
 def test_driver_holds_plate_low_when_disabled():

@@ -32,6 +32,9 @@ iload   vhigh 0  100u
 .ic v(xdut.xs2.a)=2.7   v(xdut.xs2.b)=3.6
 .ic v(xdut.xs3.a)=3.6   v(xdut.xs3.b)=4.5
 
+* enable latch of each stage, at VIN where its code holds it disabled
+.ic v(xdut.xs1.e_x)=0  v(xdut.xs2.e_x)=0  v(xdut.xs3.e_x)=0
+
 .control
 set num_threads=1
 * no device-internal nodes (#body, #dbody, #sbody)

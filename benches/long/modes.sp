@@ -41,6 +41,9 @@ iload   vhigh 0  100u
 .ic v(xdut.xs1.a)=1.8   v(xdut.xs1.b)=3.3
 .ic v(xdut.xs2.a)=3.3   v(xdut.xs2.b)=4.75
 
+* enable latch of each stage, at VIN where its code holds it disabled
+.ic v(xdut.xs1.e_x)=0  v(xdut.xs2.e_x)=0  v(xdut.xs3.e_x)=0
+
 .control
 set num_threads=1
 

@@ -24,6 +24,9 @@ iload   vhigh 0  100u
 .ic v(vhigh)=2.8        v(xdut.n1)=2.8
 .ic v(xdut.xs1.a)=1.8   v(xdut.xs1.b)=2.8
 
+* enable latch of each stage, at VIN where its code holds it disabled
+.ic v(xdut.xs1.e_x)=0  v(xdut.xs2.e_x)=1.8  v(xdut.xs3.e_x)=1.8
+
 .control
 set num_threads=1
 * no device-internal nodes (#body, #dbody, #sbody)
