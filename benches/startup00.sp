@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * startup00.sp    every node at 0 V, VIN ramped in 100 ns, 2 us
 * ------------------------------------------------------------------------------
-* One run takes about 40 s at tt on the schematic, as one of eight jobs
+* One run takes about 45 s at tt on the schematic, as one of eight jobs
 * side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * No stage runs and M1 holds VHIGH at VIN, so the bench reads the stress of

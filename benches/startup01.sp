@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * startup01.sp    every node at 0 V, VIN ramped in 100 ns, 4 us
 * ------------------------------------------------------------------------------
-* One run takes about 90 s at tt on the schematic, as one of eight jobs
+* One run takes about 85 s at tt on the schematic, as one of eight jobs
 * side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Stages 2 and 3 stay disabled, stage 2's plates under N1 and stage 3's

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * startup10.sp    every node at 0 V, VIN ramped in 100 ns, 6 us
 * ------------------------------------------------------------------------------
-* One run takes about 120 s at tt on the schematic, as one of eight jobs
+* One run takes about 130 s at tt on the schematic, as one of eight jobs
 * side by side in a sign-off run (doc/sizing.rst, section 8).
 *
 * Stage 3 stays disabled while N2 climbs to code 10's level, so this bench

@@ -91,14 +91,18 @@ and the plan now carries every fix.
        row 3, and efficiency counts the energy change of the 100 pF as
        output (section 6.1 of the plan).
      - The fault's spec:efficiency run must read below 60 %.
-     - partly met. With the latch pMOS at 40 um the quarter-width copy (2.5
-       and 10 um) reads 5.439 to 5.724 V and 61.07 to 68.16 % over five
-       corners in the short form of this release. Row 1 catches it at
-       ss_hot, so ``switch_quarter_vout`` passes, but row 3 does not catch
-       it anywhere, even with the refusal of a falling window (V1), and
-       ``switch_quarter_efficiency`` fails in the faults check. The design is not made weaker to catch it. Listed in
+     - not met. With the stage of doc/sizing.rst, section 12, the
+       quarter-width copy (2.5 and 10 um) reads 5.490 to 5.682 V and
+       66.20 to 69.92 % at four corners in the short form (faults check of
+       the clean-clone CI run of that section). At ss_hot its output reads
+       5.396 V but falls 17.5 mV over the window, the refusal of V1 voids
+       that run, and rows 1 and 3 both report an error there, which the
+       faults check does not count as a catch. ``switch_quarter_vout``,
+       which caught it at ss_hot in the release before, therefore fails as
+       well. The design is not made weaker to catch it. Listed in
        ``signoff/pending`` as
-       ``pump3:faults:switch_quarter_efficiency`` and
+       ``pump3:faults:switch_quarter_efficiency``,
+       ``pump3:faults:switch_quarter_vout`` and
        ``segpumpkit:review:R3``.
    * - R4
      - serious
@@ -581,8 +585,9 @@ this one (doc/sizing.rst, section 12).
        made the excess. Thin pMOS at 0.18 um, a larger sharing switch,
        halved final driver devices and a dead time of 1.49 ns at tt took
        the drivers' excess at ff_hot from 77.6 to 26.2 uW, 51.4 uW
-       removed. The long full bench reads 70.32 % at ff_hot and 73.67 to
-       76.93 % at the other corners. The extraction budget of 7 uW a
+       removed. The long full bench on the kept netlist reads 70.32 % at
+       ff_hot and 73.66 to 76.93 % at the other corners (doc/sizing.rst,
+       section 12.5). The extraction budget of 7 uW a
        stage and 10 uW for the other cells waits for the stage's redraw
        and the pump's layout. Listed in ``signoff/pending`` as
        ``segpumpkit:review:V3``.

@@ -1906,11 +1906,10 @@ it recovering.
 
 The table gives the settled VHIGH of each code that the long modes bench
 reads at five corners, from ``signoff sim signoff/corners.toml`` with KLU on
-this release's netlist, the run that ``make corners`` makes. Code 01 is run
-1's, held 5.5 us after the step from 11, and code 00 the least of the three
-steps into it. At ss_hot the step from 11 to 00 of run 4 reads 1.728 V only
-0.6 to 1.1 us after M1's closing, still rising from its dip, against
-1.745 V in run 1. The tests of tests/test_benches.py read the table.
+the netlist of section 12, the run that ``make corners`` makes (section
+12.5). Code 01 is run 1's, held 5.5 us after the step from 11, and code 00
+the least of the three steps into it. The tests of tests/test_benches.py
+read the table.
 
 .. list-table:: Settled VHIGH of the long forms
    :header-rows: 1
@@ -1922,29 +1921,29 @@ steps into it. At ss_hot the step from 11 to 00 of run 4 reads 1.728 V only
      - Code 01 (V)
      - Code 00 (V)
    * - tt
-     - 6.301
-     - 4.817
-     - 3.300
+     - 6.270
+     - 4.795
+     - 3.286
      - 1.759
    * - ss_cold
-     - 6.397
-     - 4.877
-     - 3.322
+     - 6.358
+     - 4.851
+     - 3.303
      - 1.756
    * - ss_hot
-     - 6.317
-     - 4.820
-     - 3.301
-     - 1.728
+     - 6.262
+     - 4.780
+     - 3.278
+     - 1.746
    * - ff_cold
-     - 6.222
-     - 4.765
-     - 3.276
+     - 6.209
+     - 4.755
+     - 3.267
      - 1.764
    * - ff_hot
-     - 6.176
-     - 4.725
-     - 3.262
+     - 6.154
+     - 4.708
+     - 3.250
      - 1.761
 
 10.3 Short forms against long forms
@@ -3558,13 +3557,13 @@ and its device, and the lowest plate of any stage in that run.
 A wider pull-down (K1 to K4) only resists the kick, and it puts back the
 gate charge that section 12.2 removed, so none was kept and its power was
 not measured. In E3 the input's floating middle node fell 0.35 V under VSS
-as the enable and the clock complement fell together (stage 2 at tt,
-2.0005 to 2.0010 us), and the stored node's rise then put 2.00 to 2.11 V
-across the clocked nMOS at five corners. A slower late inverter (E3a, E3b)
-brought the plates' kick back. Holds gated by the stored
-node rather than SHARE joined the stored node to VSS through the open input
-nMOS in each phase, so a disabled stage came back on (a stage alone at tt),
-and were not run further.
+as the enable and the clock complement fell together (stage 2 at tt, 2.0005
+to 2.0010 us), and the stored node's rise then put 2.00 to 2.11 V across
+the clocked nMOS at five corners. A slower late inverter (E3a, E3b) brought
+the plates' kick back. Holds gated by the stored node rather than SHARE
+joined the stored node to VSS through the open input nMOS in each phase, so
+a disabled stage came back on (a stage alone at tt), and were not run
+further.
 
 With E4 the lowest plate of step_11_00 reads -0.031 to -0.095 V over five
 corners (``signoff sim signoff/pump3.toml step_11_00``), and no stage
@@ -3599,71 +3598,228 @@ drawn checks pass on it (doc/cells.rst, section 4.3).
 12.5 Pump at five corners
 -------------------------
 
-The long forms ran with ``signoff sim signoff/corners.toml modes startup
-full single`` at five corners on the netlist before the enable latch's
-keeper of section 12.3, which changes nothing while the enable holds. The
-long full bench read the figures below. The release before's stand in
-section 10.7.
+The kept netlist ran the long forms with ``signoff sim signoff/corners.toml
+modes startup full single``, the run that ``make corners`` makes, on eight
+cores before the clean-clone CI run of section 12.6. The table gives the
+same figures as section 10.7 gives for the release before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14
+   :widths: 10 9 9 9 9 9 9 9 9 9 9
 
    * - Corner
+     - vout_v (V)
      - Efficiency (%)
      - dead_ns
      - ripple_mv
      - vstress_v (V)
      - vstress_lv_v (V)
+     - single vout_v (V)
+     - startup_us
+     - vhigh_end_v (V)
+     - startup vstress_v (V)
    * - tt
-     - 74.49
-     - 1.489
-     - 13.28
-     - 4.690
+     - 6.214
+     - 74.47
+     - 1.496
+     - 13.31
+     - 4.689
      - 1.904
+     - 3.288
+     - 3.95
+     - 6.259
+     - 4.699
    * - ss_cold
+     - 6.306
      - 76.93
-     - 1.727
-     - 13.27
+     - 1.732
+     - 13.24
      - 5.042
-     - 1.931
+     - 1.932
+     - 3.314
+     - 4.80
+     - 6.335
+     - 5.044
    * - ss_hot
-     - 73.67
-     - 1.684
-     - 12.26
+     - 6.190
+     - 73.66
+     - 1.671
+     - 12.27
      - 4.514
      - 1.899
+     - 3.276
+     - 3.80
+     - 6.248
+     - 4.546
    * - ff_cold
+     - 6.145
      - 73.73
-     - 1.321
+     - 1.315
      - 15.25
-     - 4.839
-     - 1.910
+     - 4.836
+     - 1.911
+     - 3.271
+     - 4.40
+     - 6.180
+     - 4.838
    * - ff_hot
-     - 70.32
-     - 1.383
-     - 14.62
+     - 6.075
+     - 70.31
+     - 1.363
+     - 14.57
      - 4.604
-     - 1.902
+     - 1.901
+     - 3.247
+     - 3.50
+     - 6.130
+     - 4.635
 
-Every corner holds the plan's 69 %. The long startup bench read 3.50 to
-4.80 us and 6.131 to 6.335 V at its end over five corners, 4.80 us at
-ss_cold against 4.40 us before, from the halved drivers. The long modes
-bench on that netlist still read 1.920 to 2.010 V on its 01v8 devices, the
-enable latch's clocked feedback inverter at tt and the decoder's EN1
-output inverter at ss_cold (P13). The keeper of section 12.3 replaced that
-feedback inverter, and a stage alone with its enable switched at five
-phase offsets then read 1.895 to 1.902 V at five corners on its 01v8
-devices, against 1.982 V at tt and 2.006 V at ss -40 C with the clocked
-feedback. The short modes bench on the final netlist at five
-corners (``signoff sim``) read 1.916 to 2.011 V on its 01v8 devices, every
-one of them the decoder's EN1 output inverter at the step from 00 to 11
-(P13), and no stage device leads any more. Its drift before a step read
--12.59 to 5.44 mV. The other short forms of the final netlist had not
-ended at submission.
+Every corner holds the plan's 69 % in the long full bench, at 70.32 % at
+ff_hot against 64.67 % before, and the plate drivers' saving of section
+12.2 shows at every corner, 1.44 to 5.65 points. The output is 0.02 to 0.08
+V lower, from the halved drivers. The start-up takes 0.15 to 0.40 us longer
+and still ends by 4.80 us at ss_cold. The 30 mismatch samples of the long
+full bench at tt, in the same run, read 6.211 to 6.216 V and 1.419 to
+1.549 ns.
+
+The long modes bench reads 1.915 to 2.010 V on its 01v8 devices, the
+decoder's EN1 output inverter at the step from 00 to 11 at every corner
+(P13), and no stage device leads. Its climb from code 00 reads 4.589 V at
+ff_cold and 4.610 V at ss_cold 2 us after the step, and the short modes
+bench 4.590 and 4.620 V, against 4.782 and 4.901 V in the release
+before's short modes bench, so the 5.0 V row is missed by more than
+before. That loss is not traced. Its charge back into VIN reads
+3.11 pC at most, at ss_cold, against the project's 20 pC.
+
+The short forms of the kept netlist come from the clean-clone CI run of
+section 12.6, and those of the release before (commit 5d40024) from
+``signoff sim signoff/pump3.toml full single startup modes`` on that
+commit's netlist and benches, run for this comparison. The first table
+gives full and single, the second the start-up and the modes chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - full vout_v before (V)
+     - after (V)
+     - Efficiency before (%)
+     - after (%)
+     - single vout_v before (V)
+     - after (V)
+   * - tt
+     - 6.077
+     - 6.035
+     - 70.89
+     - 72.33
+     - 3.298
+     - 3.283
+   * - ss_cold
+     - 6.164
+     - 6.107
+     - 72.97
+     - 74.11
+     - 3.328
+     - 3.310
+   * - ss_hot
+     - 6.081
+     - 6.007
+     - 69.89
+     - 71.31
+     - 3.296
+     - 3.271
+   * - ff_cold
+     - 6.006
+     - 5.987
+     - 70.38
+     - 72.16
+     - 3.275
+     - 3.267
+   * - ff_hot
+     - 5.957
+     - 5.926
+     - 64.10
+     - 69.00
+     - 3.256
+     - 3.243
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Corner
+     - startup_us before
+     - after
+     - startup vstress_v before (V)
+     - after (V)
+     - modes vstress_v before (V)
+     - after (V)
+     - modes vstress_lv_v before (V)
+     - after (V)
+   * - tt
+     - 3.70
+     - 3.95
+     - 4.711
+     - 4.699
+     - 5.001
+     - 4.957
+     - 2.079
+     - 1.957
+   * - ss_cold
+     - 4.40
+     - 4.80
+     - 5.071
+     - 5.044
+     - 5.262
+     - 5.214
+     - 2.095
+     - 2.011
+   * - ss_hot
+     - 3.45
+     - 3.80
+     - 4.606
+     - 4.546
+     - 4.674
+     - 4.633
+     - 2.023
+     - 1.950
+   * - ff_cold
+     - 4.20
+     - 4.40
+     - 4.850
+     - 4.838
+     - 5.122
+     - 5.089
+     - 2.058
+     - 1.957
+   * - ff_hot
+     - 3.35
+     - 3.50
+     - 4.661
+     - 4.635
+     - 4.788
+     - 4.787
+     - 2.002
+     - 1.915
+
+The short full bench gains 1.14 to 4.90 points and loses 0.02 to 0.07 V of
+output, as the long form does. The modes chain's 01v8 maximum falls from
+2.002 to 2.095 V, the plate drivers of P12, to 1.915 to 2.011 V, the
+decoder of P13.
 
 12.6 CI time
 ------------
 
-``.ci/run`` was not timed on this release. The three start-up benches add
-12 us of simulated time at each corner, about 60 us in all.
+``.ci/run`` took 1241 s, 20.7 minutes, on eight cores on a clean clone of
+commit e1191c5, against the plan's 33 minutes. Its steps took 53 s for
+pytest, 15 s for ``make check``, 11 s for ``make sweep-signoff`` and 1154
+s for ``signoff run``, of which the spec check took 851 s and the faults
+check 302 s. The longest job was modes at ff_cold, 373 s. The three
+start-up benches add 12 us of simulated time at each corner, and their
+jobs took 115 to 165 s (startup10), 79 to 107 s (startup01) and 35 to 49
+s (startup00), 132, 84 and 44 s at tt. That run failed on its faults
+check, whose step_guard_removed and switch_quarter_vout it did not catch
+(doc/design_review.rst, R3, and ``signoff/pending``). The fault
+step_guard_removed_lv, added after it, runs the step_11_01 bench once more
+at five corners.

@@ -78,7 +78,7 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3` or `
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
 | plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
 
-The step benches and the release bench are split off from the modes chain, and fullstress and singlestress from full and single, so that sign-off spreads them over the cores and the mismatch samples and faults that read full and single do not repeat the stress runs. The start-up benches in codes 10, 01 and 00 have project rows on both stress figures and on vhigh_end_v, with the bounds of the settled rows of their codes (4.3, 3.1 and 1.7 V). Every figure of a split-off bench is held by a project row with the bound that the locked rows and the plan give the same figure elsewhere (5.5 V, 1.95 V, 20 mV either way, 20 pC and 1 mA). The planted fault step_guard_removed fails the row stress_step of the step_11_01 bench. The efficiency measurement refuses a window over which the period-averaged VHIGH falls by more than 10 mV, since a pump read while its output falls reads high (doc/design_review.rst, V1). The refusal voids the run, and sign-off then reports the row as an error.
+The step benches and the release bench are split off from the modes chain, and fullstress and singlestress from full and single, so that sign-off spreads them over the cores and the mismatch samples and faults that read full and single do not repeat the stress runs. The start-up benches in codes 10, 01 and 00 have project rows on both stress figures and on vhigh_end_v, with the bounds of the settled rows of their codes (4.3, 3.1 and 1.7 V). Every figure of a split-off bench is held by a project row with the bound that the locked rows and the plan give the same figure elsewhere (5.5 V, 1.95 V, 20 mV either way, 20 pC and 1 mA). The planted fault step_guard_removed must fail the row stress_step of the step_11_01 bench, which it no longer does, and the same patch as step_guard_removed_lv fails its 01v8 row stress_lv_step. The efficiency measurement refuses a window over which the period-averaged VHIGH falls by more than 10 mV, since a pump read while its output falls reads high (doc/design_review.rst, V1). The refusal voids the run, and sign-off then reports the row as an error.
 
 The rows stage_alpha, stage_alpha_all and stage_beta hold the stage's alpha, alpha_all and beta to the plan's 0.01, 0.012 and 0.02, and stage_area its bounding box to the plan's 14000 um2. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
 
