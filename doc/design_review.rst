@@ -174,14 +174,13 @@ and the plan now carries every fix.
        to 0.5 ns and records its run time, and the modes bench spends 1 us
        in each code.
      - Timed ``.ci/run`` on two cores.
-     - partly met. The benches of this release simulate 262 us in a CI run
-       and took about 123 core minutes on eight cores, where ``.ci/run``
-       took 20.4 minutes, within the plan's 33. Under ``taskset -c 0,1`` it
-       took 59.5 minutes on a quiet machine and 62.3 minutes with other runs
-       on four of the remaining cores (doc/sizing.rst, sections 8.2 to 8.4),
-       so sixty minutes on two cores holds by half a minute. The release
-       before took 114.6 minutes there. The extracted pump is not built.
-       Listed in ``signoff/pending`` as ``segpumpkit:review:R8``.
+     - partly met. With the start-up benches of doc/sizing.rst, section
+       12, ``.ci/run`` took 20.7 minutes on eight cores, within the plan's
+       33, and 74.4 minutes under ``taskset -c 0,1`` on a quiet machine,
+       over sixty (doc/sizing.rst, section 12.6). The release before took
+       20.4 and 59.5 minutes (sections 8.3 and 8.4). The extracted pump is
+       not built. Listed in ``signoff/pending`` as
+       ``segpumpkit:review:R8``.
    * - R9
      - minor
      - MN1 and MN2 share one isolated p-well, and one well cannot follow two

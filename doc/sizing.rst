@@ -3438,6 +3438,10 @@ removed, 33.3 uW of leakage and 18.1 uW of switching. The kept drivers
 also draw 20.7 uW less at tt. The clock generator's excess falls from 11.6
 to 3.2 uW. The output reads 6.213 V at tt and 6.077 V at ff_hot over 3 to
 4 us, 44 and 36 mV under the release before, from the halved drivers.
+``make breakdown`` and ``make leakage`` ran on netlists of this release
+before the kept latch of section 12.3, E4, which adds two devices a stage
+on SHARE, and neither study was run on it again. Its long full bench reads 887.55 uW
+at tt and 920.97 uW at ff_hot (section 12.5).
 
 12.3 Enable and disable at a phase edge (P12)
 ---------------------------------------------
@@ -3823,3 +3827,11 @@ check, whose step_guard_removed and switch_quarter_vout it did not catch
 (doc/design_review.rst, R3, and ``signoff/pending``). The fault
 step_guard_removed_lv, added after it, runs the step_11_01 bench once more
 at five corners.
+
+Under ``taskset -c 0,1`` on a clean clone of commit 262ed5f, with no other
+run on the machine, ``.ci/run`` passed in 4465 s, 74.4 minutes, against
+the sixty minutes of the CI limit. Its steps took 127 s for pytest and
+4309 s for ``signoff run``, of which the spec check took 3632 s and the
+faults check 677 s. The release before took 59.5 minutes there (section
+8.4), so the start-up benches and the added fault cost about 15 minutes on
+two cores. The eight-core time, which the plan's goal is set on, holds.
