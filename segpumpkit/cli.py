@@ -10,6 +10,7 @@ from . import rules
 from .mim import MimArray, unit_bounds
 from .mos import SwitchPair
 from .pump import Pump
+from .row import GateRow
 from .stage import BypassSwitch, PumpStage
 from .tech import KIT
 
@@ -37,6 +38,14 @@ def parser():
     switch.add_argument("--name", default="")
     switch.add_argument("--out", default=None)
     switch.add_argument("--kit", default=KIT)
+
+    row = commands.add_parser("row", help="a NAND and a chain of inverters as one row of 01v8 gate columns")
+    row.add_argument("--count", type=int, default=2, help="inverters after the NAND")
+    row.add_argument("--wn", type=float, default=0.42, help="each nMOS width, um")
+    row.add_argument("--wp", type=float, default=0.84, help="each pMOS width, um")
+    row.add_argument("--name", default="gaterow")
+    row.add_argument("--out", default=None)
+    row.add_argument("--kit", default=KIT)
 
     pump = commands.add_parser("pump", help="the charge pump block, netlist only so far")
     pump.add_argument("--stages", type=int, required=True)
@@ -75,6 +84,8 @@ def build(arguments):
         switch = BypassSwitch(kit=arguments.kit) if arguments.bypass else None
         return PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit, arguments.stack), bypass=switch,
                          kit=arguments.kit)
+    if arguments.command == "row":
+        return GateRow(count=arguments.count, wn=arguments.wn, wp=arguments.wp, name=arguments.name, kit=arguments.kit)
     if arguments.command == "mim-array":
         return MimArray(unit_pf=arguments.unit_pf, count=arguments.count, name=arguments.name, stack=arguments.stack,
                         kit=arguments.kit)

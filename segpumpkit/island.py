@@ -92,6 +92,14 @@ class Placed:
         return risers, extent
 
 
+def parse_device(words):
+    name, drain, gate, source, body, model = words[:6]
+    values = dict(word.split("=", 1) for word in words[6:])
+    finger, fingers = float(values["w"]), int(values["m"])
+    mosfet = Mosfet(device_kind(model), snap(finger * fingers), float(values["l"]), fingers)
+    return Placed(name, mosfet, drain, gate, source, body)
+
+
 def landing(canvas, x, y):
     """via1 from a met1 shape up to a riser that starts here."""
     size = rule("via.1a")

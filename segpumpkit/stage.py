@@ -7,11 +7,12 @@ from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
 from .guard import StepGuard
-from .island import RISER, Island, Placed, Riser, assign_tracks, device_kind, draw_tracks, facing, net_of
+from .island import RISER, Island, Placed, Riser, assign_tracks, draw_tracks, facing, net_of, parse_device
 from .logic import Driver, EnableLatch, LevelShifter, Nor, fingered
 from .mim import PLATE_MARGIN, MimArray
 from .mos import Mosfet
 from .rings import Rect
+from .row import Row
 from .tech import KIT, check_kit, rule, snap
 from .views import Part
 
@@ -198,16 +199,21 @@ class PumpStage(Part):
         return {line.split()[0]: half for half, lines in (("A", side_a), ("B", side_b)) for line in lines}
 
     def islands(self):
-        """Devices grouped by driver half, polarity, oxide and body, in the netlist's order.
+        """The plate drivers' halves as rows, the other devices grouped by polarity, oxide and body.
 
-        Each driver keeps its own pair of islands, so that the nets between its
-        nMOS and pMOS stay short.
+        Each half keeps its gates in one row, so that the nets inside a driver
+        stay on li and met1 within it.
         """
         halves = self.halves()
-        found = {}
-        for placed in self.placed():
+        devices = self.placed()
+        found, rows = {}, {}
+        for placed in devices:
             device = placed.mosfet.device
-            key = (halves.get(placed.name, ""), device.polarity, device.thick, placed.body)
+            half = halves.get(placed.name, "")
+            if half and not device.thick:
+                rows.setdefault(half, []).append(placed)
+                continue
+            key = (half, device.polarity, device.thick, placed.body)
             if key not in found:
                 if device.polarity == "p":
                     found[key] = Island("nwell", placed.body)
@@ -216,12 +222,24 @@ class PumpStage(Part):
                 else:
                     found[key] = Island("pwell", placed.body, well="NOUT")
             found[key].add(placed)
-        return list(found.values())
+        plates = {net for line in self.spice().splitlines() if line.split()[-1] == self.cfly.name
+                  for net in line.split()[1:3]}
+        groups = []
+        for half, members in sorted(rows.items()):
+            inside = {placed.name for placed in members}
+            outside = {net for placed in devices if placed.name not in inside
+                       for net in (placed.drain, placed.gate, placed.source, placed.body)}
+            nets = {net for placed in members for net in (placed.drain, placed.gate, placed.source)}
+            groups.append(Row(members, nets & (outside | plates | set(self.ports))))
+        return groups + list(found.values())
 
     def widest_device(self):
         """Width of the widest device in an island of its own, the least a row can hold."""
         widths = []
         for island in self.islands():
+            if isinstance(island, Row):
+                widths.append(extent(island).width)
+                continue
             for placed in island.devices:
                 alone = Island(island.kind, island.body, well=island.well)
                 alone.add(placed)
@@ -241,10 +259,12 @@ class PumpStage(Part):
         seeds = [[], [], []]
         rest = []
         for island in self.islands():
-            if island.kind == "pwell" or island.body == "NW":
+            if isinstance(island, Row):
+                seeds[1].append(island)
+            elif island.kind == "pwell" or island.body == "NW":
                 seeds[0].append(island)
             elif island.devices[0].name in halves:
-                seeds[1 if island.kind == "psub" else 2].append(island)
+                seeds[2].append(island)
             else:
                 rest.append(island)
         # the latch's n-well island first, which leaves the plate drops free columns
@@ -464,14 +484,6 @@ def split(island, width):
         if all(extent(piece).width <= width for piece in pieces):
             return pieces
     raise ValueError(f"island {island.body}: a single device is wider than the floor's {width:.2f} um")
-
-
-def parse_device(words):
-    name, drain, gate, source, body, model = words[:6]
-    values = dict(word.split("=", 1) for word in words[6:])
-    finger, fingers = float(values["w"]), int(values["m"])
-    mosfet = Mosfet(device_kind(model), snap(finger * fingers), float(values["l"]), fingers)
-    return Placed(name, mosfet, drain, gate, source, body)
 
 
 def free_column(preferred, risers, low, high, taken=(), step=0.05):

@@ -8,8 +8,9 @@ import sys
 
 from .dead import run_dead
 from .efficiency import run_efficiency, source_pair
+from .extra import run_extra
 from .numbers import MeasureError, spice_number
-from .plates import plate_pair, run_plates
+from .plates import net_group, plate_pair, run_plates
 from .power import net_class, run_power
 from .steps import run_drift, run_reverse, run_startup
 from .stress import run_stress
@@ -93,6 +94,8 @@ def parser():
     plates.add_argument("--plates", type=plate_pair, nargs="+", required=True, metavar="TOP:BOTTOM")
     plates.add_argument("--substrate", nargs="+", required=True, metavar="NET")
     plates.add_argument("--without-top", default=None, metavar="FILE")
+    plates.add_argument("--wiring", type=net_group, nargs="+", default=[], metavar="NAME:NET,NET",
+                        help="wiring capacitance on a group of nets, printed as NAME_ff in fF")
 
     power = kinds.add_parser("power", help="switching power f C dV^2 of the wiring capacitance, by class of nets")
     power.add_argument("--dir", default=environment("SIGNOFF_DIR"))
@@ -103,6 +106,10 @@ def parser():
     power.add_argument("--period", type=number, required=True)
     power.add_argument("--start", type=number, required=True)
     power.add_argument("--stop", type=number, required=True)
+
+    extra = kinds.add_parser("extra", help="input power and efficiency points an extraction adds to a bench")
+    extra.add_argument("--extracted", required=True, metavar="LOG", help="measure efficiency's output, extracted")
+    extra.add_argument("--schematic", required=True, metavar="LOG", help="measure efficiency's output, schematic")
     return top
 
 
@@ -116,6 +123,7 @@ COMMANDS = {
     "pwell":      run_pwell,
     "plates":     run_plates,
     "power":      run_power,
+    "extra":      run_extra,
 }
 
 

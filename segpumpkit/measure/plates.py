@@ -11,6 +11,16 @@ from .numbers import MeasureError
 from .options import needed
 
 
+def net_group(text):
+    name, colon, nets = text.partition(":")
+    members = [net.lower() for net in nets.split(",")]
+    if not colon or not name.isidentifier() or not all(members):
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME:NET,NET,...")
+    if len(set(members)) != len(members):
+        raise argparse.ArgumentTypeError(f"'{text}' names a net twice")
+    return name, members
+
+
 def plate_pair(text):
     top, colon, bottom = text.lower().partition(":")
     if not colon or not top or not bottom or ":" in bottom:
@@ -113,6 +123,13 @@ def plate_loads(capacitors, pairs, substrate):
     return found
 
 
+def wiring(capacitors, nets):
+    """Wiring capacitance on any of the nets, each capacitor once however many of them it joins."""
+    members = set(nets)
+    return sum(capacitor.farads for capacitor in capacitors
+               if not capacitor.mim and set(capacitor.nets) & members and len(set(capacitor.nets)) == 2)
+
+
 def without_top(text, pairs):
     """The netlist less every wiring capacitor that beta counts, for the drop it causes."""
     tops = {top: bottom for top, bottom in pairs}
@@ -140,7 +157,8 @@ def run_plates(arguments):
     capacitors, nets = plate_capacitors(netlist)
     if all(capacitor.mim for capacitor in capacitors):
         raise MeasureError(f"{netlist}: no wiring capacitor, so a schematic and not an extraction")
-    absent = [name for name in names if name not in nets]
+    grouped = [net for name, members in arguments.wiring for net in members]
+    absent = [name for name in names + grouped if name not in nets]
     if not substrate & nets:
         absent.append(" or ".join(sorted(substrate)))
     if absent:
@@ -156,6 +174,9 @@ def run_plates(arguments):
         with open(arguments.without_top, "w") as handle:
             handle.write(kept)
         print(f"plates: wrote {arguments.without_top} without the top plates' parasitics")
+
+    for name, members in arguments.wiring:
+        print(f"{name}_ff = {wiring(capacitors, members) * 1e15:.4f}")
 
     alpha = max(found, key=lambda plates: plates.alpha)
     alpha_all = max(found, key=lambda plates: plates.alpha_all)
