@@ -47,6 +47,7 @@ sweep:
 	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 10   --l 0.5 --fingers 2 --ring dnw --name n_stage --out $(SWEEP)/n_stage
 	$(SEGPUMP) row --count 2 --wn 0.42 --wp 0.84 --name row_small --out $(SWEEP)/row_small
 	$(SEGPUMP) row --count 4 --wn 3 --wp 6 --name row_large --out $(SWEEP)/row_large
+	$(SEGPUMP) row --count 2 --wn 1 --wp 2 --thick --name row_thick --out $(SWEEP)/row_thick
 	$(SEGPUMP) mim-array --unit-pf 0.003 --count 1 --name mim_smallest --out $(SWEEP)/mim_smallest
 	$(SEGPUMP) mim-array --unit-pf 0.5 --count 3 --name mim_three --out $(SWEEP)/mim_three
 	$(SEGPUMP) mim-array --unit-pf 5.0 --count 2 --name mim_large --out $(SWEEP)/mim_large

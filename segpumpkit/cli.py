@@ -43,6 +43,7 @@ def parser():
     row.add_argument("--count", type=int, default=2, help="inverters after the NAND")
     row.add_argument("--wn", type=float, default=0.42, help="each nMOS width, um")
     row.add_argument("--wp", type=float, default=0.84, help="each pMOS width, um")
+    row.add_argument("--thick", action="store_true", help="g5v0d10v5 devices at L = 0.5 um")
     row.add_argument("--name", default="gaterow")
     row.add_argument("--out", default=None)
     row.add_argument("--kit", default=KIT)
@@ -85,7 +86,8 @@ def build(arguments):
         return PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit, arguments.stack), bypass=switch,
                          kit=arguments.kit)
     if arguments.command == "row":
-        return GateRow(count=arguments.count, wn=arguments.wn, wp=arguments.wp, name=arguments.name, kit=arguments.kit)
+        return GateRow(count=arguments.count, wn=arguments.wn, wp=arguments.wp, thick=arguments.thick, name=arguments.name,
+                       kit=arguments.kit)
     if arguments.command == "mim-array":
         return MimArray(unit_pf=arguments.unit_pf, count=arguments.count, name=arguments.name, stack=arguments.stack,
                         kit=arguments.kit)

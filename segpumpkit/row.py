@@ -6,13 +6,12 @@ from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
 from .island import ISLAND_GAP, Placed, Riser, parse_device
-from .logic import Inverter, Nand
+from .logic import PMOS_L, fingered
 from .mos import COLUMN, CONTACT, TO_GATE
-from .rings import Rect
+from .rings import GuardRing, Rect
 from .tech import KIT, check_kit, rule, snap
 from .views import Part
 
-RAIL_NETS    = ("VIN", "VSS")
 STUB         = CONTACT             # li from a contact column
 TRACK        = 0.26                # met1 track, mcon or via1 with their enclosures
 TRACK_PITCH  = 0.40
@@ -29,15 +28,28 @@ NPC_MARGIN   = 0.10
 BAR          = 0.17                # poly joining a column's fingers at its gate track
 END_CAP      = rule("poly.8")
 CHANNEL_EDGE = 0.40                # diffusion to the nearest track centre, licon.14 with the pad
-WELL_OVER    = 0.18                # n-well past p diffusion and n-tap
-WELL_TO_N    = 0.34                # n-well to n diffusion
-TAP_SPACE    = 0.27                # diffusion to the rail's tap
 TAP          = round(rule("licon.1") + 2 * rule("licon.7"), 3)
 IMPLANT      = rule("nsd.5a")
 EDGE         = 0.35                # row end to the first pad's centre and past the last column
 RISER        = 0.30
 RISER_PITCH  = 0.60
 RISER_END    = 0.16                # riser past its via1, m2.5
+HVNTM        = rule("hvntm.3")
+HVI_MARGIN   = 0.2
+RING_TO_WELL = rule("diff/tap.20") - rule("diff/tap.19")
+
+
+@dataclass(frozen=True)
+class Spacing:
+    tap:        float     # diffusion to the rail's tap
+    well_over:  float     # n-well past p diffusion and n-tap
+    well_to_n:  float     # n-well to n diffusion
+
+
+SPACINGS = {
+    False: Spacing(tap=0.27, well_over=0.18, well_to_n=0.34),
+    True:  Spacing(tap=rule("diff/tap.15b"), well_over=rule("diff/tap.17"), well_to_n=0.45),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -89,23 +101,33 @@ def columns_of(devices):
 
 @dataclass
 class Row:
-    """Thin-oxide devices as gate columns, inner nets on li and met1, ports on met2 risers."""
+    """Devices of one oxide as gate columns, inner nets on li and met1, ports on met2 risers.
+
+    A row of g5v0d10v5 devices is closed in a p-tap ring on VSS, which the
+    library's guard-ring rule asks of every such device and n-well.
+    """
 
     devices:    list
     ports:      set = field(default_factory=set)
+    top:        str = "VIN"       # the pMOS body and upper rail
     kind = "row"
-    thick = False
     gap = ISLAND_GAP
 
     def __post_init__(self):
         if not self.devices:
             raise ValueError("devices: a row needs at least one device")
+        if self.top == "VSS":
+            raise ValueError("top: VSS is the lower rail")
+        self.rails = (self.top, "VSS")
+        self.thick = self.devices[0].mosfet.device.thick
+        self.spacing = SPACINGS[self.thick]
         for placed in self.devices:
             device = placed.mosfet.device
-            rail = "VIN" if device.polarity == "p" else "VSS"
-            other = "VSS" if rail == "VIN" else "VIN"
-            if device.thick:
-                raise ValueError(f"{placed.name}: a row holds 01v8 devices only, not {placed.mosfet.kind}")
+            rail = self.top if device.polarity == "p" else "VSS"
+            other = "VSS" if rail == self.top else self.top
+            if device.thick != self.thick:
+                raise ValueError(f"{placed.name}: {placed.mosfet.kind} in a row of "
+                                 f"{self.devices[0].mosfet.kind}, thin and thick devices in one row")
             if placed.body != rail:
                 raise ValueError(f"{placed.name}: body {placed.body}, where a row's {device.polarity}MOS sit on {rail}")
             if other in (placed.drain, placed.source):
@@ -132,7 +154,7 @@ class Row:
             for device, side in ((column.p, above), (column.n, below)):
                 if device is None:
                     continue
-                rail = "VIN" if device is column.p else "VSS"
+                rail = self.top if device is column.p else "VSS"
                 for x_contact, net in contacts(device, start):
                     if net != rail:
                         side.append((net, x_contact))
@@ -140,9 +162,11 @@ class Row:
             points.setdefault(column.gate, []).append(pad)
 
         # rail nets in the channel join their riser there
+        # a row too short for its risers grows to the right
         risers = self.riser_columns(points, right)
+        right = max(right, snap(max(risers.values()) + RISER))
         for net, x_riser in risers.items():
-            if net in points or net not in RAIL_NETS:
+            if net in points or net not in self.rails:
                 points.setdefault(net, []).append(x_riser)
         spans = {}
         for net, xs in points.items():
@@ -157,14 +181,15 @@ class Row:
 
     def riser_columns(self, points, right):
         """A met2 riser for each port and rail, nearest the middle of its net's points."""
-        wanted = sorted(set(self.ports) | set(RAIL_NETS))
+        wanted = sorted(set(self.ports) | set(self.rails))
         taken, found = [], {}
-        for net in sorted(wanted, key=lambda net: (net in RAIL_NETS, net)):
+        limit = right + len(wanted) * RISER_PITCH
+        for net in sorted(wanted, key=lambda net: (net in self.rails, net)):
             xs = points.get(net)
             preferred = snap((min(xs) + max(xs)) / 2) if xs else snap(right / 2)
             for index in range(4000):
                 x = snap(preferred + (index + 1) // 2 * 0.05 * (1 if index % 2 else -1))
-                if RISER / 2 <= x <= right - RISER / 2 and all(abs(x - other) >= RISER_PITCH - 1e-9
+                if RISER / 2 <= x <= limit and all(abs(x - other) >= RISER_PITCH - 1e-9
                                                                  for other in taken):
                     break
             else:
@@ -180,29 +205,34 @@ class Row:
     def draw(self, canvas):
         """The row with its VSS rail's bottom on y = 0; returns risers and the outer extent."""
         plan = self.plan()
+        spacing = self.spacing
         right = plan["right"]
         n_height = max((column.n.mosfet.finger for column in self.columns if column.n), default=0.0)
         p_height = max((column.p.mosfet.finger for column in self.columns if column.p), default=0.0)
 
         # heights from the bottom up
         vss_tap = Rect(0.0, 0.0, right, TAP)
-        n_bottom = snap(vss_tap.y2 + TAP_SPACE)
+        n_bottom = snap(vss_tap.y2 + spacing.tap)
         n_top = n_bottom + n_height
         first_track = snap(n_top + CHANNEL_EDGE)
         track_count = max(plan["tracks"].values()) + 1 if plan["tracks"] else 0
         last_track = first_track + (track_count - 1) * TRACK_PITCH
-        p_bottom = snap(max(last_track + CHANNEL_EDGE, n_top + WELL_TO_N + WELL_OVER))
+        p_bottom = snap(max(last_track + CHANNEL_EDGE, n_top + spacing.well_to_n + spacing.well_over))
         p_top = p_bottom + p_height
-        vin_tap = Rect(0.0, snap(p_top + TAP_SPACE), right, snap(p_top + TAP_SPACE + TAP))
+        vin_tap = Rect(0.0, snap(p_top + spacing.tap), right, snap(p_top + spacing.tap + TAP))
         track_y = {net: snap(first_track + index * TRACK_PITCH) for net, index in plan["tracks"].items()}
 
         # wells, implants and rails
-        canvas.box("nwell", -WELL_OVER, snap(p_bottom - WELL_OVER), right + WELL_OVER, vin_tap.y2 + WELL_OVER)
-        middle_low = snap(n_bottom - TAP_SPACE / 2)
-        middle_high = snap(p_top + TAP_SPACE / 2)
+        well = Rect(-spacing.well_over, snap(p_bottom - spacing.well_over), right + spacing.well_over,
+                    vin_tap.y2 + spacing.well_over)
+        canvas.box("nwell", *well)
+        middle_low = snap(n_bottom - spacing.tap / 2)
+        middle_high = snap(p_top + spacing.tap / 2)
         canvas.box("psdm", -IMPLANT, -IMPLANT, right + IMPLANT, middle_low)
-        canvas.box("nsdm", -IMPLANT, middle_low, right + IMPLANT, snap(n_top + IMPLANT))
-        canvas.box("psdm", -IMPLANT, snap(p_bottom - IMPLANT), right + IMPLANT, middle_high)
+        if n_height:
+            canvas.box("nsdm", -IMPLANT, middle_low, right + IMPLANT, snap(n_top + IMPLANT))
+        if p_height:
+            canvas.box("psdm", -IMPLANT, snap(p_bottom - IMPLANT), right + IMPLANT, middle_high)
         canvas.box("nsdm", -IMPLANT, middle_high, right + IMPLANT, vin_tap.y2 + IMPLANT)
         for tap in (vss_tap, vin_tap):
             self.rail(canvas, tap)
@@ -233,20 +263,36 @@ class Row:
             landings = []
             if net in track_y:
                 landings.append(track_y[net])
-            if net in RAIL_NETS:
-                landings.append((vin_tap if net == "VIN" else vss_tap).y1 + TAP / 2)
+            if net in self.rails:
+                landings.append((vin_tap if net == self.top else vss_tap).y1 + TAP / 2)
             for y in landings:
                 via(canvas, x, y)
             risers.append(Riser(net, x, snap(min(landings) - RISER_END), RISER))
-        outer = Rect(-WELL_OVER, -IMPLANT, right + WELL_OVER, vin_tap.y2 + WELL_OVER)
+        outer = Rect(well.x1, -IMPLANT, well.x2, well.y2)
+        if self.thick:
+            outer = self.high_voltage(canvas, plan, well, n_bottom, n_top)
         return risers, outer
+
+    def high_voltage(self, canvas, plan, well, n_bottom, n_top):
+        """hvntm over the nMOS, the VSS ring round the row and hvi over all; returns the outer extent."""
+        n_columns = [(start, column.n) for column, start in zip(self.columns, plan["starts"]) if column.n]
+        if n_columns:
+            low = min(start for start, device in n_columns) - HVNTM
+            high = max(start + device.mosfet.length for start, device in n_columns) + HVNTM
+            canvas.box("hvntm", snap(low), snap(n_bottom - HVNTM), snap(high), snap(n_top + HVNTM))
+        inner = Rect(well.x1 - RING_TO_WELL, 0.0, well.x2 + RING_TO_WELL, well.y2 + RING_TO_WELL)
+        ring = GuardRing("ptap", inner, net="VSS", label=False)
+        ring.draw(canvas)
+        outer = ring.outer
+        canvas.box("hvi", *outer.grown(HVI_MARGIN))
+        return outer.grown(HVI_MARGIN)
 
     def device(self, canvas, placed, x0, y0, polarity, rail_edge, track_y, gate_y):
         """Diffusion, contact columns with their stubs, and fingers down or up to the gate track."""
         mosfet = placed.mosfet
         finger = mosfet.finger
         canvas.box("diff", x0, y0, x0 + mosfet.length, y0 + finger)
-        rail = "VIN" if polarity == "p" else "VSS"
+        rail = self.top if polarity == "p" else "VSS"
         for x, net in contacts(placed, x0):
             left, right = x - CONTACT / 2, x + CONTACT / 2
             cuts(canvas, "licon", left, y0 + TO_GATE, right, y0 + finger - TO_GATE)
@@ -282,7 +328,7 @@ class Row:
         margin = rule("licon.7")
         inner = Rect(tap.x1 + margin, tap.y1 + margin, tap.x2 - margin, tap.y2 - margin)
         cuts(canvas, "licon", *inner)
-        canvas.box("li", tap.x1, tap.y1 + margin - rule("li.5") / 2, tap.x2, tap.y2 - margin + rule("li.5") / 2)
+        canvas.box("li", *tap)
         cuts(canvas, "mcon", *inner)
         canvas.box("met1", *tap)
 
@@ -370,6 +416,7 @@ class GateRow(Part):
     count:  int = 2          # inverters after the NAND
     wn:     float = 0.42
     wp:     float = 0.84
+    thick:  bool = False     # g5v0d10v5 devices at L = 0.5 um
     name:   str = "gaterow"
     kit:    str = KIT
 
@@ -381,8 +428,11 @@ class GateRow(Part):
                 raise ValueError(f"{name}: {value!r} is outside {low:g} to {high:g}")
         if not isinstance(self.count, int):
             raise ValueError(f"count: {self.count!r} must be a whole number")
-        self.gate = Nand(self.wn, self.wp, kit=self.kit)
-        self.inverter = Inverter(self.wn, self.wp, kit=self.kit)
+        if not isinstance(self.thick, bool):
+            raise ValueError(f"thick: {self.thick!r} is not true or false")
+        oxide = "g5v0d10v5" if self.thick else "01v8"
+        self.nmos = fingered(f"nfet_{oxide}", self.wn, 0.5 if self.thick else 0.15, self.kit)
+        self.pmos = fingered(f"pfet_{oxide}", self.wp, 0.5 if self.thick else PMOS_L, self.kit)
 
     @property
     def ports(self):
@@ -393,10 +443,15 @@ class GateRow(Part):
 
     def spice(self):
         nets = self.nets()
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += self.gate.devices("G", "IN", "EN", nets[0], "VIN", "VSS")
+        n, p = self.nmos, self.pmos
+        lines = [f".subckt {self.name} {' '.join(self.ports)}",
+                 n.spice("XMNGA", nets[0], "IN", "GM", "VSS"),
+                 n.spice("XMNGB", "GM", "EN", "VSS", "VSS"),
+                 p.spice("XMPGA", nets[0], "IN", "VIN", "VIN"),
+                 p.spice("XMPGB", nets[0], "EN", "VIN", "VIN")]
         for index in range(self.count):
-            lines += self.inverter.devices(f"I{index}", nets[index], nets[index + 1], "VIN", "VSS")
+            lines += [n.spice(f"XMNI{index}", nets[index + 1], nets[index], "VSS", "VSS"),
+                      p.spice(f"XMPI{index}", nets[index + 1], nets[index], "VIN", "VIN")]
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 

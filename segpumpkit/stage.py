@@ -35,7 +35,7 @@ WIDE_NETS    = {"VIN", "VSS"}
 LINK_WIDTH   = 0.4      # met4 column joining a net's tracks in several channels
 LINK_PITCH   = 0.8
 CHANNEL_SPACE = 1.0     # between the channels of two pairs of rows
-FLOOR_WIDTH  = 125.0    # rows of islands, the least area of a sweep of widths (doc/sizing.rst)
+FLOOR_WIDTH  = 110.0    # rows of islands and gate rows, the least area of a sweep of widths (doc/sizing.rst)
 FLOOR_MAX    = 1000.0
 
 
@@ -213,6 +213,10 @@ class PumpStage(Part):
             if half and not device.thick:
                 rows.setdefault(half, []).append(placed)
                 continue
+            if placed.body == ("VIN" if device.polarity == "p" else "VSS") and not half:
+                part = placed.name.split("_")[0] if "_" in placed.name else "core"
+                rows.setdefault(f"{part} {device.thick}", []).append(placed)
+                continue
             key = (half, device.polarity, device.thick, placed.body)
             if key not in found:
                 if device.polarity == "p":
@@ -259,8 +263,10 @@ class PumpStage(Part):
         seeds = [[], [], []]
         rest = []
         for island in self.islands():
-            if isinstance(island, Row):
+            if isinstance(island, Row) and island.devices[0].name in halves:
                 seeds[1].append(island)
+            elif isinstance(island, Row):
+                rest.append(island)
             elif island.kind == "pwell" or island.body == "NW":
                 seeds[0].append(island)
             elif island.devices[0].name in halves:
@@ -281,7 +287,7 @@ class PumpStage(Part):
                 rows[-1].append(island)
                 ends[-1] = start + size
         for piece in rest:
-            for island in split(piece, width):
+            for island in [piece] if isinstance(piece, Row) else split(piece, width):
                 size = extent(island).width
                 for index, row in enumerate(rows[1:], start=1):
                     start = ends[index] + max(row[-1].gap, island.gap)

@@ -5,6 +5,7 @@
 import klayout.db as db
 import pytest
 
+from segpumpkit import rules
 from segpumpkit.island import Placed
 from segpumpkit.logic import fingered
 from segpumpkit.row import GateRow, Row, assign, columns_of, constraints
@@ -66,14 +67,26 @@ def test_row_track_cycle_fails():
         assign({"X": (0.0, 4.0), "Y": (0.0, 4.0)}, pairs)
 
 
-@pytest.mark.parametrize("placed, says", [
-    (Placed("XMT", fingered("nfet_g5v0d10v5", 1.0, 0.5), "D", "G", "VSS", "VSS"), "01v8 devices only"),
-    (device("pfet_01v8", "D", "G", "VIN", "LOWV", "XMW"), "body LOWV"),
-    (device("nfet_01v8", "VIN", "G", "S", "VSS", "XMV"), "VIN on a source or drain"),
-], ids=["thick", "body", "rail"])
-def test_row_refuses_a_device(placed, says):
+THICK = Placed("XMT", fingered("nfet_g5v0d10v5", 1.0, 0.5), "D", "G", "VSS", "VSS")
+
+
+@pytest.mark.parametrize("devices, says", [
+    ([device("nfet_01v8", "D", "G", "VSS", "VSS"), THICK], "thin and thick devices in one row"),
+    ([THICK, device("nfet_01v8", "D", "G", "VSS", "VSS")], "thin and thick devices in one row"),
+    ([device("pfet_01v8", "D", "G", "VIN", "LOWV", "XMW")], "body LOWV"),
+    ([device("nfet_01v8", "VIN", "G", "S", "VSS", "XMV")], "VIN on a source or drain"),
+], ids=["thin first", "thick first", "body", "rail"])
+def test_row_refuses_a_device(devices, says):
     with pytest.raises(ValueError, match=says):
-        Row([placed])
+        Row(devices)
+
+
+def test_row_takes_its_upper_rail_from_the_pmos_body():
+    Row([device("pfet_01v8", "D", "G", "VHIGH", "VHIGH")], top="VHIGH")
+    with pytest.raises(ValueError, match="body VIN"):
+        Row([device("pfet_01v8", "D", "G", "VIN", "VIN")], top="VHIGH")
+    with pytest.raises(ValueError, match="top: VSS"):
+        Row([THICK], top="VSS")
 
 
 def test_empty_row_is_refused():
@@ -85,11 +98,12 @@ def test_empty_row_is_refused():
 # Gate row cell
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module", params=[(2, 0.42, 0.84), (4, 3.0, 6.0)], ids=["small", "large"])
+@pytest.fixture(scope="module", params=[(2, 0.42, 0.84, False), (4, 3.0, 6.0, False), (2, 1.0, 2.0, True)],
+                ids=["small", "large", "thick"])
 def row_views(request, tmp_path_factory):
-    count, wn, wp = request.param
+    count, wn, wp, thick = request.param
     folder = tmp_path_factory.mktemp("row")
-    part = GateRow(count=count, wn=wn, wp=wp)
+    part = GateRow(count=count, wn=wn, wp=wp, thick=thick)
     part.write(folder)
     return part, folder
 
@@ -148,6 +162,18 @@ def test_row_out_of_bounds_is_refused_and_writes_nothing(arguments, says, tmp_pa
 def test_row_count_must_be_whole():
     with pytest.raises(ValueError, match="count: 2.5 must be a whole number"):
         GateRow(count=2.5)
+
+
+def test_row_thick_must_be_a_bool():
+    with pytest.raises(ValueError, match="thick: 'yes' is not true or false"):
+        GateRow(thick="yes")
+
+
+def test_thick_row_passes_the_guard_ring_check(row_views):
+    part, folder = row_views
+    findings, counts = rules.check(str(folder / "gaterow.gds"))
+    assert findings == []
+    assert counts["devices"] == (part.count + 2) * 2 * part.thick
 
 
 def test_row_refuses_a_wrong_kit():

@@ -9,7 +9,9 @@ from segpumpkit import rules
 from segpumpkit.island import TRACK, TRACK_SPACE, Island, Placed, Riser, assign_tracks
 from segpumpkit.logic import fingered
 from segpumpkit.mim import MimArray, unit_capacitance
-from segpumpkit.stage import LINK_PITCH, TAB_APART, BypassSwitch, PumpStage, extent, free_column, link_columns, split
+from segpumpkit.row import Row
+from segpumpkit.stage import (FLOOR_WIDTH, LINK_PITCH, TAB_APART, BypassSwitch, PumpStage, extent, free_column,
+                              link_columns, split)
 from segpumpkit.tech import LABELS
 
 from test_pump import fails, segpump
@@ -207,22 +209,34 @@ def test_plate_drops_keep_apart():
 
 def test_floor_rows_hold_their_width():
     stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4, stack=True), bypass=BypassSwitch())
-    rows = stage.floor(125.0)
-    assert len(rows) == 5
+    rows = stage.floor(FLOOR_WIDTH)
+    assert len(rows) == 4
 
     # the latch alone in the first row, its n-well island leading
     assert [(island.kind, island.body) for island in rows[0]] == [("nwell", "NW"), ("pwell", "PW")]
 
-    # each driver's nMOS over its pMOS, across the shared channel
-    assert [(island.kind, island.devices[0].name[:5]) for island in rows[1][:2]] == [("psub", "XMNE"),
-                                                                                     ("psub", "XMNDB")]
-    assert [(island.kind, island.devices[0].name[:5]) for island in rows[2][:2]] == [("nwell", "XMPE"),
-                                                                                     ("nwell", "XMPDB")]
+    # each plate driver's half as one gate row, the enable latch's first
+    assert [(type(island), island.devices[0].name) for island in rows[1][:2]] == [(Row, "XMNE"),
+                                                                                  (Row, "XMNDBU0A")]
     for row in rows:
         widths = [extent(island).width for island in row]
         gaps = [max(left.gap, right.gap) for left, right in zip(row, row[1:])]
-        assert sum(widths) + sum(gaps) <= 125.0 + 1e-6
+        assert sum(widths) + sum(gaps) <= max(FLOOR_WIDTH, stage.widest_device()) + 1e-6
     assert sum(len(island.devices) for row in rows for island in row) == len(stage.placed())
+
+
+def test_guard_and_shifter_gates_go_in_rows():
+    stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4, stack=True), bypass=BypassSwitch())
+    rows = [group for group in stage.islands() if isinstance(group, Row)]
+    assert [(row.thick, row.devices[0].name) for row in rows] == [
+        (False, "XMNE"), (False, "XMNDBU0A"), (True, "XBGD_XMR"), (False, "XBSH_XMNI"), (True, "XBSH_XMCA")]
+
+    # every device in a row sits on the row's rails, the rest in islands
+    for row in rows:
+        assert all(placed.body == ("VIN" if placed.mosfet.device.polarity == "p" else "VSS")
+                   for placed in row.devices)
+    islands = [group for group in stage.islands() if not isinstance(group, Row)]
+    assert sum(len(group.devices) for group in rows + islands) == len(stage.placed())
 
 
 def test_wide_island_splits_by_its_devices():
