@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SEGPUMP  = $(PYTHON) -m segpumpkit
 PDK_ROOT ?= /opt/pdk
 CONFIG   = signoff/pump3.toml
-CELLS    = cfly nswitch pswitch stage
+CELLS    = cfly nswitch pswitch stage stage3
 NETLISTS = pump3
 
 SWEEP    = build/sweep
@@ -25,6 +25,7 @@ cells:
 	$(SEGPUMP) switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw
 	$(SEGPUMP) switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap
 	$(SEGPUMP) stage --cfly-pf 10 --stack --out build/stage
+	$(SEGPUMP) stages --count 3 --cfly-pf 10 --stack --out build/stage3
 	$(SEGPUMP) pump --stages 3 --cfly-pf 10 --stack --out build/pump3
 
 views: cells

@@ -9,6 +9,7 @@ import sys
 from . import rules
 from .mim import MimArray, unit_bounds
 from .mos import SwitchPair
+from .abut import AbuttedStages
 from .pump import Pump
 from .row import GateRow
 from .stage import BypassSwitch, PumpStage
@@ -63,6 +64,14 @@ def parser():
     stage.add_argument("--out", default=None)
     stage.add_argument("--kit", default=KIT)
 
+    stages = commands.add_parser("stages", help="pump stages abutted in one row, joined by their rails")
+    stages.add_argument("--count", type=int, default=3, help="stages, 2 or 3")
+    stages.add_argument("--cfly-pf", type=float, required=True, help="each flying capacitor, pF")
+    stages.add_argument("--stack", action="store_true", help="stacked MIM units in the flying capacitors")
+    stages.add_argument("--name", default="stage3")
+    stages.add_argument("--out", default=None)
+    stages.add_argument("--kit", default=KIT)
+
     check = commands.add_parser("check", help="the library's rule check on a GDS file: guard rings, capm.10, cap2m.8")
     check.add_argument("gds")
     return top
@@ -85,6 +94,10 @@ def build(arguments):
         switch = BypassSwitch(kit=arguments.kit) if arguments.bypass else None
         return PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit, arguments.stack), bypass=switch,
                          kit=arguments.kit)
+    if arguments.command == "stages":
+        stage = PumpStage(cfly=flying_capacitor(arguments.cfly_pf, arguments.kit, arguments.stack),
+                          bypass=BypassSwitch(kit=arguments.kit), kit=arguments.kit)
+        return AbuttedStages(count=arguments.count, stage=stage, name=arguments.name, kit=arguments.kit)
     if arguments.command == "row":
         return GateRow(count=arguments.count, wn=arguments.wn, wp=arguments.wp, thick=arguments.thick, name=arguments.name,
                        kit=arguments.kit)

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
 from .guard import StepGuard
-from .island import RISER, Island, Placed, Riser, assign_tracks, draw_tracks, facing, net_of, parse_device
+from .island import (RISER, WIDE_TRACK, Island, Placed, Riser, assign_tracks, draw_tracks, facing, net_of,
+                     parse_device)
 from .logic import Driver, EnableLatch, LevelShifter, Nor, fingered
 from .mim import PLATE_MARGIN, MimArray
 from .mos import Mosfet
@@ -37,6 +38,13 @@ LINK_PITCH   = 0.8
 CHANNEL_SPACE = 1.0     # between the channels of two pairs of rows
 FLOOR_WIDTH  = 110.0    # rows of islands and gate rows, the least area of a sweep of widths (doc/sizing.rst)
 FLOOR_MAX    = 1000.0
+HALO         = 1.0      # content to the cell's side edges, half the spacing between abutted stages
+BAND_GAP     = 1.0      # content to the first rail
+RAIL         = 0.6
+RAIL_SPACE   = 0.4
+ABUTTED      = "NIN"    # NIN on the left and NOUT on the right, on one track
+# rails along the lower edge, from the content down
+BAND         = [ABUTTED, "P1", "P2", "LOWV", "FLOOR", "VCAS", "VLOW", "VHIGH", "VSS", "VIN"]
 
 
 @dataclass
@@ -347,8 +355,13 @@ class PumpStage(Part):
             channel["risers"] = frames[channel["home"]]["risers"] + [copy for copy, row, riser in channel["facing"]]
         names = [{riser.net for riser in channel["risers"]} for channel in channels]
         counts = Counter(net_of(name) for found in names for name in found)
-        shared = sorted(net for net, count in counts.items() if count > 1)
-        link_x = link_columns(shared, frames)
+        band = self.band()
+        shared = sorted(net for net, count in counts.items() if count > 1 or net in band or net == "NOUT")
+
+        # NIN's link at the left and NOUT's at the right, so that their rail pieces meet a neighbour's
+        left = min(outer.x1 for frame in frames for outer in frame["outers"])
+        right = max([outer.x2 for frame in frames for outer in frame["outers"]] + [second.x2])
+        link_x = link_columns(shared, frames, {"NIN": left + LINK_PITCH, "NOUT": right - LINK_PITCH})
         wide = WIDE_NETS | {facing(net) for net in WIDE_NETS}
         for channel, found in zip(channels, names):
             links = [Riser(name, link_x[net_of(name)], 0.0, link=True) for name in sorted(found)
@@ -396,15 +409,48 @@ class PumpStage(Part):
             draw_tracks(canvas, channel["tracks"], channel["risers"], self.ports)
         canvas.flipped, canvas.origin = False, (0.0, 0.0)
 
-        # link columns, one via3 on each of the net's tracks
+        # rails under the content, across the whole cell
+        box = canvas.cell.dbbox()
+        rails = self.draw_rails(canvas, band, link_x, box.left - HALO, box.right + HALO, box.bottom - BAND_GAP)
+
+        # link columns, one via3 on each of the net's tracks and on its rail
         for net, x in link_x.items():
             spots = [channel["real"][name] for channel in channels for name in (net, facing(net))
                      if name in channel["real"]]
+            spots += [rails[net]] if net in rails else []
             canvas.box("met4", x - LINK_WIDTH / 2, min(y - height / 2 for y, height in spots), x + LINK_WIDTH / 2,
                        max(y + height / 2 for y, height in spots))
             for y, height in spots:
                 cuts(canvas, "via3", x - rule("via3.1") / 2, y - height / 2 + rule("via3.4"), x + rule("via3.1") / 2,
                      y + height / 2 - rule("via3.4"))
+
+    def band(self):
+        return [net for net in BAND if net in self.ports]
+
+    def draw_rails(self, canvas, band, link_x, left, right, top):
+        """A met3 rail for each net of the band; returns each net's rail centre and height."""
+        rails = {}
+        y = top
+        for net in band:
+            height = WIDE_TRACK if net in WIDE_NETS else RAIL
+            middle = snap(y - height / 2)
+            low, high = middle - height / 2, middle + height / 2
+            if net == ABUTTED:
+                inner, outer = snap(link_x["NIN"] + LINK_WIDTH), snap(link_x["NOUT"] - LINK_WIDTH)
+                if outer - inner < rule("m3.2") - 1e-9:
+                    raise ValueError(f"NIN's link at {link_x['NIN']:.2f} um does not clear NOUT's at "
+                                     f"{link_x['NOUT']:.2f} um on their shared track")
+                canvas.box("met3", left, low, inner, high)
+                canvas.box("met3", outer, low, right, high)
+                canvas.pin("NIN", "met3", left, low, left + 0.5, high)
+                canvas.pin("NOUT", "met3", right - 0.5, low, right, high)
+                rails["NIN"] = rails["NOUT"] = (middle, height)
+            else:
+                canvas.box("met3", left, low, right, high)
+                canvas.pin(net, "met3", left, low, left + 0.5, high)
+                rails[net] = (middle, height)
+            y = snap(y - height - RAIL_SPACE)
+        return rails
 
     def top_plate_tab(self, canvas, x, plate_y):
         """met4 from a bottom-row unit past the plate, down to a via stack; returns the drop's top."""
@@ -454,12 +500,13 @@ def plate_drops(wanted, risers):
     return drops
 
 
-def link_columns(shared, frames):
-    """A met4 column for each shared net, in the middle of its risers and clear of the others."""
+def link_columns(shared, frames, fixed=None):
+    """A met4 column for each shared net, in the middle of its risers or where fixed asks, clear of the others."""
+    fixed = fixed or {}
     taken, found = [], {}
-    for net in shared:
+    for net in sorted(shared, key=lambda net: net not in fixed):
         xs = [riser.x for frame in frames for riser in frame["risers"] if riser.net == net]
-        preferred = snap((min(xs) + max(xs)) / 2)
+        preferred = snap(fixed[net] if net in fixed else (min(xs) + max(xs)) / 2)
         for index in range(2000):
             x = snap(preferred + (index + 1) // 2 * 0.05 * (1 if index % 2 else -1))
             if all(abs(x - other) >= LINK_PITCH - 1e-9 for other in taken):
