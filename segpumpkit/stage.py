@@ -40,8 +40,8 @@ FLOOR_WIDTH  = 110.0    # rows of islands and gate rows, the least area of a swe
 FLOOR_MAX    = 1000.0
 HALO         = 1.0      # content to the cell's side edges, half the spacing between abutted stages
 BAND_GAP     = 1.0      # content to the first rail
-RAIL         = 0.6
-RAIL_SPACE   = 0.4
+RAIL         = 0.4
+RAIL_SPACE   = 0.3
 ABUTTED      = "NIN"    # NIN on the left and NOUT on the right, on one track
 # rails along the lower edge, from the content down
 BAND         = [ABUTTED, "P1", "P2", "LOWV", "FLOOR", "VCAS", "VLOW", "VHIGH", "VSS", "VIN"]

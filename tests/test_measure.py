@@ -1244,3 +1244,70 @@ def test_command_fails_in_one_line(arguments, says, tmp_path):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1
     assert re.match(says, lines[0]), lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Driver wiring and the extraction's extra input
+# ------------------------------------------------------------------------------
+
+def wiring(cases, name, group, capsys):
+    return measured(["plates", "--netlist", cases / name, "--plates", "A:PA", "--substrate", "VSS",
+                     "--wiring", group], capsys)
+
+
+def test_wiring_matches_hand_sum(cases, capsys):
+    # 3 to VSS, 2 between the two nets once, 4.5 to VIN and 0.4999 to A; the MIM,
+    # PA's 10 fF and DA_U0's 1 fF to itself do not count
+    status, figures, out, err = wiring(cases, "wiring_hand.spice", "driver:DA_U0,da_u1", capsys)
+    assert status == 0, err
+    assert figures["driver_ff"] == pytest.approx(9.9999, abs=1e-4)
+    status, figures, out, err = wiring(cases, "wiring_hand.spice", "driver:da_u0", capsys)
+    assert figures["driver_ff"] == pytest.approx(5.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, above", [("wiring_above.spice", True), ("wiring_below.spice", False)])
+def test_wiring_just_past_the_row(name, above, cases, capsys):
+    status, figures, out, err = wiring(cases, name, "driver:DA_U0,DA_U1", capsys)
+    assert status == 0, err
+    assert (figures["driver_ff"] > 25.0) == above
+    assert figures["driver_ff"] == pytest.approx(25.0, abs=0.002)
+
+
+def test_wiring_of_a_missing_net_fails(cases, capsys):
+    failed(["plates", "--netlist", cases / "wiring_hand.spice", "--plates", "A:PA", "--substrate", "VSS",
+            "--wiring", "driver:DA_U0,DA_X"], capsys, "no net da_x")
+
+
+@pytest.mark.parametrize("group, says", [
+    ("driver:", "is not NAME:NET"),
+    ("driver:DA_U0,DA_U0", "names a net twice"),
+    ("DA_U0,DA_U1", "is not NAME:NET"),
+], ids=["empty", "twice", "no name"])
+def test_wiring_group_garbled(group, says, cases, capsys):
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["plates", "--netlist", str(cases / "wiring_hand.spice"), "--plates", "A:PA",
+                      "--substrate", "VSS", "--wiring", group])
+    assert stop.value.code == 2
+    assert says in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("extracted, schematic, uw, points", [
+    ("efficiency_extracted.log", "efficiency_schematic.log", 14.5217, 3.2993),
+    ("efficiency_schematic.log", "efficiency_extracted.log", -14.5217, -3.2993),
+], ids=["extracted higher", "schematic higher"])
+def test_extra_against_hand_difference(extracted, schematic, uw, points, cases, capsys):
+    # 396.0230 - 381.5013 uW and 86.6665 - 83.3672 points
+    status, figures, out, err = measured(["extra", "--extracted", cases / extracted, "--schematic",
+                                          cases / schematic], capsys)
+    assert status == 0, err
+    assert figures == pytest.approx({"extra_uw": uw, "extra_points": points}, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("efficiency_no_power.log", "no pin_uw"),
+    ("efficiency_garbled.log", "'381.5O13' is not a number"),
+    ("efficiency_twice.log", "pin_uw printed twice"),
+    ("none.log", "cannot read"),
+])
+def test_extra_cannot_run(name, says, cases, capsys):
+    failed(["extra", "--extracted", cases / name, "--schematic", cases / "efficiency_schematic.log"], capsys, says)
