@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
-from .island import ISLAND_GAP, Placed, Riser, parse_device
+from .island import Placed, Riser, parse_device
 from .logic import PMOS_L, fingered
 from .mos import COLUMN, CONTACT, TO_GATE
 from .rings import GuardRing, Rect
@@ -111,7 +111,7 @@ class Row:
     ports:      set = field(default_factory=set)
     top:        str = "VIN"       # the pMOS body and upper rail
     kind = "row"
-    gap = ISLAND_GAP
+    gap = 1.5                 # n-well to n-well of two rows, nwell.2a with room
 
     def __post_init__(self):
         if not self.devices:

@@ -25,7 +25,7 @@ RAILS    = ["VHIGH", "VLOW", "VCAS", "FLOOR"]
 # ------------------------------------------------------------------------------
 
 CAP_GAP      = 6.0      # between the two flying capacitors, for their coupling
-CHANNEL_GAP  = 1.0      # island tops to the first track, last track to the plate tabs
+CHANNEL_GAP  = 0.6      # island tops to the first track, last track to the plate tabs
 TAB          = 1.5      # plate tab width
 TAB_LENGTH   = 2.5
 PAD_GAP      = 1.4      # top-plate pad to the bottom plate, capm.2b
@@ -39,7 +39,7 @@ CHANNEL_SPACE = 1.0     # between the channels of two pairs of rows
 FLOOR_WIDTH  = 110.0    # rows of islands and gate rows, the least area of a sweep of widths (doc/sizing.rst)
 FLOOR_MAX    = 1000.0
 HALO         = 1.0      # content to the cell's side edges, half the spacing between abutted stages
-BAND_GAP     = 1.0      # content to the first rail
+BAND_GAP     = 0.6      # content to the first rail
 RAIL         = 0.4
 RAIL_SPACE   = 0.3
 ABUTTED      = "NIN"    # NIN on the left and NOUT on the right, on one track
