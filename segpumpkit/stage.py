@@ -297,7 +297,9 @@ class PumpStage(Part):
         for piece in rest:
             for island in [piece] if isinstance(piece, Row) else split(piece, width):
                 size = extent(island).width
-                for index, row in enumerate(rows[1:], start=1):
+                # the latch's row last, beside the latch under the capacitors
+                for index in list(range(1, len(rows))) + [0]:
+                    row = rows[index]
                     start = ends[index] + max(row[-1].gap, island.gap)
                     if start + size <= width + 1e-9:
                         row.append(island)
