@@ -10,7 +10,7 @@ from segpumpkit.island import TRACK, TRACK_SPACE, Island, Placed, Riser, assign_
 from segpumpkit.logic import fingered
 from segpumpkit.mim import MimArray, unit_capacitance
 from segpumpkit.row import Row
-from segpumpkit.stage import (FLOOR_WIDTH, LINK_PITCH, TAB_APART, BypassSwitch, PumpStage, extent, free_column,
+from segpumpkit.stage import (CAP_GAP, FLOOR_WIDTH, LINK_PITCH, TAB_APART, BypassSwitch, PumpStage, extent, free_column,
                               link_columns, split)
 from segpumpkit.tech import LABELS
 
@@ -209,11 +209,14 @@ def test_plate_drops_keep_apart():
 
 def test_floor_rows_hold_their_width():
     stage = PumpStage(cfly=MimArray(unit_pf=2.5, count=4, stack=True), bypass=BypassSwitch())
-    rows = stage.floor(FLOOR_WIDTH)
-    assert len(rows) == 4
+    plate = stage.cfly.plate()
+    width = max(2 * plate.width + CAP_GAP, FLOOR_WIDTH, stage.widest_device())
+    rows = stage.floor(width)
+    assert len(rows) == 3
 
-    # the latch alone in the first row, its n-well island leading
-    assert [(island.kind, island.body) for island in rows[0]] == [("nwell", "NW"), ("pwell", "PW")]
+    # the latch first in the first row, its n-well island leading, what the driver rows miss after it
+    assert [(island.kind, island.body) for island in rows[0][:2]] == [("nwell", "NW"), ("pwell", "PW")]
+    assert [island.devices[0].name for island in rows[0][2:]] == ["XBGD_XMC", "XBSH_XMPA", "XBSH_XMPB", "XMB"]
 
     # each plate driver's half as one gate row, the enable latch's first
     assert [(type(island), island.devices[0].name) for island in rows[1][:2]] == [(Row, "XMNE"),
@@ -221,7 +224,7 @@ def test_floor_rows_hold_their_width():
     for row in rows:
         widths = [extent(island).width for island in row]
         gaps = [max(left.gap, right.gap) for left, right in zip(row, row[1:])]
-        assert sum(widths) + sum(gaps) <= max(FLOOR_WIDTH, stage.widest_device()) + 1e-6
+        assert sum(widths) + sum(gaps) <= width + 1e-6
     assert sum(len(island.devices) for row in rows for island in row) == len(stage.placed())
 
 
