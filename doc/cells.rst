@@ -9,12 +9,13 @@ segpumpkit primitive cells
 1 Scope
 =======
 
-This sheet gives the four cells that ``signoff/pump3.toml`` signs off so
-far, ``cfly``, ``nswitch``, ``pswitch`` and the pump stage ``stage``, and the
-size sweep of ``signoff/sweep.toml``. Each figure names the run that made it.
-The runs were made on this release with ``signoff run signoff/pump3.toml
---only drc,lvs,pex,lef,rebuilt``, ``signoff sim`` of the ``plates`` and
-``stage`` benches, and ``make sweep-signoff``.
+This sheet gives the five cells that ``signoff/pump3.toml`` signs off so
+far, ``cfly``, ``nswitch``, ``pswitch``, the pump stage ``stage`` and three
+stages abutted as ``stage3``, the gate rows that the stage is drawn with,
+and the size sweep of ``signoff/sweep.toml``. Each figure names the run that
+made it. The runs were made on this release with ``signoff run
+signoff/pump3.toml``, ``signoff sim`` of the ``plates`` and ``stage_extra``
+benches, and ``make sweep-signoff``.
 
 2 Flying capacitor cfly
 =======================
@@ -222,7 +223,8 @@ doc/sizing.rst, sections 2 and 11, gives the sizes.
 ---------
 
 The table gives the ports. Each is labelled on its met3 track in the top
-cell, and a port with tracks in several channels is labelled on each.
+cell, and a port with tracks in several channels is labelled on each. All
+but EN and SEL are labelled on their rails as well (section 4.4).
 
 .. list-table::
    :header-rows: 1
@@ -258,34 +260,41 @@ Nothing is drawn under a capacitor, and the library's check finds no edge of
 nwell, diff, tap, poly, li or met1 inside capm (capm.10) and no via3 near
 capm2 (cap2m.8).
 
-Devices sit in islands. An island is a row of devices of one polarity, one
-oxide and one body, closed by the rings that the primitives draw: a p-tap
-ring on VSS for devices on the substrate, a p-tap ring in a deep n-well with
-its n-tap ring and an outer p-tap ring for the latch nMOS, and an n-tap ring
-with its n-well and an outer p-tap ring for each pMOS body. Each device has
-its source bus on met1 under the diffusion, its drains on a met2 bus and its
-gate bar on met1 above, and takes one met2 riser for each terminal. Each
-ring takes a riser from its top left corner.
+The plate drivers and the other gates on VIN and VSS are drawn as gate
+rows (section 5). The first driver's gates with the enable latch make one
+row, and the second driver's with the charge-sharing gate and switch make
+another, so that each driver's inner nets stay on li and met1 inside its
+row. The guard's and the shifter's g5v0d10v5 gates on VIN and VSS make a
+row each in a VSS ring, and the shifter's 01v8 inverters on VIN a small
+row. A row leaves only the nets that other groups use, on met2 risers.
 
-The islands fill rows of at most 125 um. The latch pMOS and nMOS islands
-have the first row to themselves, the pMOS island leading, so that the
-plate drops find free columns in the first channel. The two plate drivers'
-nMOS islands lead the second row and their pMOS islands the third, each
-under its nMOS island, with the enable latch beside the first driver and
-the charge-sharing gate beside the second. The bypass path then fills the
-later rows first fit, and an island wider than a row is split by its
-devices. The rows run in pairs back to back. The first row faces up
+The other devices sit in islands. An island is a row of devices of one
+polarity, one oxide and one body, closed by the rings that the primitives
+draw: a p-tap ring in a deep n-well with its n-tap ring and an outer p-tap
+ring for the latch nMOS, and an n-tap ring with its n-well and an outer
+p-tap ring for each other pMOS body. Each device has its source bus on
+met1 under the diffusion, its drains on a met2 bus and its gate bar on met1
+above, and takes one met2 riser for each terminal. Each ring takes a riser
+from its top left corner.
+
+Rows and islands fill floor rows of at most 110 um, the least area of a
+sweep of widths (doc/sizing.rst, section 13.2). The latch's islands lead the
+first floor row, the pMOS island first, so that the plate drops find free
+columns in the first channel. The two driver rows lead the second floor
+row. The rest fill the later floor rows first fit and then the first row
+beside the latch, and an island wider than a floor row is split by its
+devices. The floor rows run in pairs back to back. The first faces up
 into the channel under the capacitors, and each later channel serves the
-row above it and the row below it. A row's risers end on met3 tracks of
-its channel, nets that do not overlap share a track, and a net rising from
+row above it and the row below it. Risers end on met3 tracks of their
+channel, nets that do not overlap share a track, and a net rising from
 below takes a lower track than one coming down at the same column. The
 facing row's nets take tracks of their own in a shared channel, so that no
-two nets wait on each other, and the nets inside each driver cross the
-shared channel between its two islands. PA and PB take the top tracks of the first
+two nets wait on each other. PA and PB take the top tracks of the first
 channel, 2 um from the others, next to their drops. A net with tracks in
 more than one place joins them on a 0.4 um met4 column over the rows, set
-in the middle of its risers and 0.8 um from the next column. Facing rows
-keep the ring gap of their islands, 3 um beside a deep n-well and 1.5 um
+in the middle of its risers and 0.8 um from the next column. Tracks are
+0.4 um wide at a 0.3 um spacing. Facing rows keep the ring gap of their
+islands, 3 um beside a deep n-well, 1.5 um beside a gate row and 1.1 um
 elsewhere.
 
 When the first row leaves no free column under a narrow plate for a drop,
@@ -295,11 +304,9 @@ A device wider than the floor widens every row to its own width.
 plate tabs at their columns, a side under 9 um in a one-column array and
 under 3.5 um otherwise, with the field, the value and the bound. The table
 gives the parameter sets that ran ``signoff run --only drc,lvs,pex,lef`` on
-their own views and ``segpump check``, and passed both. No other set was
-drawn through sign-off. These runs and their areas come from releases
-before the enable latch's middle-node holds, and this release did not
-draw the sets through sign-off again. The pytest cases named draw them on
-every run.
+their own views and ``segpump check`` on this release's code, each drawn
+under a name of its own, and passed both. No other set was drawn through
+sign-off. The pytest cases named draw them on every run.
 
 .. list-table::
    :header-rows: 1
@@ -310,23 +317,23 @@ every run.
      - Pytest case
    * - The review's set, one 1.91 pF unit, switch_n 21.3, switch_p 7.8,
        bias_w 2.0, share_w 5.1, no bypass switch, plain array
-     - 6750
+     - 6013
      - draws, library check
    * - The same set with a stacked unit
-     - 9414
+     - 8618
      - draws, library check
    * - One plain unit of 9.0 um side, with the bypass switch
-     - 15550
+     - 13841
      - refusal at 8.99 um
    * - Two plain units of 3.5 um side, with the bypass switch
-     - 14442
+     - 12855
      - refusal at 3.49 um
    * - The stage's own arrays with a latch pMOS of 400 um
-     - 27893
+     - 28363
      - not run
    * - The stage's own arrays with a latch pMOS of 1000 um, wider than the
        floor
-     - 52827
+     - 51781
      - draws
 
 The layout takes its devices and their nets from the lines of the stage's
@@ -340,10 +347,11 @@ would be drawn as written.
 4.3 Figures
 -----------
 
-The table gives the figures of ``signoff run signoff/pump3.toml --only
-drc,lvs,pex,lef,rebuilt`` on this release, with alpha, alpha_all and beta
-from ``signoff sim signoff/pump3.toml plates`` on the extracted netlist
-(``python3 -m segpumpkit.measure plates``).
+The table gives the figures of this release's ``signoff run
+signoff/pump3.toml``, with alpha, alpha_all, beta and the driver nets'
+wiring from its plates bench on the extracted netlist (``python3 -m
+segpumpkit.measure plates``) and the extracted stage bench from its
+stage_extra bench.
 
 .. list-table::
    :header-rows: 1
@@ -353,38 +361,142 @@ from ``signoff sim signoff/pump3.toml plates`` on the extracted netlist
      - Value
      - Source
    * - Devices
-     - 145
+     - 132
      - lvs check, netgen's count on either side
    * - Cell size
-     - 124.085 x 163.36 um
+     - 114.46 x 140.56 um
      - lef check
    * - Area
-     - 20271 um2
-     - ``stage.area_um2``, row stage_area, target 14000 um2 of the plan's
-       section 7, missed
+     - 16088 um2
+     - ``stage.area_um2``, row stage_area, target 11000 um2 of the plan's
+       section 7.2, missed
    * - Wiring capacitance
-     - 2368.1 fF
+     - 2052.3 fF
      - ``stage.wiring_fF``
    * - alpha, bottom plate to the substrate
-     - 0.0062
+     - 0.00598
      - row stage_alpha, target 0.01
    * - alpha_all, bottom plate to every other net
-     - 0.00812
+     - 0.00741
      - row stage_alpha_all, target 0.012
    * - beta, top plate to every other net
-     - 0.0053
+     - 0.00542
      - row stage_beta, target 0.02
+   * - Wiring of the 16 driver nets
+     - 42.13 fF
+     - ``plates.driver_ff``, row stage_driver_wiring, target 25 fF, missed
+   * - Extra input of the extracted stage bench
+     - 11.86 to 13.89 uW over five corners
+     - ``stage_extra.extra_uw``, row stage_extra_input, target 7 uW, missed
+   * - Efficiency lost by the extracted stage bench
+     - 2.55 to 3.19 points over five corners
+     - ``stage_extra.extra_points``, row stage_extra_points, target 1.5
+       points, missed
 
 The flying capacitance of each pair, 10.416 pF, is the eight MIM devices
 with the wiring capacitance that Magic puts between the two plates, since
 that part is in parallel and pumps charge. Alpha counts the bottom plate's
-capacitance to VSS, the net of the substrate taps, 64.6 fF on B's pair.
-alpha_all also counts the bottom plate's coupling to VIN, to the other
-bottom plate and to driver nets, 84.6 fF. doc/sizing.rst, section 9, gives
-the stage bench on the extracted netlist, the attempts at the area and
-where the extracted stage loses its power.
+capacitance to VSS, the net of the substrate taps. doc/sizing.rst, section
+13, gives the stage bench at each corner, the attempts at the area and the
+driver wiring, and where the extracted stage's extra input goes.
 
-5 Size sweep
+4.4 Rails and abutment
+----------------------
+
+A band of met3 rails runs along the stage's lower edge, 0.6 um under the
+rest of the cell and across its whole width, so that stages placed side by
+side join every shared net without routing. The table gives the rails from
+the top down. Each rail takes a via3 from its net's met4 column, and the
+column reaches down to it from the net's tracks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Rail
+     - Width (um)
+     - Use
+   * - NIN and NOUT
+     - 0.4
+     - one track, NIN from the left edge to its column near the left end,
+       NOUT from its column near the right end to the right edge
+   * - P1, P2, LOWV, FLOOR, VCAS, VLOW, VHIGH
+     - 0.4 each
+     - phases, the shifter's and guard's rails and the pump output
+   * - VSS, VIN
+     - 1.2 each
+     - ground and supply
+
+The rails are 0.3 um apart. The cell's content stops 1 um short of its
+left and right edges, so that two abutted stages keep 2 um between their
+wells, rings and hvi (nwell.8 and hvi.2a). EN and SEL belong to one stage
+each and stay on their tracks.
+
+``stage3`` is ``AbuttedStages(count=3)``, written by ``segpump stages
+--count 3 --cfly-pf 10 --stack``. It places three copies of the stage cell
+with their labels removed, each a cell width from the last, and names the
+nets in its own top cell: NIN on the first stage's NIN, N1 and N2 on the
+first and second stages' NOUT, NOUT on the third's, EN1 to EN3 and SEL1 to
+SEL3 on each stage's own, and each shared rail once. Its SPICE view is the
+three stage instances chained NIN, N1, N2, NOUT. In this release's sign-off
+run it passes drc, lvs, pex and lef, so every shared net and N1 and N2 are
+joined by the abutment alone, and ``segpump check`` passes on it. The cell
+is 3 x 114.46 um by 140.56 um, 48265 um2.
+
+5 Gate rows
+===========
+
+``Row`` draws devices of one oxide as a row of gate columns, each column
+one gate net with its pMOS over its nMOS on one poly line. A VSS rail of
+p-tap runs along the row's lower edge and a rail of n-tap in the pMOS's
+n-well along its upper edge, each with li and met1 over it. Sources and
+drains on a rail join it on li. Every other source, drain and gate joins a
+met1 track in the channel between the two diffusions, a source or drain by
+an li stub from its contact column and a gate by a pad in the gap before its
+column, where the poly of both devices meets on a bar. Stubs from an nMOS
+take lower tracks than stubs from a pMOS at the same column, and nets apart
+share a track. A port leaves on a met2 riser from a via1 on its track, the
+rails each on a riser of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Geometry
+     - 01v8
+     - g5v0d10v5
+   * - Diffusion to the rail's tap
+     - 0.27 um
+     - 0.37 um (diff/tap.15b)
+   * - n-well past p diffusion and n-tap
+     - 0.18 um
+     - 0.33 um (diff/tap.17)
+   * - n-well to n diffusion
+     - 0.34 um
+     - 0.45 um
+   * - Gap between two columns
+     - 0.44 um
+     - 0.44 um
+   * - Track, pitch
+     - 0.26 um, 0.4 um
+     - 0.26 um, 0.4 um
+   * - Ring
+     - none
+     - p-tap on VSS round the row, 0.43 um from the n-well, hvi 0.2 um past it
+
+A row refuses a device of the other oxide, a body other than its rail, and
+a source or drain on the other rail, each with the device named. A row too
+short for its risers grows to the right.
+
+``GateRow`` is the row's own cell for the sweep, a NAND of IN and EN
+followed by a chain of inverters to OUT, written by ``segpump row``. Its
+fields are the inverter count (1 to 12), the width of each nMOS (0.42 to
+20 um) and of each pMOS (0.42 to 40 um), and ``thick`` for g5v0d10v5 devices
+at L = 0.5 um. A value outside its bound is refused with the field, the
+value and the bound, and nothing is written. The ports IN, EN, OUT, VIN and
+VSS are labelled on the ends of their met2 risers.
+
+6 Size sweep
 ============
 
 ``make sweep`` draws the primitives at sizes beyond the pump's own, and
@@ -420,6 +532,14 @@ release.
      - nfet_g5v0d10v5, W 10 um in 2 fingers, L 0.5 um, dnw: the stage's latch
        nMOS as ``fingered`` draws it (its latch pMOS, 40 um in 8 fingers, is
        ``pswitch``)
+   * - row_small
+     - ``segpump row --count 2``, 01v8, nMOS 0.42 um and pMOS 0.84 um, 31.16 um2
+   * - row_large
+     - ``segpump row --count 4 --wn 3 --wp 6``, 01v8, the pMOS in two
+       fingers, 111.48 um2
+   * - row_thick
+     - ``segpump row --count 2 --wn 1 --wp 2 --thick``, g5v0d10v5 in its VSS
+       ring, 85.00 um2
    * - mim_smallest
      - one unit of 0.003 pF, a capm side of 1.075 um, near the 1 um of
        capm.1

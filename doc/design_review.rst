@@ -586,10 +586,14 @@ this one (doc/sizing.rst, section 12).
        the drivers' excess at ff_hot from 77.6 to 26.2 uW, 51.4 uW
        removed. The long full bench on the kept netlist reads 70.32 % at
        ff_hot and 73.66 to 76.93 % at the other corners (doc/sizing.rst,
-       section 12.5). The extraction budget of 7 uW a
-       stage and 10 uW for the other cells waits for the stage's redraw
-       and the pump's layout. Listed in ``signoff/pending`` as
-       ``segpumpkit:review:V3``.
+       section 12.5). The stage drawn by function has its 16 driver nets
+       at 42.13 fF against 25 fF, and its extracted stage bench takes 11.86
+       to 13.89 uW more input than its schematic over five corners against
+       7 uW, 2.55 to 3.19 points against 1.5. Three such stages forecast
+       66.70 % at ff_hot and 68.70 to 71.31 % at the other corners in the
+       short form, over the plan's 66 % (doc/sizing.rst, sections 13.3 to
+       13.5). The 10 uW for the other cells waits for their layout. Listed
+       in ``signoff/pending`` as ``segpumpkit:review:V3``.
    * - V4
      - serious
      - A modes chain of 11, 01, 00 and 11 never enters code 10, so the
@@ -758,8 +762,10 @@ The bypass path's runs showed the further findings below.
        a shared channel, and its loss is 28.3 uW at tt. Section 9.5 of
        doc/sizing.rst breaks the loss down by net class, and the nets
        inside the drivers take 20.0 uW of it.
-     - open. The extracted stage reads 4.57 to 6.15 points under its
-       schematic against the plan's 3 points. Listed in
+     - open. The plate drivers drawn as gate rows and the denser floor
+       take the extracted stage to 11.86 to 13.89 uW over its schematic
+       and 2.55 to 3.19 points under it over five corners, against the
+       plan's 1.5 points (doc/sizing.rst, section 13.4). Listed in
        ``signoff/pending`` as ``segpumpkit:review:P9``.
    * - P10
      - serious
@@ -770,10 +776,13 @@ The bypass path's runs showed the further findings below.
        with stacked arrays, rows packed to about the arrays' width and
        channels shared by facing rows brought it to 18207 um2
        (doc/sizing.rst, sections 9.3 and 9.4).
-     - open. Three stages with the rest of the plan come to about 57100
-       um2 before top-level routing and about 66100 um2 with the plan's
-       margin, against row 6's 60000 um2. Listed in ``signoff/pending``
-       under ``pump3:spec:area`` and ``pump3:spec:stage_area``.
+     - open. The stage drawn by function is 16088 um2 with a rail band
+       for abutment, and three abutted stages are 48265 um2. With the
+       plan's 5000 um2 for the other cells they come to about 53300 um2
+       before top-level routing, against row 6's 60000 um2
+       (doc/sizing.rst, sections 13.2 and 13.5). Listed in
+       ``signoff/pending`` under ``pump3:spec:area`` and
+       ``pump3:spec:stage_area``.
    * - P11
      - serious
      - The stress run of the short full bench starts VHIGH at 6.65 V, 0.2 V

@@ -3835,3 +3835,233 @@ the sixty minutes of the CI limit. Its steps took 127 s for pytest and
 faults check 677 s. The release before took 59.5 minutes there (section
 8.4), so the start-up benches and the added fault cost about 15 minutes on
 two cores. The eight-core time, which the plan's goal is set on, holds.
+
+13 Stage drawn by function
+==========================
+
+The stage of section 12.4 was drawn again with its gates in rows, a rail
+band for abutment and a denser floor (plan, section 7.2). Its circuit is
+the one of section 12. doc/cells.rst, sections 4.2, 4.4 and 5, gives the
+drawing. Every figure here comes from ``segpump stage``, from ``signoff
+sim`` of the plates and stage_extra benches, from ``make power`` or from
+this release's ``signoff run signoff/pump3.toml``, as each says.
+
+13.1 Plate drivers as gate rows
+-------------------------------
+
+Each plate driver had its nMOS in one island and its pMOS in another, on
+either side of a shared channel, so each of its inner nets took two met2
+risers and a met3 track of 0.8 um pitch. In a gate row each gate is one
+column and its inner nets stay on li stubs and 0.4 um met1 tracks between
+the two diffusions. The 16 driver nets then read 42.07 fF of wiring on the
+first such layout (``signoff sim signoff/pump3.toml plates``), against 214
+fF in the islands of section 9.5, and the extracted stage bench took 14.52
+uW more input than its schematic at tt, against 28.3 uW.
+
+13.2 Area
+---------
+
+The table gives each attempt at the stage's area, each built with
+``segpump stage --cfly-pf 10 --stack`` and run through ``signoff run
+--only drc,lvs`` clean. The plan's target is 11000 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Attempt
+     - Change
+     - Area (um2)
+     - Kept
+   * - S0
+     - the release before, islands only, floor rows of 125 um
+     - 20271
+     - 
+   * - S1
+     - the plate drivers, the enable latch and the sharing gate as two
+       gate rows
+     - 19901
+     - yes
+   * - S2
+     - the guard's and the shifter's gates on VIN and VSS as rows, the
+       g5v0d10v5 ones in a VSS ring
+     - 19604
+     - yes
+   * - S3
+     - floor rows of 110 um, the least of a sweep from 100 to 200 um
+       (100 to 115 um read alike)
+     - 17711
+     - yes
+   * - S4
+     - the rail band along the lower edge and 1 um side halos
+       (doc/cells.rst, section 4.4)
+     - 19285
+     - yes
+   * - S4a
+     - S4 with the guard's row cut between its columns into two rows of
+       at most 60 um
+     - 20187
+     - no
+   * - S5
+     - tracks and rails 0.3 um apart, rails of 0.4 um but VIN and VSS,
+       1.1 um between islands, 0.6 um channel and band gaps
+     - 18370
+     - yes
+   * - S6
+     - the islands that miss the driver rows fill the latch's row beside
+       the latch, which removes the fourth floor row and its channel
+     - 16088
+     - yes
+
+The kept stage is 114.46 um by 140.56 um. The two stacked arrays with
+their plate margins take 6020 um2, the 13 device groups with their rings
+3660 um2 (the sum of their extents), and the rail band with the side halos
+about 1300 um2. These come to 10980 um2 before any channel or plate tab, so
+the plan's 11000 um2 cannot be met by packing the present groups. The
+guard's row alone is 109.3 um by 14.1 um, most of it the two 20 um long
+reference devices and the 4 um long sinks beside devices 5 um tall. The
+target stays in ``signoff/pending`` with its best figure.
+
+13.3 Driver nets' wiring
+------------------------
+
+The table gives the wiring capacitance of the 16 driver nets, the figure
+driver_ff of the plates bench, for each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Attempt
+     - Change
+     - driver_ff (fF)
+     - Kept
+   * - W1
+     - the drivers as gate rows, met1 tracks at 0.4 um pitch (S1)
+     - 42.07
+     - yes
+   * - W2
+     - nets of pMOS alone on the upper tracks of each row, on S6
+     - 42.73
+     - no
+   * - W3
+     - met1 tracks at 0.55 um pitch, on S6
+     - 43.17
+     - no
+
+On S6 the figure is 42.13 fF. Of the 42.12 fF on S3's extraction, 15.33 fF
+goes to VSS, 8.84 fF to VIN, 7.27 fF between two driver nets, and 3.00,
+2.74, 1.45 and 1.37 fF to ENB, P2, ENL and P1. W3's wider pitch lengthened
+the stubs and poly by more than it cut the coupling between tracks, so the
+coupling is not what holds the figure over 25 fF. The target stays in
+``signoff/pending``.
+
+13.4 Extracted stage bench at five corners
+------------------------------------------
+
+The stage_extra bench runs the stage bench of section 9 on the extracted
+stage and on its committed schematic at each corner, and its rows hold the
+extra input to 7 uW and the lost efficiency to 1.5 points. The table gives
+this release's ``signoff run signoff/pump3.toml`` on S6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Extracted input (uW), efficiency (%)
+     - Schematic input (uW), efficiency (%)
+     - Extra input (uW)
+     - Points lost
+   * - tt
+     - 395.16, 83.563
+     - 381.50, 86.667
+     - 13.66
+     - 3.10
+   * - ss_cold
+     - 393.11, 84.679
+     - 379.34, 87.866
+     - 13.76
+     - 3.19
+   * - ss_hot
+     - 398.29, 82.795
+     - 385.04, 85.828
+     - 13.25
+     - 3.03
+   * - ff_cold
+     - 393.33, 83.493
+     - 379.45, 86.588
+     - 13.89
+     - 3.09
+   * - ff_hot
+     - 404.62, 80.632
+     - 392.77, 83.181
+     - 11.86
+     - 2.55
+
+The extracted stage of section 9.5 took 28.3 uW more than its schematic at
+tt and lost 4.57 to 6.15 points, so the rows and the denser floor halved
+the loss. Both rows stay missed. ``make power`` on S6 at tt puts the
+wiring's f C dV^2 at 10.40 uW on the bottom plates (148.8 fF), 9.22 uW on
+the top plates (98.6 fF), 8.82 uW on the phases (88.4 fF, up from 61.6 fF
+with the P1 and P2 rails), 3.08 uW on the driver nets and 0.72 uW on the
+rest. The classes add up to 32.23 uW, 2.36 times the 13.66 uW measured
+(``segpumpkit:project:power_estimate``), so each share below is scaled by
+that ratio and is an estimate. The array alone, extracted as the sweep's
+``mim_stacked`` in this release's ``make sweep-signoff``, has 56.15 fF from
+its bottom plate to the substrate, 90 % of the 62.3 fF that alpha counts
+on each bottom plate of the stage. About 4 uW of the bottom plates' 4.4 uW
+therefore stays whatever the floor, and the top plates, the phases and the
+driver nets, about 8.9 uW together, would have to fall to under 3 uW for
+the 7 uW target. The array's top plate has 5.4 fF of the 56 fF that beta
+counts, so the top plates' routing to the latch is the largest share left
+to a floor. Both rows stay in ``signoff/pending`` with their best figures.
+
+13.5 Forecast of pump3
+----------------------
+
+The table gives this release's short full bench on the schematic with
+three times each corner's extra input added, the way section 8 of the plan
+forecasts the extracted pump. The other cells' and the top level's wiring
+are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Output (uW)
+     - Input (uW)
+     - Schematic (%)
+     - Forecast (%)
+   * - tt
+     - 750.12
+     - 1037.10
+     - 72.33
+     - 69.58
+   * - ss_cold
+     - 781.23
+     - 1054.20
+     - 74.11
+     - 71.31
+   * - ss_hot
+     - 747.11
+     - 1047.75
+     - 71.31
+     - 68.70
+   * - ff_cold
+     - 731.52
+     - 1013.73
+     - 72.16
+     - 69.31
+   * - ff_hot
+     - 713.77
+     - 1034.52
+     - 69.00
+     - 66.70
+
+The forecast holds the plan's 66 % at every corner, by 0.70 points at
+ff_hot. Three abutted stages are 48265 um2 as the cell ``stage3``, and with
+the plan's 5000 um2 for the other cells they come to about 53300 um2
+before top-level routing, under row 6's 60000 um2 and over the 40000 um2
+that the plan asks of the first drawing.

@@ -8,7 +8,7 @@
 
 SegmentedPumpKit is a Python layout-primitive library for the open sky130A kit, `segpumpkit` with its command `segpump`, and the on-chip step-up charge pump `pump3` drawn with it. The pump is meant to supply the H-bridge of an implant stimulator with 1.8 V to 5.5 V from a 1.8 V input. Every part is a dataclass that checks its own parameters and writes a SPICE subcircuit, a GDS layout and a LEF abstract from one object, by separate code paths. The pump stage is the exception: its layout takes its devices and their nets from the lines of its own netlist (doc/cells.rst, section 4.2). Every device is drawn by the library itself with klayout.db.
 
-This release holds the primitives, four signed-off cells with the laid-out pump stage among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their step-down guards and level shifters. The block runs on the full, single, startup, startup10, startup01, startup00, modes, step, release, guard and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own bench. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
+This release holds the primitives, five signed-off cells with the laid-out pump stage and three stages abutted among them, and `pump3` as a netlist: three latch stages with their plate drivers and charge-sharing switches, the non-overlapping clock generator, the decoder with stage enables and break-before-make bypass selects, the VLOW rail with its LOWV detector, and the bypass switches M1 to M4 with their step-down guards and level shifters. The block runs on the full, single, startup, startup10, startup01, startup00, modes, step, release, guard and lowv benches at five corners. One stage is laid out and signed off as the cell `stage`, with its own benches, and three of them abut as the cell `stage3`. The rest of the pump is not laid out yet, and everything that is missing or missed stands in `signoff/pending`.
 
 ## 2 Cells
 
@@ -19,7 +19,10 @@ The table lists the cells that sign-off judges now, each built by the command be
 | cfly | 10 pF flying capacitor, 2 x 2 units of 2.5 pF cap_mim_m3_1 on one met3 bottom plate, met4 top straps | `segpump mim-array --unit-pf 2.5 --count 4 --out build/cfly` |
 | nswitch | Cross-coupled nfet_g5v0d10v5 pair, 20 um each in 4 fingers, L 0.5 um, isolated p-well in a deep n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind nfet_g5v0d10v5 --w 20 --l 0.5 --fingers 4 --ring dnw` |
 | pswitch | Cross-coupled pfet_g5v0d10v5 pair, 40 um each in 8 fingers, L 0.5 um, n-well with its n-tap ring, p-tap guard ring | `segpump switch --kind pfet_g5v0d10v5 --w 40 --l 0.5 --fingers 8 --ring ntap` |
-| stage | One pump stage: two 10 pF flying capacitors of stacked units, latch switches with their well bias and top-plate clamps, plate drivers with charge sharing and an enable latch, bypass switch with its n-well pair, step-down guard and level shifter | `segpump stage --cfly-pf 10 --stack --out build/stage` |
+| stage | One pump stage: two 10 pF flying capacitors of stacked units, latch switches with their well bias and top-plate clamps, plate drivers with charge sharing and an enable latch, bypass switch with its n-well pair, step-down guard and level shifter, and a band of rails along its lower edge | `segpump stage --cfly-pf 10 --stack --out build/stage` |
+| stage3 | Three stages abutted, each NOUT meeting the next NIN and every shared rail joined at the abutment | `segpump stages --count 3 --cfly-pf 10 --stack --out build/stage3` |
+
+`segpump row` draws a NAND and a chain of inverters as one row of gate columns, each pMOS over its nMOS on one poly line between a VIN and a VSS rail, in 01v8 devices or with `--thick` in g5v0d10v5 devices closed in a VSS ring. The stage draws its plate drivers, and the gates of its guard and shifter, in such rows, and the sweep signs off three rows as `row_small`, `row_large` and `row_thick` (doc/cells.rst, section 5).
 
 `segpump mim-array ... --stack` draws each unit as a cap_mim_m3_2 over a cap_mim_m3_1 in parallel, in about 56 % of the plain array's area, and the sweep signs it off as `mim_stacked` (doc/cells.rst, section 2.1). The plain array stays the default.
 
@@ -32,7 +35,8 @@ The ports of each cell are labelled on metal in its top cell.
 | cfly | TOP (met4, capm top plate), BOT (met3 bottom plate) |
 | nswitch | A, B (drains, met2), S (common source, met1), BODY (p-well tap), DNW (deep n-well tap), VSS (guard ring) |
 | pswitch | A, B (drains, met2), S (common source, met1), BODY (n-well tap), VSS (guard ring) |
-| stage | NIN, NOUT, P1, P2, EN, SEL, LOWV, VHIGH, VLOW, VCAS, FLOOR, VIN, VSS, each on a met3 track |
+| stage | NIN, NOUT, P1, P2, EN, SEL, LOWV, VHIGH, VLOW, VCAS, FLOOR, VIN, VSS, each on a met3 track, and all but EN and SEL on a met3 rail across the cell, NIN at its left end and NOUT at its right |
+| stage3 | NIN, N1, N2, NOUT, EN1 to EN3, SEL1 to SEL3, P1, P2, LOWV, VHIGH, VLOW, VCAS, FLOOR, VIN, VSS, on met3 |
 
 ## 3 Set-up
 
@@ -76,11 +80,12 @@ The benches are plain ngspice decks under benches/ that instantiate `pump3` or `
 | guard | one step-down guard and the VLOW rail in DC, its node at the level of VIN, N1, N2 and N3 in turn (a shell script around ngspice, since a DC sweep of the whole block falls back on gmin stepping) | release_mv, idle_na, held_ua (no row) |
 | lowv | VHIGH ramped from 1.5 to 7 V with the clock stopped | lowv_trip_v, vlow_at_62_v |
 | stage | one stage from VIN on ideal 20 MHz phases, 100 uA and 100 pF, NOUT from 3.1 V, window 3 to 4 us | vout_v, efficiency_pct, ripple_mv (no row) |
-| plates | the extracted netlist of `stage` | alpha, alpha_all, beta |
+| plates | the extracted netlist of `stage` | alpha, alpha_all, beta, driver_ff |
+| stage_extra | the stage bench on the extracted `stage` and on its committed schematic at the same corner (a shell script) | extra_uw, extra_points |
 
 The step benches and the release bench are split off from the modes chain, and fullstress and singlestress from full and single, so that sign-off spreads them over the cores and the mismatch samples and faults that read full and single do not repeat the stress runs. The start-up benches in codes 10, 01 and 00 have project rows on both stress figures and on vhigh_end_v, with the bounds of the settled rows of their codes (4.3, 3.1 and 1.7 V). Every figure of a split-off bench is held by a project row with the bound that the locked rows and the plan give the same figure elsewhere (5.5 V, 1.95 V, 20 mV either way, 20 pC and 1 mA). The planted fault step_guard_removed must fail the row stress_step of the step_11_01 bench, which it no longer does, and the same patch as step_guard_removed_lv fails its 01v8 row stress_lv_step. The efficiency measurement refuses a window over which the period-averaged VHIGH falls by more than 10 mV, since a pump read while its output falls reads high (doc/design_review.rst, V1). The refusal voids the run, and sign-off then reports the row as an error.
 
-The rows stage_alpha, stage_alpha_all and stage_beta hold the stage's alpha, alpha_all and beta to the plan's 0.01, 0.012 and 0.02, and stage_area its bounding box to the plan's 14000 um2. Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
+The rows stage_alpha, stage_alpha_all and stage_beta hold the stage's alpha, alpha_all and beta to the plan's 0.01, 0.012 and 0.02, and stage_area its bounding box to the plan's 11000 um2. stage_driver_wiring holds the wiring capacitance of the 16 nets inside the two plate drivers to 25 fF, and stage_extra_input and stage_extra_points the input that the extracted stage adds on its bench to 7 uW and its efficiency loss to 1.5 points, at every corner (plan, section 7.2). Until the pump is laid out, its rows are judged on the schematic as ROW/schematic items and stay in `signoff/pending`, with the rows that the schematic misses. `signoff sim signoff/pump3.toml BENCH --schematic` runs one bench while designing.
 
 `make drc`, `make lvs`, `make pex` and `make lef` run one check each with `signoff run ... --only`. `make sweep-signoff` runs drc, lvs, pex and lef on the size sweep of `signoff/sweep.toml`, whose verdict is PARTIAL because the sweep has no specification rows. None of these targets adds a check of its own.
 
