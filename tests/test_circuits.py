@@ -191,29 +191,38 @@ def test_clock_without_long_stage_is_faster(tmp_path):
     assert short["overlap"] < 0.9 * 0.9
 
 
-STAGE = """
-xs nin nout p1 p2 en vin 0 stage
-vin  vin  0 1.8
-vnin nin  0 1.8
-vout nout 0 3.5
-ven  en   0 EN
-vp1  p1   0 pulse(0 1.8 1.5n 0.2n 0.2n 23.1n 50n)
-vp2  p2   0 pulse(0 1.8 26.5n 0.2n 0.2n 23.1n 50n)
-.control
-set num_threads=1
-tran 0.05n 300n 0 0.5n
-meas tran pa_high max v(xs.pa) from=100n to=300n
-meas tran pa_low min v(xs.pa) from=100n to=300n
-meas tran pb_high max v(xs.pb) from=100n to=300n
-meas tran pb_low min v(xs.pb) from=100n to=300n
-meas tran share_mid find v(xs.pa) at=126.2n
-quit
-.endc
-"""
+# ------------------------------------------------------------------------------
+# One stage
+# ------------------------------------------------------------------------------
+
+# phase 1 from 1.5 ns and phase 2 from 26.5 ns, and the stage bench's phases
+SPREAD = ("pulse(0 1.8 1.5n 0.2n 0.2n 23.1n 50n)", "pulse(0 1.8 26.5n 0.2n 0.2n 23.1n 50n)")
+BENCH  = ("pulse(0 1.8 11.8n 0.2n 0.2n 23n 50n)", "pulse(1.8 0 10n 0.2n 0.2n 26.6n 50n)")
+
+
+def stage_deck(sources, control, enable="en", supply="1.8", phases=SPREAD):
+    """One stage on its phases, with the sources and the control lines of a case."""
+    lines = [f"xs nin nout p1 p2 {enable} vin 0 stage",
+             f"vin  vin  0 {supply}",
+             *sources,
+             f"vp1  p1   0 {phases[0]}",
+             f"vp2  p2   0 {phases[1]}"]
+    return deck(lines, control)
+
+
+def stage_plates(enable):
+    sources = ["vnin nin  0 1.8", "vout nout 0 3.5", f"ven  en   0 {enable}"]
+    control = ["tran 0.05n 300n 0 0.5n",
+               "meas tran pa_high max v(xs.pa) from=100n to=300n",
+               "meas tran pa_low min v(xs.pa) from=100n to=300n",
+               "meas tran pb_high max v(xs.pb) from=100n to=300n",
+               "meas tran pb_low min v(xs.pb) from=100n to=300n",
+               "meas tran share_mid find v(xs.pa) at=126.2n"]
+    return stage_deck(sources, control)
 
 
 def test_disabled_stage_holds_plates_at_ground(tmp_path):
-    figures = simulate(STAGE.replace("EN", "0", 1), tmp_path)
+    figures = simulate(stage_plates("0"), tmp_path)
     for name in ("pa_high", "pb_high"):
         assert abs(figures[name]) < 0.05, name
     for name in ("pa_low", "pb_low"):
@@ -221,7 +230,7 @@ def test_disabled_stage_holds_plates_at_ground(tmp_path):
 
 
 def test_enabled_stage_swings_both_plates(tmp_path):
-    figures = simulate(STAGE.replace("EN", "1.8", 1), tmp_path)
+    figures = simulate(stage_plates("1.8"), tmp_path)
     for name in ("pa_high", "pb_high"):
         assert figures[name] > 1.7, name
     for name in ("pa_low", "pb_low"):
@@ -234,29 +243,19 @@ CORNERS = [("tt", 27), ("ss", -40)]     # nominal and the slow cold corner of th
 
 # A disabled stage 3 while N2 climbs at power-up, as a start-up straight into
 # code 10 (doc/design_review.rst, V5)
-POWER_UP = """
-xs nin nout p1 p2 0 vin 0 stage
-vin  vin  0 pwl(0 0 100n 1.8)
-vnin nin  0 pwl(0 0 100n 1.8 3u 4.9)
-cout nout 0 1p
-rout nout 0 100meg
-vp1  p1   0 pulse(0 1.8 1.5n 0.2n 0.2n 23.1n 50n)
-vp2  p2   0 pulse(0 1.8 26.5n 0.2n 0.2n 23.1n 50n)
-.control
-set num_threads=1
-option method=gear
-tran 0.5n 4u 0 2n
-let under_a = v(nin) - v(xs.a)
-let under_b = v(nin) - v(xs.b)
-meas tran a_min min v(xs.a)
-meas tran b_min min v(xs.b)
-meas tran a_under max under_a
-meas tran b_under max under_b
-meas tran pa_high max v(xs.pa) from=200n to=4u
-meas tran pb_high max v(xs.pb) from=200n to=4u
-quit
-.endc
-"""
+POWER_UP = stage_deck(
+    ["vnin nin  0 pwl(0 0 100n 1.8 3u 4.9)", "cout nout 0 1p", "rout nout 0 100meg"],
+    ["option method=gear",
+     "tran 0.5n 4u 0 2n",
+     "let under_a = v(nin) - v(xs.a)",
+     "let under_b = v(nin) - v(xs.b)",
+     "meas tran a_min min v(xs.a)",
+     "meas tran b_min min v(xs.b)",
+     "meas tran a_under max under_a",
+     "meas tran b_under max under_b",
+     "meas tran pa_high max v(xs.pa) from=200n to=4u",
+     "meas tran pb_high max v(xs.pb) from=200n to=4u"],
+    enable="0", supply="pwl(0 0 100n 1.8)")
 
 
 @pytest.mark.parametrize("corner, temp", CORNERS)
@@ -271,25 +270,15 @@ def test_disabled_stage_keeps_its_plates_near_its_input_at_power_up(corner, temp
 # Enabled inside a dead time with both plates held at VSS, as at the step from
 # code 00 to 11 (doc/design_review.rst, P12). Phase 2 falls at 310 ns and
 # phase 1 rises at 311.8 ns.
-DEAD_ENABLE = """
-xs nin nout p1 p2 en vin 0 stage
-vin  vin  0 1.8
-vnin nin  0 2.56
-cout nout 0 100p
-ven  en   0 pwl(0 0 310.4n 0 310.6n 1.8)
-vp1  p1   0 pulse(0 1.8 11.8n 0.2n 0.2n 23n 50n)
-vp2  p2   0 pulse(1.8 0 10n 0.2n 0.2n 26.6n 50n)
-.ic v(nout)=2.58 v(xs.a)=3.36 v(xs.b)=2.56
-.control
-set num_threads=1
-option method=gear
-tran 0.05n 400n 0 0.25n
-meas tran pa_min min v(xs.pa) from=300n to=400n
-meas tran pb_min min v(xs.pb) from=300n to=400n
-meas tran pa_high max v(xs.pa) from=300n to=400n
-quit
-.endc
-"""
+DEAD_ENABLE = stage_deck(
+    ["vnin nin  0 2.56", "cout nout 0 100p", "ven  en   0 pwl(0 0 310.4n 0 310.6n 1.8)",
+     ".ic v(nout)=2.58 v(xs.a)=3.36 v(xs.b)=2.56"],
+    ["option method=gear",
+     "tran 0.05n 400n 0 0.25n",
+     "meas tran pa_min min v(xs.pa) from=300n to=400n",
+     "meas tran pb_min min v(xs.pb) from=300n to=400n",
+     "meas tran pa_high max v(xs.pa) from=300n to=400n"],
+    phases=BENCH)
 
 
 @pytest.mark.parametrize("corner, temp", CORNERS)
@@ -306,25 +295,14 @@ def test_stage_enabled_in_a_dead_time_keeps_its_plates_above_vss(corner, temp, t
 # steps down from code 11 (doc/sizing.rst, section 12.3). B then charges from
 # the output source through MP2 for about 40 ns, which lifts PB by 0.08 V
 # through its pull-down, so the end is read from 270 ns.
-PHASE_DISABLE = """
-xs nin nout p1 p2 en vin 0 stage
-vin  vin  0 1.8
-vnin nin  0 1.8
-vout nout 0 3.5
-ven  en   0 pwl(0 1.8 210n 1.8 210.2n 0)
-vp1  p1   0 pulse(0 1.8 1.5n 0.2n 0.2n 23.1n 50n)
-vp2  p2   0 pulse(0 1.8 26.5n 0.2n 0.2n 23.1n 50n)
-.control
-set num_threads=1
-tran 0.05n 300n 0 0.25n
-meas tran pa_kept min v(xs.pa) from=211n to=224n
-meas tran pa_end max v(xs.pa) from=270n to=300n
-meas tran pb_end max v(xs.pb) from=270n to=300n
-meas tran pa_min min v(xs.pa) from=200n to=300n
-meas tran pb_min min v(xs.pb) from=200n to=300n
-quit
-.endc
-"""
+PHASE_DISABLE = stage_deck(
+    ["vnin nin  0 1.8", "vout nout 0 3.5", "ven  en   0 pwl(0 1.8 210n 1.8 210.2n 0)"],
+    ["tran 0.05n 300n 0 0.25n",
+     "meas tran pa_kept min v(xs.pa) from=211n to=224n",
+     "meas tran pa_end max v(xs.pa) from=270n to=300n",
+     "meas tran pb_end max v(xs.pb) from=270n to=300n",
+     "meas tran pa_min min v(xs.pa) from=200n to=300n",
+     "meas tran pb_min min v(xs.pb) from=200n to=300n"])
 
 
 @pytest.mark.parametrize("corner, temp", CORNERS)
