@@ -1292,8 +1292,8 @@ def test_wiring_group_garbled(group, says, cases, capsys):
 
 
 @pytest.mark.parametrize("extracted, schematic, uw, points", [
-    ("efficiency_extracted.log", "efficiency_schematic.log", 14.5217, 3.2993),
-    ("efficiency_schematic.log", "efficiency_extracted.log", -14.5217, -3.2993),
+    ("efficiency_extracted.txt", "efficiency_schematic.txt", 14.5217, 3.2993),
+    ("efficiency_schematic.txt", "efficiency_extracted.txt", -14.5217, -3.2993),
 ], ids=["extracted higher", "schematic higher"])
 def test_extra_against_hand_difference(extracted, schematic, uw, points, cases, capsys):
     # 396.0230 - 381.5013 uW and 86.6665 - 83.3672 points
@@ -1304,10 +1304,10 @@ def test_extra_against_hand_difference(extracted, schematic, uw, points, cases, 
 
 
 @pytest.mark.parametrize("name, says", [
-    ("efficiency_no_power.log", "no pin_uw"),
-    ("efficiency_garbled.log", "'381.5O13' is not a number"),
-    ("efficiency_twice.log", "pin_uw printed twice"),
-    ("none.log", "cannot read"),
+    ("efficiency_no_power.txt", "no pin_uw"),
+    ("efficiency_garbled.txt", "'381.5O13' is not a number"),
+    ("efficiency_twice.txt", "pin_uw printed twice"),
+    ("none.txt", "cannot read"),
 ])
 def test_extra_cannot_run(name, says, cases, capsys):
-    failed(["extra", "--extracted", cases / name, "--schematic", cases / "efficiency_schematic.log"], capsys, says)
+    failed(["extra", "--extracted", cases / name, "--schematic", cases / "efficiency_schematic.txt"], capsys, says)
