@@ -4065,3 +4065,15 @@ ff_hot. Three abutted stages are 48265 um2 as the cell ``stage3``, and with
 the plan's 5000 um2 for the other cells they come to about 53300 um2
 before top-level routing, under row 6's 60000 um2 and over the 40000 um2
 that the plan asks of the first drawing.
+
+13.6 CI time
+------------
+
+``.ci/run`` took 1293 s, 21.6 minutes, on eight cores on a clean clone of
+commit 0f24ca4, against the plan's 33 minutes. Its steps took 75 s for
+pytest, 15 s for ``make check``, 10 s for ``make sweep-signoff`` and 1184 s
+for ``signoff run``, of which the spec check took 893 s and the faults
+check 290 s. The longest job was modes at ff_cold, 374 s. The stage_extra
+bench runs both stage benches in 29 to 32 s at each corner, and the extra
+cell ``stage3`` adds its drawn checks in seconds. The release before took
+1241 s (section 12.6).
