@@ -4077,3 +4077,10 @@ check 290 s. The longest job was modes at ff_cold, 374 s. The stage_extra
 bench runs both stage benches in 29 to 32 s at each corner, and the extra
 cell ``stage3`` adds its drawn checks in seconds. The release before took
 1241 s (section 12.6).
+
+Under ``taskset -c 0,1`` on a clean clone of commit 0c498ea, with no other
+run on the machine, ``.ci/run`` passed in 4145 s, 69.1 minutes, against
+the sixty minutes of the CI limit. Its steps took 140 s for pytest and
+3964 s for ``signoff run``, of which the spec check took 3332 s and the
+faults check 631 s. The release before took 74.4 minutes there (section
+12.6).
