@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .stage import ABUTTED, BypassSwitch, PumpStage
 from .tech import KIT, LABELS, PINS, check_kit
-from .views import Part
+from .views import Part, labelled
 
 SHARED = ["P1", "P2", "LOWV", "VHIGH", "VLOW", "VCAS", "FLOOR", "VIN", "VSS"]
 OWN    = ["EN", "SEL"]
@@ -19,17 +19,10 @@ def stage_pins(layout, cell):
     found = []
     for layer, purpose in LABELS.items():
         pins = db.Region(cell.begin_shapes_rec(layout.layer(*PINS[layer])))
-        texts = cell.begin_shapes_rec(layout.layer(*purpose))
-        while not texts.at_end():
-            shape = texts.shape()
-            if shape.is_text():
-                point = texts.trans() * shape.text.trans.disp.to_p()
-                probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                under = pins.interacting(probe)
-                if under.is_empty():
-                    raise ValueError(f"{cell.name}: label {shape.text.string} has no pin shape under it")
-                found.append((shape.text.string, layer, under.bbox()))
-            texts.next()
+        for text, under in labelled(layout, cell, purpose, pins):
+            if under.is_empty():
+                raise ValueError(f"{cell.name}: label {text} has no pin shape under it")
+            found.append((text, layer, under.bbox()))
     return found
 
 

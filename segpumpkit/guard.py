@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .logic import fingered
-from .tech import KIT, check_kit
+from .tech import KIT, check_bounds, check_kit
 
 HIGH_N = "nfet_g5v0d10v5"
 HIGH_P = "pfet_g5v0d10v5"
@@ -63,10 +63,7 @@ class StepGuard:
 
     def __post_init__(self):
         check_kit(self.kit)
-        for field, (low, high) in BOUNDS.items():
-            value = getattr(self, field)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
-                raise ValueError(f"{field}: {value!r} is outside {low:g} to {high:g}")
+        check_bounds(self, BOUNDS)
         self.compare = fingered(HIGH_P, self.compare_w, self.compare_l, self.kit)
         self.reference = fingered(HIGH_P, self.reference_w, self.reference_l, self.kit)
         if not isinstance(self.ratio, int):

@@ -100,6 +100,19 @@ def parse_device(words):
     return Placed(name, mosfet, drain, gate, source, body)
 
 
+def shifted(group, canvas, left):
+    """Draws an island or row with its outer left edge at x = left; returns risers and extent."""
+    outer = group.draw(Canvas("scratch"))[1]
+    shift = snap(left - outer.x1)
+    saved = canvas.origin
+    canvas.origin = (saved[0] + shift, saved[1])
+    risers, outer = group.draw(canvas)
+    canvas.origin = saved
+    for riser in risers:
+        riser.x += shift
+    return risers, Rect(outer.x1 + shift, outer.y1, outer.x2 + shift, outer.y2)
+
+
 def landing(canvas, x, y):
     """via1 from a met1 shape up to a riser that starts here."""
     size = rule("via.1a")
@@ -155,16 +168,7 @@ class Island:
         return self.devices[0].mosfet.device.thick
 
     def place(self, canvas, left):
-        """Draws the island with its outer ring's left edge at x = left; returns risers and extent."""
-        outer = self.draw(Canvas("scratch"))[1]
-        shift = snap(left - outer.x1)
-        saved = canvas.origin
-        canvas.origin = (saved[0] + shift, saved[1])
-        risers, outer = self.draw(canvas)
-        canvas.origin = saved
-        for riser in risers:
-            riser.x += shift
-        return risers, Rect(outer.x1 + shift, outer.y1, outer.x2 + shift, outer.y2)
+        return shifted(self, canvas, left)
 
     def draw(self, canvas):
         """Devices with their diffusions on y = 0; returns risers and the outer extent."""

@@ -4,12 +4,12 @@
 
 from dataclasses import dataclass, field
 
-from .draw import Canvas, cuts
-from .island import Placed, Riser, parse_device
+from .draw import cuts
+from .island import Placed, Riser, parse_device, shifted
 from .logic import PMOS_L, fingered
 from .mos import COLUMN, CONTACT, TO_GATE
 from .rings import GuardRing, Rect
-from .tech import KIT, check_kit, rule, snap
+from .tech import KIT, check_bounds, check_kit, rule, snap
 from .views import Part
 
 STUB         = CONTACT             # li from a contact column
@@ -333,16 +333,7 @@ class Row:
         canvas.box("met1", *tap)
 
     def place(self, canvas, left):
-        """Draws the row with its left edge at x = left; returns risers and extent."""
-        outer = self.draw(Canvas("scratch"))[1]
-        shift = snap(left - outer.x1)
-        saved = canvas.origin
-        canvas.origin = (saved[0] + shift, saved[1])
-        risers, outer = self.draw(canvas)
-        canvas.origin = saved
-        for riser in risers:
-            riser.x += shift
-        return risers, Rect(outer.x1 + shift, outer.y1, outer.x2 + shift, outer.y2)
+        return shifted(self, canvas, left)
 
 
 def joins(canvas, xs, y):
@@ -422,10 +413,7 @@ class GateRow(Part):
 
     def __post_init__(self):
         check_kit(self.kit)
-        for name, (low, high) in BOUNDS.items():
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
-                raise ValueError(f"{name}: {value!r} is outside {low:g} to {high:g}")
+        check_bounds(self, BOUNDS)
         if not isinstance(self.count, int):
             raise ValueError(f"count: {self.count!r} must be a whole number")
         if not isinstance(self.thick, bool):

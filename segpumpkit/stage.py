@@ -7,11 +7,9 @@ from dataclasses import dataclass, field
 
 from .draw import Canvas, cuts
 from .guard import StepGuard
-from .island import (RISER, WIDE_TRACK, Island, Placed, Riser, assign_tracks, draw_tracks, facing, net_of,
-                     parse_device)
+from .island import RISER, WIDE_TRACK, Island, Riser, assign_tracks, draw_tracks, facing, net_of, parse_device
 from .logic import Driver, EnableLatch, LevelShifter, Nor, fingered
 from .mim import PLATE_MARGIN, MimArray
-from .mos import Mosfet
 from .rings import Rect
 from .row import Row
 from .tech import KIT, check_kit, rule, snap

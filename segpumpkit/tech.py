@@ -17,6 +17,14 @@ def check_kit(name):
     return name
 
 
+def check_bounds(part, bounds):
+    """Each field of bounds a number within its range, refused with the field, the value and the bound."""
+    for name, (low, high) in bounds.items():
+        value = getattr(part, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+            raise ValueError(f"{name}: {value!r} is outside {low:g} to {high:g}")
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     return os.path.join(root, KIT)

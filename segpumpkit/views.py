@@ -84,6 +84,18 @@ def rectangles(region):
             yield box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
 
 
+def labelled(layout, cell, purpose, region):
+    """Each text of a label layer with the pieces of region under it, empty where none is."""
+    texts = cell.begin_shapes_rec(layout.layer(*purpose))
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text():
+            point = texts.trans() * shape.text.trans.disp.to_p()
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            yield shape.text.string, region.interacting(probe)
+        texts.next()
+
+
 def lef_text(layout, name):
     cell = layout.cell(name)
     box = cell.bbox()
@@ -96,18 +108,11 @@ def lef_text(layout, name):
         if drawn.is_empty():
             continue
         claimed = db.Region()
-        texts = cell.begin_shapes_rec(layout.layer(*LABELS[layer_name]))
-        while not texts.at_end():
-            shape = texts.shape()
-            if shape.is_text():
-                point = texts.trans() * shape.text.trans.disp.to_p()
-                probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                piece = drawn.interacting(probe)
-                if piece.is_empty():
-                    raise ValueError(f"{name}: label {shape.text.string} on {layer_name} has no metal under it")
-                pins.setdefault(shape.text.string, []).append((lef_layer, piece))
-                claimed += piece
-            texts.next()
+        for text, piece in labelled(layout, cell, LABELS[layer_name], drawn):
+            if piece.is_empty():
+                raise ValueError(f"{name}: label {text} on {layer_name} has no metal under it")
+            pins.setdefault(text, []).append((lef_layer, piece))
+            claimed += piece
         rest = drawn - claimed
         if not rest.is_empty():
             obstructions[lef_layer] = rest
