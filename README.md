@@ -26,7 +26,7 @@ The table lists the cells that sign-off judges now, each built by the command be
 
 `segpump mim-array ... --stack` draws each unit as a cap_mim_m3_2 over a cap_mim_m3_1 in parallel, in about 56 % of the plain array's area, and the sweep signs it off as `mim_stacked` (doc/cells.rst, section 2.1). The plain array stays the default.
 
-The pump is built by `segpump pump --stages 3 --cfly-pf 10 --stack --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4, stack=True, name="cfly_stacked"), bypass=True).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH. The core without the bypass path stays available with `--no-bypass` or `bypass=False`, in which VHIGH is N3 and one to three stages may be asked for. With the bypass path the control-bit table needs three stages, and other counts are refused. doc/sizing.rst gives the sizes and figures.
+The pump is built by `segpump pump --stages 3 --cfly-pf 10 --stack --out build/pump3`, or in Python by `Pump(stages=3, cfly=MimArray(unit_pf=2.5, count=4, stack=True, name="cfly_stacked"), bypass=True).write("build/pump3")`. It writes pump3.spice alone and says that GDS and LEF are not built yet. Its ports are VIN, VSS, CLK, BIT1, BIT2 and VHIGH. The control code is BIT2 BIT1 with BIT2 the high bit, as in Table 3.1 of the adaptive converter thesis, so code 00 runs no stage and closes M1 onto VIN, 01 runs stage 1, 10 stages 1 and 2, and 11 all three. The core without the bypass path stays available with `--no-bypass` or `bypass=False`, in which VHIGH is N3 and one to three stages may be asked for. With the bypass path the control-bit table needs three stages, and other counts are refused. doc/sizing.rst gives the sizes and figures.
 
 The ports of each cell are labelled on metal in its top cell.
 
